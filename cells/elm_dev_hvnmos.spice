@@ -1,0 +1,3 @@
+.subckt elm_dev_hvnmos D G S B
+XM1 D G S B sg13_hv_nmos w=4u l=0.45u ng=2
+.ends

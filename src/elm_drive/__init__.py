@@ -1,0 +1,2 @@
+"""elm-drive: low-noise off-chip driver cells for IHP SG13G2."""
+__version__ = "0.1.0"
