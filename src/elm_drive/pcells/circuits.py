@@ -2,15 +2,11 @@
 hand-written schematic in cells/, so the drawing and the specification share one set of numbers."""
 from __future__ import annotations
 
-from pathlib import Path
-
 import klayout.db as db
 
 from .. import rules as R
 from .devices import draw_mos, draw_ring, draw_tap
 from .geometry import box, du, label, layer
-
-CELLS_DIR = Path(__file__).resolve().parents[3] / "cells"
 
 # Spacings of the floor plan, in um, each larger than the rule it clears.
 DEV_GAP = 1.20  # Activ to Activ of two pMOS side by side: room for the right one's gate contact
@@ -19,8 +15,9 @@ TAP_H = 0.50  # well tie height
 
 
 def _sizes(cell: str) -> dict[str, dict]:
+    from ..paths import schematic
     from ..schematic import device_sizes
-    return device_sizes(CELLS_DIR / f"{cell}.spice", cell)
+    return device_sizes(schematic(cell), cell)
 
 
 def _finish(layout: db.Layout, cell: db.Cell) -> db.Cell:

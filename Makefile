@@ -1,0 +1,44 @@
+# elm-drive's flows. `make build` sets up the package and draws the cells; `make test` is what CI runs.
+# Each step prints "time: STEP: N s", the wall time that docs/budget.md records.
+
+SHELL := /bin/bash
+PYTHON ?= python3
+VENV := .venv
+ELM := $(VENV)/bin/elm
+
+# $(call timed,STEP,COMMAND) runs COMMAND, prints its wall time, and keeps its exit status.
+timed = start=$$(date +%s); status=0; $(2) || status=$$?; \
+	echo "time: $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+
+.PHONY: build test check views corners
+
+$(VENV)/.installed: pyproject.toml
+	@$(call timed,install,$(PYTHON) -m venv $(VENV) && $(VENV)/bin/pip install -q -e '.[test]')
+	@touch $@
+
+build: $(VENV)/.installed
+	@$(call timed,elm build --set core,$(ELM) build --set core --out build)
+	@$(call timed,elm build --set devices,$(ELM) build --set devices --out build)
+
+# Order of finding D1: build, extract, pytest, then signoff run whole. Both runs go on even when the
+# first fails, so that CI prints every verdict; make test fails when either is not 0 (FAIL or ERROR).
+test: build
+	@$(call timed,signoff extract elm,signoff extract signoff/elm.toml)
+	@$(call timed,signoff extract devices,signoff extract signoff/devices.toml)
+	@$(call timed,pytest,$(VENV)/bin/pytest -q)
+	@echo "---- signoff/pending ----"; \
+	  if [ -f signoff/pending ]; then cat signoff/pending; else echo "(no signoff/pending file)"; fi
+	@failed=""; \
+	  ( $(call timed,signoff run devices,signoff run signoff/devices.toml --only drawn) ) || failed="$$failed devices"; \
+	  ( $(call timed,signoff run elm,signoff run signoff/elm.toml) ) || failed="$$failed elm"; \
+	  if [ -n "$$failed" ]; then echo "make test: signoff run failed for:$$failed"; exit 1; fi
+
+check: build
+	@$(call timed,elm check,$(ELM) check build)
+
+views: build
+	mkdir -p lef
+	cp build/lef/*.lef lef/
+
+corners: build
+	@$(call timed,signoff run corners=full,signoff run signoff/elm.toml -D corners=full)

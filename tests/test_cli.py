@@ -1,0 +1,159 @@
+"""elm's command line: bad input exits 2 with one line and leaves OUT as it was; build writes views."""
+from __future__ import annotations
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from elm_drive import catalogue
+from elm_drive.cli import main
+
+SENTINEL = b"a file that was in OUT before the run\n"
+
+
+def snapshot(folder: Path) -> dict[str, bytes]:
+    return {str(p.relative_to(folder)): p.read_bytes() for p in sorted(folder.rglob("*")) if p.is_file()}
+
+
+@pytest.fixture
+def out(tmp_path):
+    folder = tmp_path / "out"
+    (folder / "gds").mkdir(parents=True)
+    (folder / "gds" / "elm_nwbias.gds").write_bytes(SENTINEL)
+    (folder / "keep.txt").write_bytes(SENTINEL)
+    return folder
+
+
+def one_line(capsys) -> str:
+    captured = capsys.readouterr()
+    lines = captured.err.strip().splitlines()
+    assert len(lines) == 1, captured.err
+    assert not captured.out.strip(), captured.out
+    return lines[0]
+
+
+def test_unknown_cell(out, capsys):
+    before = snapshot(out)
+    assert main(["build", "elm_nwbias", "elm_nosuch", "--out", str(out)]) == 2
+    assert "unknown cell 'elm_nosuch'" in one_line(capsys)
+    assert snapshot(out) == before
+
+
+def test_unknown_set(out, capsys):
+    before = snapshot(out)
+    assert main(["build", "--set", "nokit", "--out", str(out)]) == 2
+    assert "unknown set 'nokit'" in one_line(capsys)
+    assert snapshot(out) == before
+
+
+def test_pdk_root_unset(out, capsys, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    before = snapshot(out)
+    assert main(["build", "elm_nwbias", "--out", str(out)]) == 2
+    assert "PDK_ROOT" in one_line(capsys)
+    assert snapshot(out) == before
+
+
+def test_kit_missing(out, capsys, monkeypatch, tmp_path):
+    (tmp_path / "nokit").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    before = snapshot(out)
+    assert main(["build", "--set", "core", "--out", str(out)]) == 2
+    assert "ihp-sg13g2" in one_line(capsys)
+    assert snapshot(out) == before
+
+
+def test_build_nwbias(tmp_path, capsys):
+    out = tmp_path / "b"
+    assert main(["build", "elm_nwbias", "--out", str(out)]) == 0
+    assert "elm build: elm_nwbias drawn (gds, lef)" in capsys.readouterr().out
+    gds, lef = out / "gds" / "elm_nwbias.gds", out / "lef" / "elm_nwbias.lef"
+    assert gds.read_bytes()[:4] == b"\x00\x06\x00\x02"  # a GDS HEADER record
+    assert "MACRO elm_nwbias" in lef.read_text()
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(gds))
+    assert [c.name for c in layout.top_cells()] == ["elm_nwbias"]
+    assert layout.dbu == pytest.approx(0.001)
+    # the same drawing gives the same bytes
+    first = gds.read_bytes()
+    assert main(["build", "elm_nwbias", "--out", str(out)]) == 0
+    assert gds.read_bytes() == first
+    assert sorted(p.name for p in out.rglob("*")) == ["elm_nwbias.gds", "elm_nwbias.lef", "gds", "lef"]
+
+
+def test_not_drawn_named(tmp_path, capsys):
+    assert main(["build", "--set", "core", "--out", str(tmp_path / "b")]) == 0
+    printed = capsys.readouterr().out
+    for name in catalogue.core:
+        if catalogue.CELLS[name].drawn:
+            assert f"elm build: {name} drawn" in printed
+        else:
+            step = catalogue.CELLS[name].step
+            assert f"elm build: {name} not built: not drawn yet (plan step {step})" in printed
+
+
+def test_devices_have_no_lef(tmp_path, capsys):
+    out = tmp_path / "b"
+    assert main(["build", "--set", "devices", "--out", str(out)]) == 0
+    assert sorted(p.name for p in (out / "gds").iterdir()) == sorted(f"{n}.gds" for n in catalogue.devices)
+    assert not (out / "lef").exists()
+
+
+def test_failed_drawing_writes_nothing(out, capsys, monkeypatch):
+    from elm_drive.pcells import circuits
+
+    def broken(layout):
+        raise ValueError("a drawing that fails")
+
+    monkeypatch.setitem(circuits.CIRCUIT_CELLS, "elm_nwbias", broken)
+    before = snapshot(out)
+    assert main(["build", "--set", "core", "--out", str(out)]) == 1
+    err = capsys.readouterr().err
+    assert "elm_nwbias FAILED: ValueError: a drawing that fails" in err and "nothing written" in err
+    assert snapshot(out) == before
+
+
+@pytest.mark.parametrize("command, step", [("sim", 3), ("compare", 8), ("char", 2), ("datasheet", 7)])
+def test_not_built_yet(command, step, capsys):
+    assert main([command, "pulldown", "--cell", "elm_pd2dio_x8"]) == 2
+    assert one_line(capsys) == f"elm {command}: not built yet (plan step {step})"
+
+
+def test_check_without_signoff(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert main(["check", str(tmp_path)]) == 2
+    assert "signoff is not on PATH" in one_line(capsys)
+
+
+def test_entry_point_runs():
+    src = Path(__file__).resolve().parents[1] / "src"
+    env = {**os.environ, "PYTHONPATH": f"{src}{os.pathsep}{os.environ.get('PYTHONPATH', '')}"}
+    run = subprocess.run([sys.executable, "-m", "elm_drive.cli", "sim"], capture_output=True, text=True, env=env)
+    assert run.returncode == 2 and run.stderr.strip() == "elm sim: not built yet (plan step 3)"
+
+
+def test_check_calls_signoff_and_returns_its_status(tmp_path, capfd, monkeypatch):
+    # A stand-in signoff that only records how it was called: elm check must pass its status on as is.
+    stub = tmp_path / "bin" / "signoff"
+    stub.parent.mkdir()
+    stub.write_text('#!/bin/sh\necho "called: $*" in "$(pwd)"\nexit 3\n')
+    stub.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{stub.parent}{os.pathsep}{os.environ.get('PATH', '')}")
+    root = Path(__file__).resolve().parents[1]
+    (root / "build").mkdir(exist_ok=True)
+    monkeypatch.chdir(root)
+    assert main(["check", "build"]) == 3
+    assert f"called: run signoff/elm.toml -D out=build --only drawn in {root}" in capfd.readouterr().out
+
+
+def test_help_lists_every_command(capsys):
+    with pytest.raises(SystemExit) as e:
+        main(["--help"])
+    assert e.value.code == 0
+    printed = capsys.readouterr().out
+    for command in ("build", "check", "sim", "compare", "char", "datasheet"):
+        assert command in printed

@@ -1,0 +1,50 @@
+# elm-drive
+
+A low-noise off-chip driver cell kit for IHP SG13G2: 1.2 V core logic on sg13_lv devices and a 3.3 V
+output stage on sg13_hv devices, after Dhong et al., "A low-noise TTL-compatible CMOS off-chip driver
+circuit" (IBM J. Res. Develop., 1995), re-sized for this process and measured after extraction.
+
+## Set up and test a fresh machine
+
+    make build    # the main job: .venv, the package, then elm build --set core and --set devices into build/
+    make test     # the tests, as CI runs them: build, signoff extract, pytest, signoff run whole
+
+`make check` runs `elm check build` (signoff's drawn checks only), `make views` copies build/lef/*.lef
+into lef/ for commit, and `make corners` runs signoff at every corner of signoff/corners-full.toml.
+Each step prints its wall time; docs/budget.md holds the measured ones.
+
+The command line, once `make build` has made .venv:
+
+    .venv/bin/elm build --set core --out build      # or --set central, --set devices, or cell names
+    .venv/bin/elm check build                       # signoff run signoff/elm.toml -D out=build --only drawn
+
+`elm sim`, `elm compare`, `elm char` and `elm datasheet` are named but not built yet; each says at
+which step of the plan it comes.
+
+## Tools it needs
+
+| tool | for |
+|---|---|
+| signoff | the project's sign-off: `signoff run signoff/elm.toml` judges DRC, LVS, extraction, LEF and the specification. Only its last line **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending, with its reason. |
+| KLayout (0.30) | the kit's DRC deck; the Python package klayout draws the cells |
+| Magic, Netgen | extraction and LVS, run by signoff |
+| ngspice | the benches, run by signoff |
+| Python 3.11 | the package elm_drive; pip installs klayout, numpy and pytest into .venv |
+| IHP SG13G2 | the process kit, found as $PDK_ROOT/ihp-sg13g2 |
+
+The plan also names matplotlib; it is not needed yet and joins the dependencies with `elm sim` and
+`elm compare`, which draw plots. Nothing stands in for it meanwhile.
+
+## The repository
+
+| path | what |
+|---|---|
+| src/elm_drive/ | the package: kit.py (kit paths, layers, IO LEF), rules.py (rule values by kit rule name), pcells/ (device and circuit PCells), catalogue.py (cells, sets, pins, the KLayout library), schematic.py (sizes from cells/), views/lef.py, cli.py (`elm`) |
+| cells/ | hand-written schematics, CELL.spice: each cell's specification |
+| benches/ | ngspice decks that signoff runs |
+| signoff/ | signoff's configurations (elm.toml, devices.toml), the specification (elm.limits.toml), corners, and pending |
+| tests/ | pytest; tests/cases holds inputs the project writes, tests/fixtures files taken from elsewhere |
+| lef/ | committed LEF views (`make views`) |
+| docs/ | budget.md (measured times against the plan's budget), the project's review table |
+| .ci/run | CI: installs what it uses, then `make test` |
+| build/ | what make builds (GDS, LEF, signoff's reports); never committed |
