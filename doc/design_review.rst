@@ -32,7 +32,9 @@ that the deck sets.
      - Yes
      - The level shifter is not built. A pending row sets its rule: Y settles low when VDD
        falls, whatever A was, so elm_ls12_33 needs an active reset on loss of VDD. The row
-       ls_hold is written with both directions (A low and A high before VDD falls).
+       ls_hold is written with both directions (A low and A high before VDD falls), and the
+       row powerdown_hiz holds the slice's PAD current under 1 uA after VDD falls from either
+       driven state.
    * - 2. In high-Z every pull-up gate sits at VDDIO. When another driver takes PAD above
        VDDIO, the PAD-side pMOS turns on (Vsg = PAD - VDDIO). The hiz sweep stops at VDDIO
        and never sees it. This is the failure that the paper describes for Figure 6

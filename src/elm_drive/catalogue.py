@@ -39,6 +39,7 @@ class Cell:
     pins: tuple[Pin, ...] = ()
     row: bool = False  # a row cell on the hv site; otherwise a block (LEF CLASS BLOCK)
     device: bool = False  # a device test cell: GDS only, no LEF
+    rules: tuple[str, ...] = ()  # rules the part must keep when it is drawn, beyond the plan's text
 
     @property
     def drawn(self) -> bool:
@@ -68,12 +69,25 @@ _LV = "VDD:POWER VSS:GROUND"
 
 # The plan's order: the central five, then the rest of the core.
 _CORE = [
-    Cell("elm_ls12_33", 2, _pins(f"A:IN Y:OUT YB:OUT {_LV} {_HV}")),
+    Cell("elm_ls12_33", 2, _pins(f"A:IN Y:OUT YB:OUT {_LV} {_HV}"), rules=(
+        # Second review, case 1: a set latch stays set when VDD falls, whatever its asymmetry.
+        "an active reset on loss of VDD: Y settles low when VDD falls from A low and from A high",
+    )),
     Cell("elm_pd2dio_x8", 3, _pins(f"DN:IN PAD:INOUT NWB:INOUT {_HV}")),
-    Cell("elm_pu3st_x8", 4, _pins(f"UPB:IN SL:IN PAD:INOUT NWB:INOUT {_HV}")),
+    Cell("elm_pu3st_x8", 4, _pins(f"UPB:IN SL:IN PAD:INOUT NWB:INOUT {_HV}"), rules=(
+        # Second review, case 2: gates held at VDDIO conduct once PAD is driven above VDDIO.
+        "in high-Z the PAD-side gates' off level follows max(VDDIO, PAD)",
+        # Second review, case 3: 2 x 520 um gives about 10 mA at ss_hot.
+        "sized for ioh (16 mA at 2.4 V) at ss_hot, VDDIO 2.8 V and 150 C: about 2 x 810 um on the schematic",
+        # Second review, case 4: all stages at once drop about 0.6 V across the VDDIO package lead.
+        "stages turned on in sequence, so that pullup.bounce_v stays within 0.4 V at every load",
+    )),
     # NWB is the floating well's bias, a signal that the cell drives; VDDIO is only sensed and fed.
     Cell("elm_nwbias", 1, _pins("PAD:INOUT NWB:INOUT VDDIO:POWER")),
-    Cell("elm_ocd_x8", 5, _pins(f"A:IN OE:IN SL:IN PAD:INOUT {_LV} {_HV}")),
+    Cell("elm_ocd_x8", 5, _pins(f"A:IN OE:IN SL:IN PAD:INOUT {_LV} {_HV}"), rules=(
+        # Second review, case 1: the slice must not drive PAD once the core has lost power.
+        "PAD released (under 1 uA) when VDD falls from either driven state",
+    )),
     # "Same ports as elm_pd2dio_x8" (plan, section 3).
     Cell("elm_pd3cs_x8", 8, _pins(f"DN:IN PAD:INOUT NWB:INOUT {_HV}")),
     Cell("elm_inv_hv_x1", 9, _pins(f"A:IN Y:OUT {_HV}"), row=True),
