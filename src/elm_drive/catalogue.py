@@ -1,4 +1,4 @@
-"""The cells of the plan (architecture.md, section 3), their sets, and the facts their views need.
+"""The cells of the plan ("elm-drive: architecture", section 3), their sets, and the facts their views need.
 
 A cell is drawn when its drawing function is in pcells.circuits.CIRCUIT_CELLS (or, for the device
 test cells, pcells.devcells.DEVICE_CELLS); every other cell of the plan is reported as not drawn yet,

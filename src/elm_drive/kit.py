@@ -1,7 +1,7 @@
 """The kit: where IHP SG13G2 lies, its layer names and numbers, and the IO library's LEF.
 
-Only the process under PDK_ROOT is used. Layer numbers are the kit's (libs.tech/klayout/tech/sg13g2.map);
-tests/test_kit.py holds this table equal to that file.
+Only the process under PDK_ROOT is used. Layer numbers are the kit's; tests/test_kit.py holds this
+table equal to the kit's KLayout layer properties (libs.tech/klayout/tech/sg13g2.lyp).
 """
 from __future__ import annotations
 

@@ -1,6 +1,6 @@
 # Time budget
 
-The plan's budget for each step of CI (architecture, section 8), and the time measured on this
+The plan's budget for each step of CI ("elm-drive: architecture", section 8), and the time measured on this
 project's machine. Each step of `make test` and `.ci/run` prints its wall time as "time: STEP: N s".
 A step over its budget is a finding.
 
