@@ -174,16 +174,6 @@ def _elements(path: Path, subckt: str):
         yield where, name, positional[:-1], positional[-1], values, defined
 
 
-def instances(path: str | Path, subckt: str) -> dict[str, dict]:
-    """Subcircuit instances of other cells (a model that is an elm_* cell or a .subckt of the same
-    file): {name: {"cell": ..., "nodes": [...]}}. device_sizes() gives the devices."""
-    found = {}
-    for where, name, nodes, model, values, defined in _elements(Path(path), subckt):
-        if _is_cell(model, defined):
-            found[name] = {"cell": model, "nodes": nodes, "params": values}
-    return found
-
-
 def _is_cell(model: str, defined: set[str]) -> bool:
     return model.lower().startswith("elm_") or model.lower() in defined
 
@@ -206,7 +196,8 @@ def _count(values: dict[str, float], key: str, where: str, name: str) -> int:
 def device_sizes(path: str | Path, subckt: str) -> dict[str, dict]:
     """Each device of a subcircuit by instance name: model, w and l in um, ng and m as counts, and
     its nodes, for example {"XQP1": {"model": "sg13_hv_pmos", "w": 20.0, "l": 0.45, "ng": 4, "m": 1,
-    "nodes": ["NWB", "PAD", "VDDIO", "NWB"]}}. Instances of other cells are left to instances()."""
+    "nodes": ["NWB", "PAD", "VDDIO", "NWB"]}}. Instances of other cells have no sizes of their own
+    and are left out."""
     found = {}
     for where, name, nodes, model, values, defined in _elements(Path(path), subckt):
         if _is_cell(model, defined):

@@ -19,6 +19,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from .. import rules as R
+from ..kit import CUTS, METALS
 from .geometry import ParamError, box, cut_array, du, du_up, layer
 
 # Extra width of the S and D buses and of the poly bar over their minimum, for current and a
@@ -250,13 +251,11 @@ _STACK = {
 
 
 def check_stack(bottom: str, top: str, w: float, h: float) -> None:
-    from ..kit import METALS
     if bottom not in METALS or top not in METALS:
         raise ParamError(f"ViaStack layers must be among {', '.join(METALS)}: not {bottom!r} to {top!r}")
     lo, hi = METALS.index(bottom), METALS.index(top)
     if hi <= lo:
         raise ParamError(f"ViaStack top {top} must lie above bottom {bottom}")
-    from ..kit import CUTS
     for cut in CUTS[lo:hi]:
         cw, _, e_lo, e_hi, mw = _STACK[cut]
         least = max(cw + 2 * max(e_lo, e_hi), mw)
@@ -267,7 +266,6 @@ def check_stack(bottom: str, top: str, w: float, h: float) -> None:
 def draw_stack(layout: db.Layout, cell: db.Cell, bottom: str, top: str, w: float, h: float,
                origin: tuple[int, int] = (0, 0)) -> Terminals:
     """Metal from bottom to top, w x h um each, with as many cuts at each level as fit."""
-    from ..kit import CUTS, METALS
     check_stack(bottom, top, w, h)
     t = db.Trans(*origin)
     lo, hi = METALS.index(bottom), METALS.index(top)
