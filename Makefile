@@ -1,5 +1,5 @@
 # elm-drive's flows. `make build` sets up the package and draws the cells; `make test` is what CI runs.
-# Each step prints "time: STEP: N s", the wall time that docs/budget.md records.
+# Each step prints "time: STEP: N s", the wall time that the project's time budget records.
 
 SHELL := /bin/bash
 PYTHON ?= python3

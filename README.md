@@ -11,7 +11,7 @@ circuit" (IBM J. Res. Develop., 1995), re-sized for this process and measured af
 
 `make check` runs `elm check build` (signoff's drawn checks only), `make views` copies build/lef/*.lef
 into lef/ for commit, and `make corners` runs signoff at every corner of signoff/corners-full.toml.
-Each step prints its wall time; docs/budget.md holds the measured ones.
+Each step prints its wall time, and the measured ones are kept in "Time budget" in doc/.
 
 The command line, once `make build` has made .venv:
 
@@ -45,6 +45,6 @@ The plan also names matplotlib; it is not needed yet and joins the dependencies 
 | signoff/ | signoff's configurations (elm.toml, devices.toml), the specification (elm.limits.toml), corners, and pending |
 | tests/ | pytest; tests/cases holds inputs the project writes, tests/fixtures files taken from elsewhere |
 | lef/ | committed LEF views (`make views`) |
-| docs/ | budget.md (measured times against the plan's budget), the project's review table |
+| doc/ | budget.md (measured times against the plan's budget) and design_review.rst (every review case with its severity, its fix and the test that covers it) |
 | .ci/run | CI: installs what it uses, then `make test` |
 | build/ | what make builds (GDS, LEF, signoff's reports); never committed |

@@ -12,7 +12,7 @@ issue 2 (cells: elm_nwbias and the five device cells). The whole run took 42 s.
 | install (apt-get where a tool is missing; venv and pip) | 5 min | 18 s |
 | elm build --set core (and --set devices) | 3 min | under 1 s each |
 | signoff extract (elm, devices) | 2 min | 2 s and 1 s |
-| elm char (tt, ss) | 8 min | not built yet (plan step 2) |
+| elm char (tt, ss) | 8 min | not yet measured in this run: elm char comes with step 2 of the plan |
 | pytest | 4 min | 1 s (72 tests) |
 | signoff run (drawn, models, spec at tt and ss, faults) | 30 min | 11 s for elm (one fault), 9 s for devices (--only drawn) |
 
