@@ -10,7 +10,7 @@ ELM := $(VENV)/bin/elm
 timed = start=$$(date +%s); status=0; $(2) || status=$$?; \
 	echo "time: $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: build test check views corners
+.PHONY: build test check views corners levelup
 
 $(VENV)/.installed: pyproject.toml
 	@$(call timed,install,$(PYTHON) -m venv $(VENV) && $(VENV)/bin/pip install -q -e '.[test]')
@@ -42,3 +42,8 @@ views: build
 
 corners: build
 	@$(call timed,signoff run corners=full,signoff run signoff/elm.toml -D corners=full)
+
+# Compare elm_ls12_33 with the kit's sg13g2_LevelUp on a fresh extraction; writes build/study/levelup.md
+levelup: build
+	@$(call timed,signoff extract elm,signoff extract signoff/elm.toml)
+	@$(call timed,levelup,$(VENV)/bin/python -m elm_drive.study.levelup --out build)

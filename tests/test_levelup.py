@@ -1,0 +1,162 @@
+"""The level-shifter study's own measures and inputs."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+from elm_drive.study import levelup
+from elm_drive.study.levelup import MissingInput, Result, StudyError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "levelup"
+
+
+# ngspice output
+
+def test_read_output():
+    figures = levelup.read_output(CASES / "ok.out")
+    assert figures == {"iq_low_a": 1.18796e-12, "iq_high_a": 5.75262e-13, "delay_rise_s": 5.85365e-10,
+                       "delay_fall_s": 6.73749e-10, "out_after_v": 3.3}
+
+
+def test_missing_output(tmp_path):
+    with pytest.raises(StudyError, match="no ngspice output"):
+        levelup.read_output(tmp_path / "ngspice.out")
+
+
+def test_empty_output(tmp_path):
+    (tmp_path / "ngspice.out").write_text("")
+    with pytest.raises(StudyError, match="iq_low_a, iq_high_a, delay_rise_s, delay_fall_s, out_after_v missing"):
+        levelup.read_output(tmp_path / "ngspice.out")
+
+
+def test_output_cut_short():
+    with pytest.raises(StudyError, match="delay_rise_s, delay_fall_s, out_after_v missing"):
+        levelup.read_output(CASES / "cut_short.out")
+
+
+def test_failed_measure():
+    with pytest.raises(StudyError, match="delay_rise_s = '' .* is no number"):
+        levelup.read_output(CASES / "meas_failed.out")
+
+
+def test_garbled_value():
+    with pytest.raises(StudyError, match="iq_high_a = '5.7526x-13' .* is no number"):
+        levelup.read_output(CASES / "garbled_value.out")
+
+
+def test_printed_twice():
+    with pytest.raises(StudyError, match="out_after_v is printed twice"):
+        levelup.read_output(CASES / "printed_twice.out")
+
+
+# quiescent current: the larger of input low and input high
+
+@pytest.mark.parametrize("low, high", [(1e-9, 3e-9), (3e-9, 1e-9), (-3e-9, 1e-9), (1e-9, -3e-9)])
+def test_quiescent_takes_the_larger(low, high):
+    assert levelup.quiescent(low, high) == 3e-9
+
+
+# areas
+
+def test_gds_size(tmp_path):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("sg13g2_LevelUp")
+    cell.shapes(layout.layer(31, 0)).insert(db.Box(-620, -770, 4130, 19270))
+    cell.shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 3510, 18500))
+    layout.create_cell("other")
+    gds = tmp_path / "io.gds"
+    layout.write(str(gds))
+    assert levelup.gds_size(gds) == pytest.approx((4.75, 20.04))
+    with pytest.raises(StudyError, match="no cell nokit_LevelUp"):
+        levelup.gds_size(gds, "nokit_LevelUp")
+    with pytest.raises(StudyError, match="cell other .* is empty"):
+        levelup.gds_size(gds, "other")
+
+
+def test_lef_size(tmp_path):
+    lef = tmp_path / "elm_ls12_33.lef"
+    lef.write_text("MACRO elm_ls12_33\n  SIZE 7.2 BY 11.5 ;\nEND elm_ls12_33\n")
+    assert levelup.lef_size(lef) == (7.2, 11.5)
+    lef.write_text("MACRO elm_ls12_33\n  CLASS CORE ;\nEND elm_ls12_33\n")
+    with pytest.raises(StudyError, match="no SIZE"):
+        levelup.lef_size(lef)
+
+
+# missing inputs: one line, exit status 2
+
+def one_line(capsys) -> str:
+    captured = capsys.readouterr()
+    lines = captured.err.strip().splitlines()
+    assert len(lines) == 1, captured.err
+    assert not captured.out.strip(), captured.out
+    return lines[0]
+
+
+def test_no_extracted_netlist(tmp_path, capsys):
+    assert levelup.main(["--out", str(tmp_path)]) == 2
+    assert "no extracted netlist" in one_line(capsys)
+
+
+def test_netlist_without_the_cell(tmp_path, capsys):
+    (tmp_path / "extracted").mkdir()
+    (tmp_path / "extracted" / "elm_ls12_33.spice").write_text(".subckt elm_nwbias PAD NWB VDDIO\n.ends\n")
+    assert levelup.main(["--out", str(tmp_path)]) == 2
+    assert "no subcircuit elm_ls12_33" in one_line(capsys)
+
+
+def test_no_lef(tmp_path, capsys):
+    (tmp_path / "extracted").mkdir()
+    (tmp_path / "extracted" / "elm_ls12_33.spice").write_text(".subckt elm_ls12_33 A Y YB VDD VSS VDDIO VSSIO\n.ends\n")
+    assert levelup.main(["--out", str(tmp_path)]) == 2
+    assert "no LEF view" in one_line(capsys)
+
+
+def test_kit_missing(tmp_path, capsys, monkeypatch):
+    (tmp_path / "nokit").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    assert levelup.main(["--out", str(tmp_path)]) == 2
+    assert "ihp-sg13g2" in one_line(capsys)
+
+
+def test_stand_in_allows_no_lef(tmp_path):
+    inputs = levelup.find_inputs(tmp_path, stand_in=True)
+    assert inputs.lef is None
+    assert inputs.netlist == ROOT / "cells" / "elm_ls12_33.spice"
+
+
+# the page
+
+def page(stand_in: bool, ours) -> str:
+    corners = levelup.read_corners(ROOT / "signoff" / "corners-full.toml")
+    results = [Result(cell, corner.name, 2.5e-10, 6.6e-10, 1.68e-7, -7e-9)
+               for corner in corners for cell in (levelup.CELL, levelup.KIT_CELL)]
+    return levelup.page(results, corners, ours, (4.75, 20.04), "python -m elm_drive.study.levelup --out build",
+                        stand_in)
+
+
+def test_page():
+    text = page(False, (7.2, 11.5))
+    assert "generated by `python -m elm_drive.study.levelup --out build`" in text
+    assert "not drawn yet" not in text and "stands in for" not in text
+    assert "| ls_worst | elm_ls12_33 | 250 | 660 | 168 | 0.00 |" in text
+    assert "| elm_ls12_33 | 7.2 x 11.5 | 82.8 |" in text
+    assert "| sg13g2_LevelUp | 4.75 x 20.04 | 95.2 |" in text
+
+
+def test_stand_in_page():
+    text = page(True, None)
+    assert "stands in for its extracted netlist" in text and "must not be committed" in text
+    assert "| elm_ls12_33 | not drawn yet |" in text
+
+
+def test_corners():
+    corners = levelup.read_corners(ROOT / "signoff" / "corners-full.toml")
+    assert [(c.name, c.process, c.vdd, c.vddio, c.temp) for c in corners] == [
+        ("tt", "tt", 1.2, 3.3, 25), ("ss", "ss", 1.08, 3.0, 125), ("ls_worst", "sf", 1.08, 3.6, -40),
+        ("ff_hot", "ff", 1.32, 3.6, 125)]
+    with pytest.raises(MissingInput, match="corner nokit"):
+        levelup.read_corners(ROOT / "signoff" / "corners-full.toml", ["nokit"])

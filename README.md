@@ -11,7 +11,9 @@ circuit" (IBM J. Res. Develop., 1995), re-sized for this process and measured af
 
 `make check` runs `elm check build` (signoff's drawn checks only), `make views` copies build/lef/*.lef
 into lef/ for commit, and `make corners` runs signoff at every corner of signoff/corners-full.toml.
-Each step prints its wall time, and the measured ones are kept in "Time budget" in doc/.
+`make levelup` compares elm_ls12_33 with the kit's sg13g2_LevelUp on the extracted netlist and writes
+build/study/levelup.md. Each step prints its wall time, and the measured ones are kept in "Time
+budget" in doc/.
 
 The command line, once `make build` has made .venv:
 
@@ -39,7 +41,7 @@ The plan also names matplotlib; it is not needed yet and joins the dependencies 
 
 | path | what |
 |---|---|
-| src/elm_drive/ | the package: kit.py (kit paths, layers, IO LEF), rules.py (rule values by kit rule name), pcells/ (device and circuit PCells), catalogue.py (cells, sets, pins, the KLayout library), schematic.py (sizes from cells/), views/lef.py, cli.py (`elm`) |
+| src/elm_drive/ | the package: kit.py (kit paths, layers, IO LEF), rules.py (rule values by kit rule name), pcells/ (device and circuit PCells), catalogue.py (cells, sets, pins, the KLayout library), schematic.py (sizes from cells/), views/lef.py, cli.py (`elm`), study/levelup.py (`make levelup`) |
 | cells/ | hand-written schematics, CELL.spice: each cell's specification |
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | signoff's configurations (elm.toml, devices.toml), the specification (elm.limits.toml), corners, and pending |
