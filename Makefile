@@ -10,6 +10,13 @@ ELM := $(VENV)/bin/elm
 timed = start=$$(date +%s); status=0; $(2) || status=$$?; \
 	echo "time: $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
+# elm char's runs at once; empty for every core
+JOBS ?=
+CHAR = $(ELM) char $(if $(JOBS),--jobs $(JOBS))
+CI_CORNERS = tt ss
+FULL_CORNERS = $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' signoff/corners-full.toml | paste -sd, -)
+comma = ,
+
 .PHONY: build test check views corners levelup
 
 $(VENV)/.installed: pyproject.toml
@@ -20,11 +27,12 @@ build: $(VENV)/.installed
 	@$(call timed,elm build --set core,$(ELM) build --set core --out build)
 	@$(call timed,elm build --set devices,$(ELM) build --set devices --out build)
 
-# Order of finding D1: build, extract, pytest, then signoff run whole. Both runs go on even when the
+# Order of finding D1: build, extract, elm char, pytest, then signoff run whole. Both runs go on even when the
 # first fails, so that CI prints every verdict; make test fails when either is not 0 (FAIL or ERROR).
 test: build
 	@$(call timed,signoff extract elm,signoff extract signoff/elm.toml)
 	@$(call timed,signoff extract devices,signoff extract signoff/devices.toml)
+	@$(call timed,elm char,$(CHAR) --cell elm_ls12_33 --corners $(subst $() ,$(comma),$(CI_CORNERS)) --out build)
 	@$(call timed,pytest,$(VENV)/bin/pytest -q)
 	@echo "---- signoff/pending ----"; \
 	  if [ -f signoff/pending ]; then cat signoff/pending; else echo "(no signoff/pending file)"; fi
@@ -36,11 +44,16 @@ test: build
 check: build
 	@$(call timed,elm check,$(ELM) check build)
 
+# Only CI's corners go into lib/: [[rebuilt]] holds lib/ equal to what CI builds, file for file.
 views: build
-	mkdir -p lef
+	mkdir -p lef lib verilog
 	cp build/lef/*.lef lef/
+	cp $(foreach c,$(CI_CORNERS),build/lib/elm_drive__$(c).lib) lib/
+	cp build/verilog/*.v verilog/
 
 corners: build
+	@$(call timed,signoff extract elm,signoff extract signoff/elm.toml)
+	@$(call timed,elm char corners=full,$(CHAR) --cell elm_ls12_33 --corners $(FULL_CORNERS) --out build)
 	@$(call timed,signoff run corners=full,signoff run signoff/elm.toml -D corners=full)
 
 # Compare elm_ls12_33 with the kit's sg13g2_LevelUp on a fresh extraction; writes build/study/levelup.md

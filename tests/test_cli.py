@@ -117,7 +117,7 @@ def test_failed_drawing_writes_nothing(out, capsys, monkeypatch):
     assert snapshot(out) == before
 
 
-@pytest.mark.parametrize("command, step", [("sim", 3), ("compare", 8), ("char", 2), ("datasheet", 7)])
+@pytest.mark.parametrize("command, step", [("sim", 3), ("compare", 8), ("datasheet", 7)])
 def test_not_built_yet(command, step, capsys):
     assert main([command, "pulldown", "--cell", "elm_pd2dio_x8"]) == 2
     assert one_line(capsys) == f"elm {command}: not built yet (plan step {step})"

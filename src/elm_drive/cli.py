@@ -17,7 +17,6 @@ from pathlib import Path
 NOT_BUILT = {
     "sim": (3, "run one bench at one corner, temperature and load"),
     "compare": (8, "compare pull-down designs over loads and corners (the paper's Table 1)"),
-    "char": (2, "characterise a cell into Liberty per corner"),
     "datasheet": (7, "write a cell's datasheet from elm's own measured tables"),
 }
 
@@ -40,6 +39,13 @@ def _parser() -> argparse.ArgumentParser:
     b.add_argument("--out", required=True, metavar="DIR", help="the build folder, for example build")
     c = sub.add_parser("check", help="signoff run signoff/elm.toml -D out=DIR --only drawn")
     c.add_argument("out", metavar="DIR")
+    h = sub.add_parser("char", help="characterise cells into DIR/lib/elm_drive__CORNER.lib and DIR/verilog/CELL.v")
+    h.add_argument("--cell", required=True, metavar="CELL", help="cells, with commas between them")
+    h.add_argument("--corners", required=True, metavar="CORNERS", help="corners of signoff/corners-full.toml, "
+                   "with commas between them, for example tt,ss")
+    h.add_argument("--out", default="build", metavar="DIR", help="the build folder (default build)")
+    h.add_argument("--jobs", type=int, default=os.cpu_count() or 1, metavar="N",
+                   help="ngspice runs at once (default: every core)")
     for name, (step, about) in NOT_BUILT.items():
         sub.add_parser(name, help=f"{about} (not built yet: plan step {step})")
     return p
@@ -56,6 +62,8 @@ def main(argv: list[str] | None = None) -> int:
             return build(args.cells, args.set, args.out)
         if args.command == "check":
             return check(args.out)
+        if args.command == "char":
+            return char(args.cell, args.corners, args.out, args.jobs)
         if args.command in NOT_BUILT:
             print(f"elm {args.command}: not built yet (plan step {NOT_BUILT[args.command][0]})", file=sys.stderr)
             return 2
@@ -188,6 +196,37 @@ def check(out: str) -> int:
     cmd = ["signoff", "run", "signoff/elm.toml", "-D", f"out={arg}", "--only", "drawn"]
     print("elm check: " + " ".join(cmd), flush=True)
     return subprocess.call(cmd, cwd=top)
+
+
+# ---- elm char -----------------------------------------------------------------------------------
+
+def _names(text: str) -> list[str]:
+    return [word.strip() for word in text.split(",") if word.strip()]
+
+
+def char(cells: str, corners: str, out: str, jobs: int) -> int:
+    from . import char as characterisation
+    from . import kit
+    from .paths import RootError, root
+
+    start = time.monotonic()
+    if jobs < 1:
+        raise BadInput("elm char: --jobs must be 1 or more")
+    try:
+        request = characterisation.check_request(_names(cells), _names(corners), Path(out), root())
+    except (characterisation.CharError, kit.KitError, RootError) as e:
+        raise BadInput(f"elm char: {e}") from None
+
+    try:
+        written = characterisation.characterise(request, jobs)
+    except (characterisation.CharError, kit.KitError) as e:
+        print(f"elm char: FAILED: {e}", file=sys.stderr)
+        print(f"elm char: nothing written into {out} ({time.monotonic() - start:.0f} s)", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"elm char: wrote {path}")
+    print(f"elm char: wall time {time.monotonic() - start:.0f} s")
+    return 0
 
 
 if __name__ == "__main__":

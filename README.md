@@ -7,10 +7,12 @@ circuit" (IBM J. Res. Develop., 1995), re-sized for this process and measured af
 ## Set up and test a fresh machine
 
     make build    # the main job: .venv, the package, then elm build --set core and --set devices into build/
-    make test     # the tests, as CI runs them: build, signoff extract, pytest, signoff run whole
+    make test     # the tests, as CI runs them: build, signoff extract, elm char, pytest, signoff run whole
 
-`make check` runs `elm check build` (signoff's drawn checks only), `make views` copies build/lef/*.lef
-into lef/ for commit, and `make corners` runs signoff at every corner of signoff/corners-full.toml.
+`make check` runs `elm check build` (signoff's drawn checks only). `make views` copies build/lef/*.lef
+into lef/, the Liberty of CI's corners (tt, ss) into lib/ and build/verilog/*.v into verilog/ for
+commit. `make corners` characterises every corner of signoff/corners-full.toml and runs signoff there.
+`make test JOBS=3` limits elm char to three ngspice runs at once.
 `make levelup` compares elm_ls12_33 with the kit's sg13g2_LevelUp on the extracted netlist and writes
 build/study/levelup.md. Each step prints its wall time, and the measured ones are kept in "Time
 budget" in doc/.
@@ -19,9 +21,15 @@ The command line, once `make build` has made .venv:
 
     .venv/bin/elm build --set core --out build      # or --set central, --set devices, or cell names
     .venv/bin/elm check build                       # signoff run signoff/elm.toml -D out=build --only drawn
+    .venv/bin/elm char --cell elm_ls12_33 --corners tt,ss --out build
 
-`elm sim`, `elm compare`, `elm char` and `elm datasheet` are named but not built yet; each says at
-which step of the plan it comes.
+`elm char` characterises a cell on the netlist that `signoff extract signoff/elm.toml` writes
+(build/extracted/CELL.spice), so run that first. It writes OUT/lib/elm_drive__CORNER.lib for each
+corner and OUT/verilog/CELL.v, whose specify delays come from the tt Liberty. The grid, the thresholds
+and the definitions of energy and capacitance are stated at the top of every Liberty file.
+
+`elm sim`, `elm compare` and `elm datasheet` are named but not built yet; each says at which step of
+the plan it comes.
 
 ## Tools it needs
 
@@ -30,8 +38,8 @@ which step of the plan it comes.
 | signoff | the project's sign-off: `signoff run signoff/elm.toml` judges DRC, LVS, extraction, LEF and the specification. Only its last line **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending, with its reason. |
 | KLayout (0.30) | the kit's DRC deck; the Python package klayout draws the cells |
 | Magic, Netgen | extraction and LVS, run by signoff |
-| ngspice | the benches, run by signoff |
-| Python 3.11 | the package elm_drive; pip installs klayout, numpy and pytest into .venv |
+| ngspice | the benches, run by signoff, and `elm char` |
+| Python 3.11 | the package elm_drive; pip installs klayout, numpy, liberty-parser and pytest into .venv |
 | IHP SG13G2 | the process kit, found as $PDK_ROOT/ihp-sg13g2 |
 
 The plan also names matplotlib; it is not needed yet and joins the dependencies with `elm sim` and
@@ -41,12 +49,12 @@ The plan also names matplotlib; it is not needed yet and joins the dependencies 
 
 | path | what |
 |---|---|
-| src/elm_drive/ | the package: kit.py (kit paths, layers, IO LEF), rules.py (rule values by kit rule name), pcells/ (device and circuit PCells), catalogue.py (cells, sets, pins, the KLayout library), schematic.py (sizes from cells/), views/lef.py, cli.py (`elm`), study/levelup.py (`make levelup`) |
+| src/elm_drive/ | the package: kit.py (kit paths, layers, IO LEF), rules.py (rule values by kit rule name), pcells/ (device and circuit PCells), catalogue.py (cells, sets, pins, the KLayout library), schematic.py (sizes from cells/), char.py (`elm char`), sim/ngspice.py (one ngspice run), views/lef.py, liberty.py and verilog.py, cli.py (`elm`), study/levelup.py (`make levelup`) |
 | cells/ | hand-written schematics, CELL.spice: each cell's specification |
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | signoff's configurations (elm.toml, devices.toml), the specification (elm.limits.toml), corners, and pending |
 | tests/ | pytest; tests/cases holds inputs the project writes, tests/fixtures files taken from elsewhere |
-| lef/ | committed LEF views (`make views`) |
+| lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views (`make views`) |
 | doc/ | budget.md (measured times against the plan's budget) and design_review.rst (every review case with its severity, its fix and the test that covers it) |
 | .ci/run | CI: installs what it uses, then `make test` |
 | build/ | what make builds (GDS, LEF, signoff's reports); never committed |
