@@ -4,7 +4,8 @@ from __future__ import annotations
 import klayout.db as db
 import pytest
 
-from elm_drive.pcells.devices import draw_mos, draw_stack, draw_tap
+from elm_drive import rules as R
+from elm_drive.pcells.devices import draw_mos, draw_series, draw_stack, draw_tap
 from elm_drive.pcells.geometry import ParamError
 
 
@@ -93,3 +94,63 @@ def test_via_stack_order():
         draw_stack(*_cell(), "Metal2", "Metal2", 2.0, 2.0)
     with pytest.raises(ParamError, match="among"):
         draw_stack(*_cell(), "Metal1", "Metal9", 2.0, 2.0)
+
+
+def series(kind="hv", mtype="pmos", w=0.3, l=10.0, gates=2, gate_at=None):
+    layout, cell = _cell()
+    terms = draw_series(layout, cell, kind, mtype, w, l, gates, gate_at=gate_at)
+    return layout, cell, terms
+
+
+def test_series_length():
+    assert _activ(*series(l=10.0)[:2])
+    with pytest.raises(ParamError, match="over the maximum"):
+        series(l=10.005)
+    assert _activ(*series(l=0.45)[:2])
+    with pytest.raises(ParamError, match="under the hv minimum"):
+        series(l=0.445)
+
+
+def test_series_width():
+    assert _activ(*series(w=0.30)[:2])
+    with pytest.raises(ParamError, match="finger width"):
+        series(w=0.295)
+
+
+def test_series_gates():
+    assert _activ(*series(gates=1)[:2])
+    assert _activ(*series(l=0.45, gates=R.MOS_NF_MAX)[:2])
+    with pytest.raises(ParamError, match="gates"):
+        series(gates=0)
+    with pytest.raises(ParamError, match="gates"):
+        series(l=0.45, gates=R.MOS_NF_MAX + 1)
+
+
+def test_series_contacts_only_at_the_ends():
+    layout, cell, terms = series(gates=3)
+    activ = db.Region(cell.shapes(layout.layer(1, 0)))
+    on_activ = db.Region(cell.shapes(layout.layer(6, 0))) & activ
+    assert on_activ.count() == 2
+    xs = sorted(c.bbox().left for c in on_activ.each())
+    assert xs[0] < terms.boxes["S"].right and xs[1] > terms.boxes["D"].left
+
+
+@pytest.mark.parametrize("kind, space", [("hv", R.GAT_B1), ("lv", R.GAT_B)])
+def test_series_gate_space(kind, space):
+    layout, cell, _ = series(kind=kind, l=0.45 if kind == "hv" else 0.13, gates=3)
+    activ = db.Region(cell.shapes(layout.layer(1, 0)))
+    gates = sorted((g.bbox() for g in (db.Region(cell.shapes(layout.layer(5, 0))) & activ).each()),
+                   key=lambda b: b.left)
+    assert len(gates) == 3
+    assert {b.left - a.right for a, b in zip(gates, gates[1:])} == {round(space * 1000)}
+
+
+def test_series_gate_contact_on_the_bar():
+    # the bar runs from the first gate's left edge (0.34 um) to the last gate's right edge
+    low, high = 0.34 + R.CNT_D + R.CNT_A / 2, 0.34 + 2 * 10.0 + R.GAT_B1 - R.CNT_D - R.CNT_A / 2
+    for at in (low, high):
+        layout, cell, terms = series(gate_at=at)
+        assert terms.boxes["G"].center().x == round(at * 1000)
+    for at in (low - 0.005, high + 0.005):
+        with pytest.raises(ParamError, match="off the poly bar"):
+            series(gate_at=at)

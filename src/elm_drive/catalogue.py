@@ -13,9 +13,9 @@ from typing import Callable
 
 import klayout.db as db
 
-from .pcells.circuits import CIRCUIT_CELLS
+from .pcells.circuits import CIRCUIT_CELLS, LevelShifter
 from .pcells.devcells import DEVICE_CELLS
-from .pcells.devices import GuardRing, Mos, Tap, ViaStack
+from .pcells.devices import GuardRing, Mos, Series, Tap, ViaStack
 
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
 USES = ("SIGNAL", "POWER", "GROUND")
@@ -114,13 +114,14 @@ devices = SETS["devices"]
 # ---- the KLayout library ------------------------------------------------------------------------
 
 LIBRARY = "elm_drive"
-PCELLS = {"Mos": Mos, "Tap": Tap, "GuardRing": GuardRing, "ViaStack": ViaStack}
+PCELLS = {"Mos": Mos, "Series": Series, "Tap": Tap, "GuardRing": GuardRing, "ViaStack": ViaStack,
+          "LevelShifter": LevelShifter}
 
 
 class _Library(db.Library):
     def __init__(self):
         super().__init__()
-        self.description = "elm-drive device PCells for IHP SG13G2"
+        self.description = "elm-drive device and circuit PCells for IHP SG13G2"
         self.layout().dbu = 0.001
         for name, pcell in PCELLS.items():
             self.layout().register_pcell(name, pcell())
@@ -128,6 +129,6 @@ class _Library(db.Library):
 
 
 def register_library() -> db.Library:
-    """The KLayout library 'elm_drive' with the device PCells; registered once per process."""
+    """The KLayout library 'elm_drive' with the device and circuit PCells; registered once per process."""
     lib = db.Library.library_by_name(LIBRARY)
     return lib if lib is not None else _Library()

@@ -14,6 +14,8 @@ ACT_B = 0.21  # Act.b   min Activ space
 # ThickGateOx (hv devices)
 TGO_A = 0.27  # TGO.a   min ThickGateOx extension over Activ
 TGO_C = 0.34  # TGO.c   min ThickGateOx extension over GatPoly over Activ (taken on the gate ends)
+TGO_B = 0.27  # TGO.b   min ThickGateOx space to Activ outside it
+TGO_D = 0.34  # TGO.d   min ThickGateOx space to GatPoly over Activ outside it
 TGO_F = 0.86  # TGO.f   min ThickGateOx width
 
 # GatPoly
@@ -21,6 +23,7 @@ GAT_A = 0.13  # Gat.a   min GatPoly width (lv channel length)
 GAT_A3 = 0.45  # Gat.a3  min GatPoly width for an hv nMOS channel
 GAT_A4 = 0.40  # Gat.a4  min GatPoly width for an hv pMOS channel
 GAT_B = 0.18  # Gat.b   min GatPoly space
+GAT_B1 = 0.25  # Gat.b1  min space between unrelated 3.3 V GatPoly over Activ (series gates on one strip)
 GAT_C = 0.18  # Gat.c   min GatPoly extension over Activ (end cap)
 GAT_D = 0.07  # Gat.d   min GatPoly space to Activ
 GAT_E = 0.09  # Gat.e   min GatPoly area (um2)

@@ -1,4 +1,4 @@
-"""Device PCells: Mos, Tap, GuardRing, ViaStack, drawn from the kit's layers by name.
+"""Device PCells: Mos, Series, Tap, GuardRing, ViaStack, drawn from the kit's layers by name.
 
 Each has a plain drawing function (used by the circuit PCells and `elm build`, so a bad parameter
 raises ParamError at once) and a klayout.db PCellDeclarationHelper wrapper for the elm_drive library.
@@ -27,6 +27,8 @@ from .geometry import ParamError, box, cut_array, du, du_up, layer
 BUS_W = 0.30
 POLY_BAR_H = R.CNT_A + 2 * R.CNT_D  # 0.30 um: one contact row in GatPoly
 GATE_CONT_X = 0.20  # gate contact's right edge left of Activ, so that its Metal1 clears the S bus by M1.b
+GATE_PAD_W = 0.40  # Metal1 over a series stack's gate contact: room for a Via1 along the bar
+END_PAD_REACH = 0.19  # a series stack's end pad past its contact, outward, for M1.d's area
 
 
 @dataclass
@@ -139,6 +141,87 @@ def draw_mos(layout: db.Layout, cell: db.Cell, kind: str, mtype: str, w: float, 
     outline = outline + fe + g_m1 + s_bus + d_bus
     return Terminals({"G": g_m1.transformed(t), "S": s_bus.transformed(t), "D": d_bus.transformed(t)},
                      outline.transformed(t))
+
+
+def check_series(kind: str, mtype: str, w: float, l: float, gates: int) -> float:
+    """Refuses a series stack outside the kit's range; returns the strip width in um."""
+    if not isinstance(gates, int) or gates < 1 or gates > R.MOS_NF_MAX:
+        raise ParamError(f"Series gates must be a whole number from 1 to {R.MOS_NF_MAX}, not {gates!r}")
+    return check_mos(kind, mtype, w, l, 1)
+
+
+def draw_series(layout: db.Layout, cell: db.Cell, kind: str, mtype: str, w: float, l: float, gates: int,
+                origin: tuple[int, int] = (0, 0), gate_at: float | None = None,
+                well: bool = True) -> Terminals:
+    """Draws MOS in series on one Activ strip w um high, contacted only at its two ends. The lower
+    left of Activ sits at origin (dbu). Every gate hangs from one poly bar under the strip, with a
+    single contact gate_at um from the strip's left end (default: its middle).
+    Returns S (left end), D (right end) and G on Metal1, and the bounding box."""
+    check_series(kind, mtype, w, l, gates)
+    ox, oy = origin
+    t = db.Trans(ox, oy)
+    put = lambda name, b: box(cell, layout, name, b.transformed(t))  # noqa: E731
+    wf, gl, cnt, gext = du(w), du(l), du(R.CNT_A), du(R.GAT_C)
+    end = du(R.CNT_C + R.CNT_A + R.CNT_F)
+    gap = du(R.GAT_B1 if kind == "hv" else R.GAT_B)
+    width = 2 * end + gates * gl + (gates - 1) * gap
+
+    # strip and its end contacts
+    put("Activ", db.Box(0, 0, width, wf))
+    ys = cut_array(wf, cnt, du(R.CNT_B), du(R.CNT_C))
+    cols = (du(R.CNT_C), width - du(R.CNT_C) - cnt)
+    for x in cols:
+        for y in ys:
+            put("Cont", db.Box(x, y, x + cnt, y + cnt))
+
+    # gates and the bar below the strip
+    bar_top = -gext
+    bar_bot = bar_top - du(POLY_BAR_H)
+    lefts = [end + i * (gl + gap) for i in range(gates)]
+    for x in lefts:
+        put("GatPoly", db.Box(x, bar_bot, x + gl, wf + gext))
+    put("GatPoly", db.Box(lefts[0], bar_bot, lefts[-1] + gl, bar_top))
+
+    # gate contact on the bar
+    half = cnt // 2
+    if gate_at is None:
+        centre = width // 2
+    else:
+        centre = du(gate_at)
+        low, high = lefts[0] + du(R.CNT_D) + half, lefts[-1] + gl - du(R.CNT_D) - half
+        if not low <= centre <= high:
+            raise ParamError(f"Series gate contact at {gate_at:g} um lies off the poly bar "
+                             f"({low / 1000:g} to {high / 1000:g} um from the strip's left end)")
+    gc = db.Box(centre - half, bar_bot + du(R.CNT_D), centre + half, bar_bot + du(R.CNT_D) + cnt)
+    put("Cont", gc)
+    m1e = du(R.M1_C1)
+    pad_w = du(GATE_PAD_W)
+    g_m1 = put("Metal1", _m1_area(db.Box(centre - pad_w // 2, gc.bottom - m1e, centre + pad_w // 2,
+                                         gc.top + m1e)))
+
+    # end pads reach outward past Activ, to keep clear of the bar and the gates
+    low_y, high_y = ys[0] - m1e, ys[-1] + cnt + m1e
+    reach = du(END_PAD_REACH)
+    s_m1 = put("Metal1", _m1_area(db.Box(cols[0] - reach, low_y, cols[0] + cnt + m1e, high_y)))
+    d_m1 = put("Metal1", _m1_area(db.Box(cols[1] - m1e, low_y, cols[1] + cnt + reach, high_y)))
+
+    # implant, well and thick oxide
+    fe = db.Box(0, bar_bot, width, wf + gext)
+    outline = fe
+    if mtype == "pmos":
+        top = max(gext + du(R.PSD_C), du(R.PSD_I1 if kind == "hv" else R.PSD_I))
+        outline = outline + put("pSD", db.Box(-du(R.PSD_C), bar_bot - du(R.PSD_C), width + du(R.PSD_C),
+                                               wf + top)).transformed(t.inverted())
+    if mtype == "pmos" and well:
+        enc = du(R.NW_C1 if kind == "hv" else R.NW_C)
+        nw = db.Box(0, 0, width, wf).enlarged(enc, enc) + fe.enlarged(du(R.NW_C), du(R.NW_C))
+        outline = outline + put("NWell", nw).transformed(t.inverted())
+    if kind == "hv":
+        tgo = fe.enlarged(du_up(R.TGO_C), du_up(R.TGO_C))
+        if mtype == "pmos" and well:
+            tgo = tgo + nw
+        outline = outline + put("ThickGateOx", tgo).transformed(t.inverted())
+    return Terminals({"S": s_m1, "D": d_m1, "G": g_m1}, outline.transformed(t) + s_m1 + d_m1)
 
 
 def check_tap(ttype: str, kind: str, w: float, h: float) -> None:
@@ -300,6 +383,24 @@ class Mos(db.PCellDeclarationHelper):
 
     def produce_impl(self):
         draw_mos(self.layout, self.cell, self.kind, self.mtype, self.w, self.l, self.nf)
+
+
+class Series(db.PCellDeclarationHelper):
+    """sg13_lv or sg13_hv MOS in series on one strip, w um wide, each gate l um long."""
+
+    def __init__(self):
+        super().__init__()
+        self.param("kind", self.TypeString, "lv or hv", default="hv")
+        self.param("mtype", self.TypeString, "nmos or pmos", default="pmos")
+        self.param("w", self.TypeDouble, "width (um)", default=0.3)
+        self.param("l", self.TypeDouble, "length of each gate (um)", default=10.0)
+        self.param("gates", self.TypeInt, "gates", default=2)
+
+    def display_text_impl(self):
+        return f"Series {self.gates} x sg13_{self.kind}_{self.mtype} w={self.w:g} l={self.l:g}"
+
+    def produce_impl(self):
+        draw_series(self.layout, self.cell, self.kind, self.mtype, self.w, self.l, self.gates)
 
 
 class Tap(db.PCellDeclarationHelper):
