@@ -14,8 +14,6 @@ ACT_B = 0.21  # Act.b   min Activ space
 # ThickGateOx (hv devices)
 TGO_A = 0.27  # TGO.a   min ThickGateOx extension over Activ
 TGO_C = 0.34  # TGO.c   min ThickGateOx extension over GatPoly over Activ (taken on the gate ends)
-TGO_B = 0.27  # TGO.b   min ThickGateOx space to Activ outside it
-TGO_D = 0.34  # TGO.d   min ThickGateOx space to GatPoly over Activ outside it
 TGO_F = 0.86  # TGO.f   min ThickGateOx width
 
 # GatPoly
