@@ -21,6 +21,7 @@ GAT_A = 0.13  # Gat.a   min GatPoly width (lv channel length)
 GAT_A3 = 0.45  # Gat.a3  min GatPoly width for an hv nMOS channel
 GAT_A4 = 0.40  # Gat.a4  min GatPoly width for an hv pMOS channel
 GAT_B = 0.18  # Gat.b   min GatPoly space
+GAT_B1 = 0.25  # Gat.b1  min space between unrelated 3.3 V GatPoly over Activ (series gates on one strip)
 GAT_C = 0.18  # Gat.c   min GatPoly extension over Activ (end cap)
 GAT_D = 0.07  # Gat.d   min GatPoly space to Activ
 GAT_E = 0.09  # Gat.e   min GatPoly area (um2)
