@@ -13,9 +13,7 @@ timed = start=$$(date +%s); status=0; $(2) || status=$$?; \
 # elm char's runs at once; empty for every core
 JOBS ?=
 CHAR = $(ELM) char $(if $(JOBS),--jobs $(JOBS))
-CI_CORNERS = tt ss
 FULL_CORNERS = $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' signoff/corners-full.toml | paste -sd, -)
-comma = ,
 
 .PHONY: build test check views corners levelup
 
@@ -32,7 +30,7 @@ build: $(VENV)/.installed
 test: build
 	@$(call timed,signoff extract elm,signoff extract signoff/elm.toml)
 	@$(call timed,signoff extract devices,signoff extract signoff/devices.toml)
-	@$(call timed,elm char,$(CHAR) --cell elm_ls12_33 --corners $(subst $() ,$(comma),$(CI_CORNERS)) --out build)
+	@$(call timed,elm char,$(CHAR) --cell elm_ls12_33 --corners $(FULL_CORNERS) --out build)
 	@$(call timed,pytest,$(VENV)/bin/pytest -q)
 	@echo "---- signoff/pending ----"; \
 	  if [ -f signoff/pending ]; then cat signoff/pending; else echo "(no signoff/pending file)"; fi
@@ -44,11 +42,10 @@ test: build
 check: build
 	@$(call timed,elm check,$(ELM) check build)
 
-# Only CI's corners go into lib/: [[rebuilt]] holds lib/ equal to what CI builds, file for file.
 views: build
 	mkdir -p lef lib verilog
 	cp build/lef/*.lef lef/
-	cp $(foreach c,$(CI_CORNERS),build/lib/elm_drive__$(c).lib) lib/
+	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
 corners: build

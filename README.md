@@ -9,9 +9,10 @@ circuit" (IBM J. Res. Develop., 1995), re-sized for this process and measured af
     make build    # the main job: .venv, the package, then elm build --set core and --set devices into build/
     make test     # the tests, as CI runs them: build, signoff extract, elm char, pytest, signoff run whole
 
-`make check` runs `elm check build` (signoff's drawn checks only). `make views` copies build/lef/*.lef
-into lef/, the Liberty of CI's corners (tt, ss) into lib/ and build/verilog/*.v into verilog/ for
-commit. `make corners` characterises every corner of signoff/corners-full.toml and runs signoff there.
+`make test` characterises elm_ls12_33 at all ten corners of signoff/corners-full.toml, and signoff
+judges the Liberty of tt and ss. `make check` runs `elm check build` (signoff's drawn checks only).
+`make views` copies build/lef/*.lef into lef/, build/lib/*.lib into lib/ and build/verilog/*.v into
+verilog/ for commit. `make corners` runs signoff at every corner of signoff/corners-full.toml.
 `make test JOBS=3` limits elm char to three ngspice runs at once.
 `make levelup` compares elm_ls12_33 with the kit's sg13g2_LevelUp on the extracted netlist and writes
 build/study/levelup.md. Each step prints its wall time, and the measured ones are kept in "Time
