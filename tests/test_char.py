@@ -10,6 +10,8 @@ from elm_drive import char, paths
 from elm_drive.cli import main
 from elm_drive.sim import ngspice
 
+from conftest import SENTINEL, one_line, seeded_out, snapshot
+
 CASES = Path(__file__).parent / "cases" / "char"
 ROOT = Path(__file__).resolve().parents[1]
 TT = char.Corner("tt", "tt", 1.2, 25.0, {"vddio": 3.3})
@@ -166,30 +168,9 @@ def test_a_crossing_just_past_the_window_fails(monkeypatch, tmp_path):
 
 # ---- bad input ------------------------------------------------------------------------------------
 
-SENTINEL = b"a file that was in OUT before the run\n"
-
-
-def snapshot(folder: Path) -> dict[str, bytes]:
-    return {str(p.relative_to(folder)): p.read_bytes() for p in sorted(folder.rglob("*")) if p.is_file()}
-
-
 @pytest.fixture
 def out(tmp_path):
-    folder = tmp_path / "out"
-    (folder / "lib").mkdir(parents=True)
-    (folder / "lib" / "elm_drive__tt.lib").write_bytes(SENTINEL)
-    (folder / "verilog").mkdir()
-    (folder / "verilog" / "elm_ls12_33.v").write_bytes(SENTINEL)
-    return folder
-
-
-def one_line(capsys) -> str:
-    captured = capsys.readouterr()
-    lines = captured.err.strip().splitlines()
-    assert len(lines) == 1, captured.err
-    assert not captured.out.strip(), captured.out
-    print(lines[0])
-    return lines[0]
+    return seeded_out(tmp_path, "lib/elm_drive__tt.lib", "verilog/elm_ls12_33.v")
 
 
 @pytest.mark.parametrize("cell, corners, message", [
@@ -235,9 +216,7 @@ def test_missing_kit_exits_2(out, capsys, monkeypatch, tmp_path):
 def test_a_whole_run_writes_every_view_at_once(monkeypatch, tmp_path):
     monkeypatch.setitem(char.RECIPES, "delay_line", DELAY_LINE)
     corner = char.Corner("tt", "tt", 1.2, 25.0, {"td": 0.25e-9})
-    out = tmp_path / "out"
-    (out / "lib").mkdir(parents=True)
-    (out / "lib" / "elm_drive__ss.lib").write_bytes(SENTINEL)
+    out = seeded_out(tmp_path, "lib/elm_drive__ss.lib")
     request = char.Request(["delay_line"], [corner], out, {"delay_line": CASES / "delay_line.spice"},
                            {"delay_line": ["A", "Y", "VDD", "VSS"]}, {"delay_line": 2.5})
     lines = []

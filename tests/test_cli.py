@@ -11,28 +11,12 @@ import pytest
 from elm_drive import catalogue
 from elm_drive.cli import main
 
-SENTINEL = b"a file that was in OUT before the run\n"
-
-
-def snapshot(folder: Path) -> dict[str, bytes]:
-    return {str(p.relative_to(folder)): p.read_bytes() for p in sorted(folder.rglob("*")) if p.is_file()}
+from conftest import one_line, seeded_out, snapshot
 
 
 @pytest.fixture
 def out(tmp_path):
-    folder = tmp_path / "out"
-    (folder / "gds").mkdir(parents=True)
-    (folder / "gds" / "elm_nwbias.gds").write_bytes(SENTINEL)
-    (folder / "keep.txt").write_bytes(SENTINEL)
-    return folder
-
-
-def one_line(capsys) -> str:
-    captured = capsys.readouterr()
-    lines = captured.err.strip().splitlines()
-    assert len(lines) == 1, captured.err
-    assert not captured.out.strip(), captured.out
-    return lines[0]
+    return seeded_out(tmp_path, "gds/elm_nwbias.gds", "keep.txt")
 
 
 def test_unknown_cell(out, capsys):
