@@ -5,50 +5,13 @@ from pathlib import Path
 
 import pytest
 
+from elm_drive.sim import ngspice
 from elm_drive.study import levelup
 from elm_drive.study.levelup import MissingInput, Result, StudyError
 
+from conftest import one_line
+
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases" / "levelup"
-
-
-# ngspice output
-
-def test_read_output():
-    figures = levelup.read_output(CASES / "ok.out")
-    assert figures == {"iq_low_a": 1.18796e-12, "iq_high_a": 5.75262e-13, "delay_rise_s": 5.85365e-10,
-                       "delay_fall_s": 6.73749e-10, "out_after_v": 3.3}
-
-
-def test_missing_output(tmp_path):
-    with pytest.raises(StudyError, match="no ngspice output"):
-        levelup.read_output(tmp_path / "ngspice.out")
-
-
-def test_empty_output(tmp_path):
-    (tmp_path / "ngspice.out").write_text("")
-    with pytest.raises(StudyError, match="iq_low_a, iq_high_a, delay_rise_s, delay_fall_s, out_after_v missing"):
-        levelup.read_output(tmp_path / "ngspice.out")
-
-
-def test_output_cut_short():
-    with pytest.raises(StudyError, match="delay_rise_s, delay_fall_s, out_after_v missing"):
-        levelup.read_output(CASES / "cut_short.out")
-
-
-def test_failed_measure():
-    with pytest.raises(StudyError, match="delay_rise_s = '' .* is no number"):
-        levelup.read_output(CASES / "meas_failed.out")
-
-
-def test_garbled_value():
-    with pytest.raises(StudyError, match="iq_high_a = '5.7526x-13' .* is no number"):
-        levelup.read_output(CASES / "garbled_value.out")
-
-
-def test_printed_twice():
-    with pytest.raises(StudyError, match="out_after_v is printed twice"):
-        levelup.read_output(CASES / "printed_twice.out")
 
 
 # quiescent current: the larger of input low and input high
@@ -88,14 +51,6 @@ def test_lef_size(tmp_path):
 
 # missing inputs: one line, exit status 2
 
-def one_line(capsys) -> str:
-    captured = capsys.readouterr()
-    lines = captured.err.strip().splitlines()
-    assert len(lines) == 1, captured.err
-    assert not captured.out.strip(), captured.out
-    return lines[0]
-
-
 def test_no_extracted_netlist(tmp_path, capsys):
     assert levelup.main(["--out", str(tmp_path)]) == 2
     assert "no extracted netlist" in one_line(capsys)
@@ -120,6 +75,18 @@ def test_kit_missing(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     assert levelup.main(["--out", str(tmp_path)]) == 2
     assert "ihp-sg13g2" in one_line(capsys)
+
+
+# a failed run: one line, exit status 1
+
+def test_a_failed_run_exits_1(tmp_path, capsys, monkeypatch):
+    def failed(deck, folder, names):
+        raise ngspice.SimError(f"{folder.name}: ngspice exited with status 1")
+
+    monkeypatch.setattr(ngspice, "run", failed)
+    assert levelup.main(["--out", str(tmp_path), "--schematic"]) == 1
+    assert "ngspice exited with status 1" in one_line(capsys)
+    assert not (tmp_path / "study" / "levelup.md").exists()
 
 
 def test_stand_in_allows_no_lef(tmp_path):

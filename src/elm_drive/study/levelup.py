@@ -2,11 +2,8 @@
 from __future__ import annotations
 
 import argparse
-import math
-import os
 import re
 import shutil
-import subprocess
 import sys
 import textwrap
 import time
@@ -16,6 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit, paths
+from ..sim import ngspice
 
 CELL = "elm_ls12_33"
 KIT_CELL = "sg13g2_LevelUp"
@@ -30,7 +28,7 @@ SETTLE_US = 10
 
 
 class StudyError(Exception):
-    """A run that cannot be read; exit status 1."""
+    """A LEF view or GDS that cannot be read; exit status 1."""
 
 
 class MissingInput(StudyError):
@@ -52,7 +50,6 @@ class Inputs:
     lef: Path | None
     kit_netlist: Path
     kit_gds: Path
-    spiceinit: Path
 
 
 @dataclass(frozen=True)
@@ -143,46 +140,8 @@ def deck(cell: str, netlist: Path, corner: Corner) -> str:
     return "\n".join(lines) + "\n"
 
 
-def read_output(path: Path, names=FIGURES) -> dict[str, float]:
-    if not path.is_file():
-        raise StudyError(f"levelup: no ngspice output {path}")
-    found: dict[str, float] = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(.*?)\s*", line)
-        if not match or match.group(1) not in names:
-            continue
-        name, value = match.groups()
-        if name in found:
-            raise StudyError(f"levelup: {name} is printed twice in {path}")
-        try:
-            number = float(value)
-        except ValueError:
-            raise StudyError(f"levelup: {name} = {value!r} in {path} is no number") from None
-        if not math.isfinite(number):
-            raise StudyError(f"levelup: {name} = {value} in {path}")
-        found[name] = number
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise StudyError(f"levelup: {', '.join(missing)} missing from {path}")
-    return found
-
-
-def run(cell: str, netlist: Path, corner: Corner, inputs: Inputs, folder: Path) -> Result:
-    # Start from an empty folder so that no earlier output can be read
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(inputs.spiceinit.read_text() + "\nset num_threads=1\n")
-    (folder / "bench.sp").write_text(deck(cell, netlist, corner))
-
-    environment = dict(os.environ, PDK=kit.KIT)
-    with open(folder / "ngspice.out", "w") as output:
-        status = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, env=environment,
-                                stdout=output, stderr=subprocess.STDOUT).returncode
-    if status != 0:
-        raise StudyError(f"levelup: ngspice exited with status {status} in {folder}")
-
-    figures = read_output(folder / "ngspice.out")
+def run(cell: str, netlist: Path, corner: Corner, folder: Path) -> Result:
+    figures = ngspice.run(deck(cell, netlist, corner), folder, list(FIGURES))
     return Result(cell, corner.name, figures["delay_rise_s"], figures["delay_fall_s"],
                   quiescent(figures["iq_low_a"], figures["iq_high_a"]), figures["out_after_v"])
 
@@ -220,10 +179,13 @@ def find_inputs(out: Path, stand_in: bool) -> Inputs:
     io = kit_dir / "libs.ref" / "sg13g2_io"
     kit_netlist = io / "spice" / "sg13g2_io.spi"
     kit_gds = io / "gds" / "sg13g2_io.gds"
-    spiceinit = kit_dir / "libs.tech" / "ngspice" / ".spiceinit"
-    for path in (kit_netlist, kit_gds, spiceinit):
+    for path in (kit_netlist, kit_gds):
         if not path.is_file():
             raise MissingInput(f"levelup: the kit has no {path.relative_to(kit_dir)}")
+    try:
+        ngspice.spiceinit()
+    except kit.KitError as error:
+        raise MissingInput(f"levelup: {error}") from None
     if f".subckt {KIT_CELL} ".lower() not in kit_netlist.read_text().lower():
         raise MissingInput(f"levelup: no subcircuit {KIT_CELL} in the kit's {kit_netlist.name}")
 
@@ -247,7 +209,7 @@ def find_inputs(out: Path, stand_in: bool) -> Inputs:
 
     if shutil.which("ngspice") is None:
         raise MissingInput("levelup: ngspice is not on PATH")
-    return Inputs(netlist.resolve(), lef, kit_netlist.resolve(), kit_gds, spiceinit)
+    return Inputs(netlist.resolve(), lef, kit_netlist.resolve(), kit_gds)
 
 
 # ---- the page -------------------------------------------------------------------------------------
@@ -361,7 +323,7 @@ def main(argv: list[str] | None = None) -> int:
         results: dict[tuple[str, str], Result] = {}
         started = time.monotonic()
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            futures = {pool.submit(run, cell, netlist, corner, inputs,
+            futures = {pool.submit(run, cell, netlist, corner,
                                    out / "study" / "levelup" / f"{cell}-{corner.name}"): (cell, corner.name)
                        for cell, netlist, corner in jobs}
             try:
@@ -379,6 +341,9 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     except StudyError as error:
         print(error, file=sys.stderr)
+        return 1
+    except ngspice.SimError as error:
+        print(f"levelup: {error}", file=sys.stderr)
         return 1
     except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
         print(f"levelup: {error!r}", file=sys.stderr)
