@@ -15,7 +15,7 @@ judges the Liberty of tt and ss. `make check` runs `elm check build` (signoff's 
 verilog/ for commit. `make corners` runs signoff at every corner of signoff/corners-full.toml.
 `make test JOBS=3` limits elm char to three ngspice runs at once.
 `make levelup` compares elm_ls12_33 with the kit's sg13g2_LevelUp on the extracted netlist and writes
-build/study/levelup.md. Each step prints its wall time, and the measured ones are kept in "Time
+build/study/levelup.md, which is committed as doc/levelup.md. Each step prints its wall time, and the measured ones are kept in "Time
 budget" in doc/.
 
 The command line, once `make build` has made .venv:
@@ -56,6 +56,6 @@ The plan also names matplotlib; it is not needed yet and joins the dependencies 
 | signoff/ | signoff's configurations (elm.toml, devices.toml), the specification (elm.limits.toml), corners, and pending |
 | tests/ | pytest; tests/cases holds inputs the project writes, tests/fixtures files taken from elsewhere |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views (`make views`) |
-| doc/ | budget.md (measured times against the plan's budget) and design_review.rst (every review case with its severity, its fix and the test that covers it) |
+| doc/ | budget.md (measured times against the plan's budget), design_review.rst (every review case with its severity, its fix and the test that covers it) and levelup.md (elm_ls12_33 beside sg13g2_LevelUp, from `make levelup`) |
 | .ci/run | CI: installs what it uses, then `make test` |
 | build/ | what make builds (GDS, LEF, signoff's reports); never committed |
