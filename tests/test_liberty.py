@@ -95,3 +95,10 @@ def test_verilog_delays_come_from_the_liberty(text):
     rise, fall = delay_s(i, j, "fall", "yb") * 1e9, delay_s(i, j, "rise", "yb") * 1e9
     assert f"(A => YB) = ({rise:.4f}, {fall:.4f});" in model
     assert "assign Y = A;" in model and "assign YB = ~A;" in model
+
+
+def test_leakage_states_in_a_fixed_order(text):
+    print("leakage states filed in the other order")
+    result = ls_result()
+    result.leakage = dict(reversed(list(result.leakage.items())))
+    assert liberty_text(TT, [result]) == text

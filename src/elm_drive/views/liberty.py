@@ -108,7 +108,8 @@ def library_group(corner: char.Corner, results: list[char.CellResult]) -> Group:
 
 def cell_group(result: char.CellResult) -> Group:
     recipe = result.recipe
-    leakage = {vector: watts * 1e9 for vector, watts in result.leakage.items()}
+    # Order the states by input vector: runs finish in any order
+    leakage = {vector: watts * 1e9 for vector, watts in sorted(result.leakage.items())}
     cell = Group("cell", [result.cell], attributes=[
         Attribute("area", round(result.area, 4)),
         Attribute("cell_leakage_power", float(f"{sum(leakage.values()) / len(leakage):.6g}")),
