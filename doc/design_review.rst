@@ -18,8 +18,8 @@ that a check could pass a broken cell. Medium means that a figure, a view or a b
 its limit. Low means that only the bookkeeping or the schedule is at stake.
 
 "Step N" is step N of the order of work ("elm-drive: architecture", section 9). A case that is
-not covered yet names the step that will cover it. The level shifter elm_ls12_33 is in progress
-in step 2, so its rows read "step 2" until its runs are in.
+not covered yet names the step that will cover it. The runs named below are those that closed
+step 2 (elm_ls12_33 and ``elm char``).
 
 The cases
 ---------
@@ -40,8 +40,10 @@ The cases
      - ``make test`` runs ``elm build``, ``signoff extract``, ``elm char``, pytest and then
        ``signoff run`` whole, in that order. Views are built into build/ and copied for commit
        by ``make views``.
-     - Extraction: ``make test`` runs ``signoff extract`` for elm and devices before pytest and
-       ``signoff run``, and .ci/run calls ``make test``. ``elm char``: step 2.
+     - ``make test`` runs ``signoff extract`` for elm and devices, then ``elm char`` on
+       elm_ls12_33's extracted netlist at all ten corners, then pytest and ``signoff run``, and
+       .ci/run calls ``make test``. signoff's rebuilt check holds lib/ and verilog/ equal to what
+       CI has just built.
    * - D2
      - The nwell row could not fail. A sweep of PAD to VDDIO + 0.3 V read exactly 0.3 V with
        NWB tied to VDDIO.
@@ -70,7 +72,8 @@ The cases
      - Low
      - Every such figure is clamped at 0 (max(0, ...)).
      - nwbias.deficit_v and nwbias_ramp.deficit_v are clamped in their decks, which
-       ``signoff run signoff/elm.toml`` runs. ls.hold_v: step 2. Overshoot and undershoot:
+       ``signoff run signoff/elm.toml`` runs, and so is ls_hold.hold_v in benches/ls_hold.sp
+       (tests/test_benches.py holds a level 1 mV under ground at 0). Overshoot and undershoot:
        steps 3 and 4.
    * - D6
      - With VDDIO up first, the level shifters were undefined. Their latches wake at random,
@@ -78,13 +81,16 @@ The cases
      - High
      - elm_ls12_33's hold is made certain by design (an active reset on loss of VDD). The rows
        powerup_hiz and powerup_supply run on elm_ocd_x8 with 30 mismatch samples at tt.
-     - ls_hold: step 2. powerup_hiz, powerup_supply and powerdown_hiz: not yet, step 7.
+     - ls_hold is met at tt and ss in ``signoff run signoff/elm.toml`` and at all ten corners
+       in ``make corners`` (worst 0.49 uV at ff_hot), including VDDIO rising while VDD is 0 V.
+       powerup_hiz, powerup_supply and powerdown_hiz: not yet, step 7.
    * - D7
      - No corner reached the level shifter's hardest flip (sf, VDD 1.08 V, VDDIO 3.6 V,
        -40 C), where the hv nMOS must beat the cross-coupled hv pMOS.
      - Medium
      - The corner ls_worst is added to the full corner set.
-     - Step 2.
+     - ``make corners``: elm_ls12_33's logic and arcs checks pass at ls_worst, and ls_iq is at
+       its worst there (0.355 uA).
    * - D8
      - A miss at the extended corners only could not stand in signoff/pending, because CI
        would have to remove the same row.
@@ -115,7 +121,9 @@ The cases
      - elm_ls12_33 has an active reset: a VDDIO-domain detector of VDD pulls Y low and YB high
        while VDD is below its range, from either state. The rows ls_hold and powerdown_hiz are
        written for both directions.
-     - Step 2. powerdown_hiz on the slice: not yet, step 7.
+     - ls_hold is met on the extracted cell at every corner, and the fault ls_no_reset, which
+       removes the detector and the reset, reads 3.3 V there and is caught in
+       ``signoff run signoff/elm.toml``. powerdown_hiz on the slice: not yet, step 7.
    * - Case 2
      - In high-Z every pull-up gate sits at VDDIO. When another driver takes PAD above VDDIO,
        the PAD-side pMOS turns on (388 uA at VDDIO 2.8 V, 63 mA at VDDIO 0 V). This is the
