@@ -91,4 +91,7 @@ all of it the detector's current from VDDIO. signoff's arcs check re-simulates t
 ss in CI and at all ten corners in `make corners`, and the Verilog model verilog/elm_ls12_33.v takes
 its specify delays from the tt Liberty at 0.3 ns and 20 fF.
 
-"elm_ls12_33 beside the kit's sg13g2_LevelUp" in doc/ compares the two cells on one bench.
+"elm_ls12_33 beside the kit's sg13g2_LevelUp" in doc/ compares the two cells on one bench. That
+bench is a second simulation of the delays, with a 100 ps ramp and only Y loaded. At tt it gives
+298 ps rise and 905 ps fall, against 293 ps and 895 ps in the Liberty at 0.05 ns and 20 fF, and its
+quiescent current (168 nA) equals ls_iq.
