@@ -122,7 +122,7 @@ def test_stand_in_page():
 
 def test_corners():
     corners = levelup.read_corners(ROOT / "signoff" / "corners-full.toml")
-    assert [(c.name, c.process, c.vdd, c.vddio, c.temp) for c in corners] == [
+    assert [(c.name, c.process, c.vdd, c.level("vddio"), c.temp) for c in corners] == [
         ("tt", "tt", 1.2, 3.3, 25), ("ss", "ss", 1.08, 3.0, 125), ("ls_worst", "sf", 1.08, 3.6, -40),
         ("ff_hot", "ff", 1.32, 3.6, 125)]
     with pytest.raises(MissingInput, match="corner nokit"):

@@ -14,8 +14,8 @@ Both cells run in one plain ngspice bench at each corner, with 20 fF from the ou
 elm_ls12_33, o of sg13g2_LevelUp). VSS and VSSIO are both at 0 V, because sg13g2_LevelUp has a
 single ground. elm_ls12_33 is simulated on the netlist that `signoff extract signoff/elm.toml`
 writes. sg13g2_LevelUp is simulated on its schematic in the kit's sg13g2_io SPICE netlist, which has
-no layout parasitics. The models are the kit's cornerMOShv.lib and cornerMOSlv.lib at the corner's
-process, and every run has its own folder and one ngspice thread.
+no layout parasitics. The models are the kit's corner libraries at the corner's process, as elm char
+includes them, and every run has its own folder and one ngspice thread.
 
 | figure | how it is measured |
 |---|---|
