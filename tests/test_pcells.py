@@ -1,12 +1,21 @@
 """Device PCell limits: a case just past each limit is refused, and the limit itself is drawn."""
 from __future__ import annotations
 
+import os
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
+from elm_drive import catalogue
 from elm_drive import rules as R
-from elm_drive.pcells.devices import draw_mos, draw_series, draw_stack, draw_tap
+from elm_drive.pcells.devcells import DEVICE_CELLS
+from elm_drive.pcells.devices import RES_LAYERS, draw_mos, draw_rppd, draw_series, draw_stack, draw_tap
 from elm_drive.pcells.geometry import ParamError
+from elm_drive.schematic import ports
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def _cell():
@@ -154,3 +163,106 @@ def test_series_gate_contact_on_the_bar():
     for at in (low - 0.005, high + 0.005):
         with pytest.raises(ParamError, match="off the poly bar"):
             series(gate_at=at)
+
+
+def rppd(w=0.5, l=17.0, b=0):
+    layout, cell = _cell()
+    terms = draw_rppd(layout, cell, w, l, b)
+    return layout, cell, terms
+
+
+def _shapes(layout, cell, numbers):
+    return sorted((s.bbox() for s in cell.shapes(layout.layer(*numbers)).each()), key=lambda b: b.bottom)
+
+
+@pytest.mark.parametrize("name, least, most", [("w", R.RPPD_A, R.RPPD_W_MAX), ("l", R.RPPD_E, R.RPPD_L_MAX)])
+def test_rppd_limits(name, least, most):
+    print(f"rppd {name} from {least} to {most} um")
+    for value in (least, most):
+        layout, cell, _ = rppd(**{name: value})
+        assert not cell.bbox_per_layer(layout.layer(*RES_LAYERS["PolyRes"])).empty()
+    with pytest.raises(ParamError, match="under the minimum"):
+        rppd(**{name: least - 0.005})
+    with pytest.raises(ParamError, match="over the kit's maximum"):
+        rppd(**{name: most + 0.005})
+    with pytest.raises(ParamError, match="grid"):
+        rppd(**{name: least + 0.002})
+
+
+@pytest.mark.parametrize("value", ["0.5", None, float("nan"), True])
+def test_rppd_refuses_garbled_sizes(value):
+    for name in ("w", "l"):
+        with pytest.raises(ParamError, match="not a length"):
+            rppd(**{name: value})
+
+
+@pytest.mark.parametrize("bends", [1, -1, 2, 0.5, "0", True, None])
+def test_rppd_refuses_bends(bends):
+    with pytest.raises(ParamError, match="bends are not"):
+        rppd(b=bends)
+
+
+def test_rppd_size_and_terminals():
+    layout, cell, terms = rppd()
+    print(f"rppd w=0.5 l=17: {terms.bbox.width() / 1000:g} x {terms.bbox.height() / 1000:g} um")
+    assert (terms.bbox.width(), terms.bbox.height()) == (900, 18220)
+    assert cell.bbox() == terms.bbox
+    contacts = _shapes(layout, cell, (6, 0))
+    assert len(contacts) == 2
+    assert terms.boxes["A"].contains(contacts[0].p1) and terms.boxes["A"].contains(contacts[0].p2)
+    assert terms.boxes["B"].contains(contacts[1].p1) and terms.boxes["B"].contains(contacts[1].p2)
+    assert terms.boxes["A"].top < 0 < 17000 < terms.boxes["B"].bottom
+
+
+@pytest.mark.parametrize("w", [0.5, 0.84, 1.9])
+def test_rppd_contacts_keep_rppd_c(w):
+    layout, cell, _ = rppd(w=w, l=2.0)
+    salblock = _shapes(layout, cell, RES_LAYERS["SalBlock"])
+    assert len(salblock) == 1 and (salblock[0].bottom, salblock[0].top) == (0, 2000)
+    contacts = _shapes(layout, cell, (6, 0))
+    gaps = {salblock[0].bottom - c.top for c in contacts if c.top <= 0}
+    gaps |= {c.bottom - salblock[0].top for c in contacts if c.bottom >= 2000}
+    assert gaps == {round(R.RPPD_C * 1000)}
+    per_row = len(contacts) // 2
+    print(f"rppd w={w}: {per_row} contacts an end")
+    pitch = round((R.CNT_A + R.CNT_B) * 1000)
+    assert per_row == (round((w - 2 * R.CNT_D + R.CNT_B) * 1000)) // pitch
+
+
+def test_rppd_origin():
+    layout, cell = _cell()
+    terms = draw_rppd(layout, cell, 0.5, 2.0, origin=(1000, -3000))
+    body = _shapes(layout, cell, RES_LAYERS["PolyRes"])
+    assert body == [db.Box(1000, -3000, 1500, -1000)]
+    assert cell.bbox() == terms.bbox
+
+
+def test_res_layers_are_the_kits():
+    path = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+    assert path.is_file(), f"the kit's layer properties are missing: {path}"
+    kit_layers = {}
+    for props in ET.parse(path).getroot().iter("properties"):
+        name, source = props.findtext("name"), props.findtext("source")
+        if name and source and "/" in source:
+            ln, dt = source.split("@")[0].split("/")
+            kit_layers[name.strip()] = (int(ln), int(dt))
+    for name, numbers in RES_LAYERS.items():
+        assert kit_layers.get(f"{name}.drawing") == numbers, name
+
+
+def test_library_draws_rppd():
+    catalogue.register_library()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("Rppd", catalogue.LIBRARY, {"w": 1.0, "l": 5.0, "b": 0})
+    assert cell is not None
+    body = cell.bbox_per_layer(layout.layer(*RES_LAYERS["PolyRes"]))
+    assert (body.width(), body.height()) == (1000, 5000)
+
+
+def test_dev_rppd_labels_are_the_schematics_ports():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = DEVICE_CELLS["elm_dev_rppd"](layout)
+    texts = {s.text.string for s in cell.shapes(layout.layer(8, 2)).each() if s.is_text()}
+    assert texts == set(ports(ROOT / "cells" / "elm_dev_rppd.spice", "elm_dev_rppd"))

@@ -9,7 +9,8 @@ from elm_drive import rules
 
 # Constant prefix -> the kit's spelling of the rule group.
 GROUPS = {"ACT": "Act", "CNT": "Cnt", "GAT": "Gat", "TGO": "TGO", "PSD": "pSD", "NW": "NW", "M1": "M1",
-          "V1": "V1", "VN": "Vn", "MN": "Mn", "TV1": "TV1", "TM1": "TM1", "TV2": "TV2", "TM2": "TM2", "LU": "LU"}
+          "V1": "V1", "VN": "Vn", "MN": "Mn", "TV1": "TV1", "TM1": "TM1", "TV2": "TV2", "TM2": "TM2", "LU": "LU",
+          "SAL": "Sal", "EXTB": "EXTB", "RPPD": "Rppd"}
 
 # Constants that are not kit rules, each with the reason it is not compared.
 NOT_COMPARED = {
@@ -19,6 +20,8 @@ NOT_COMPARED = {
     "MOS_W_MIN_CONTACTED": "Cnt.a + 2 Cnt.c, a sum of compared rules",
     "MOS_W_MAX": "a range of the PCell, not a layout rule",
     "MOS_NF_MAX": "a range of the PCell, not a layout rule",
+    "RPPD_W_MAX": "a range of the rppd PCell, not a layout rule",
+    "RPPD_L_MAX": "a range of the rppd PCell, not a layout rule",
 }
 
 
@@ -48,6 +51,8 @@ def test_mapping():
     assert kit_name("VN_B1") == "Vn_b1"
     assert kit_name("PSD_I1") == "pSD_i1"
     assert kit_name("GAT_A3") == "Gat_a3"
+    assert kit_name("RPPD_C") == "Rppd_c"
+    assert kit_name("EXTB_C") == "EXTB_c"
 
 
 def test_rules_equal_the_kits():

@@ -15,7 +15,7 @@ import klayout.db as db
 
 from .pcells.circuits import CIRCUIT_CELLS, LevelShifter
 from .pcells.devcells import DEVICE_CELLS
-from .pcells.devices import GuardRing, Mos, Series, Tap, ViaStack
+from .pcells.devices import GuardRing, Mos, Rppd, Series, Tap, ViaStack
 
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
 USES = ("SIGNAL", "POWER", "GROUND")
@@ -115,7 +115,7 @@ devices = SETS["devices"]
 
 LIBRARY = "elm_drive"
 PCELLS = {"Mos": Mos, "Series": Series, "Tap": Tap, "GuardRing": GuardRing, "ViaStack": ViaStack,
-          "LevelShifter": LevelShifter}
+          "Rppd": Rppd, "LevelShifter": LevelShifter}
 
 
 class _Library(db.Library):

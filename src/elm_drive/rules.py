@@ -73,6 +73,15 @@ TV2_D = 0.50  # TV2.d   min TopMetal2 enclosure of TopVia2
 TM2_A = 2.00  # TM2.a   min TopMetal2 width
 TM2_B = 2.00  # TM2.b   min TopMetal2 space
 
+# SalBlock, EXTBlock and the rppd poly resistor
+SAL_C = 0.20  # Sal.c   min SalBlock extension over GatPoly
+EXTB_C = 0.31  # EXTB.c  min EXTBlock space to pSD
+RPPD_A = 0.50  # Rppd.a  min GatPoly width (resistor width)
+RPPD_B = 0.18  # Rppd.b  min pSD enclosure of GatPoly
+RPPD_C = 0.20  # Rppd.c  SalBlock space to Cont, min and max
+RPPD_D = 0.18  # Rppd.d  min EXTBlock enclosure of GatPoly
+RPPD_E = 0.50  # Rppd.e  min SalBlock length (resistor length)
+
 # NWell
 NW_A = 0.62  # NW.a    min NWell width
 NW_B = 0.62  # NW.b    min NWell space (same net)
@@ -98,3 +107,7 @@ MOS_W_MIN = ACT_A  # a finger narrower than Activ's minimum cannot be drawn
 MOS_W_MIN_CONTACTED = CNT_A + 2 * CNT_C  # 0.30 um: the narrowest finger that takes a contact row
 MOS_W_MAX = 100.0  # per finger
 MOS_NF_MAX = 200
+
+# Kit ranges for the rppd PCell (the kit's rppd_maxW and rppd_maxL)
+RPPD_W_MAX = 1000.0
+RPPD_L_MAX = 1000.0

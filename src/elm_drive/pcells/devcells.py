@@ -4,7 +4,8 @@ from __future__ import annotations
 
 import klayout.db as db
 
-from .devices import draw_mos, draw_ring, draw_stack, draw_tap
+from .devices import draw_mos, draw_ring, draw_rppd, draw_stack, draw_tap
+from .. import rules as R
 from .geometry import box, du, label
 
 GAP = 0.60  # um from a device's Activ to its tie's Activ: clears pSD.d and Act.b with room to spare
@@ -61,10 +62,26 @@ def dev_ring(layout: db.Layout) -> db.Cell:
     return cell
 
 
+def dev_rppd(layout: db.Layout) -> db.Cell:
+    cell = layout.create_cell("elm_dev_rppd")
+    res = draw_rppd(layout, cell, 0.5, 17.0)
+
+    # Place the tie twice EXTB.c from the resistor's EXTBlock, so that its own pSD keeps EXTB.c too.
+    tap_x = res.bbox.right + du(2 * R.EXTB_C)
+    tap = draw_tap(layout, cell, "ptap", "lv", 0.5, 1.0, origin=(tap_x, res.bbox.center().y - du(0.5)))
+
+    # label the ends and the substrate
+    label(cell, layout, "Metal1", "A", res.boxes["A"])
+    label(cell, layout, "Metal1", "B", res.boxes["B"])
+    label(cell, layout, "Metal1", "SUB", tap.boxes["T"])
+    return cell
+
+
 DEVICE_CELLS = {
     "elm_dev_hvnmos": dev_hvnmos,
     "elm_dev_hvpmos": dev_hvpmos,
     "elm_dev_lvnmos": dev_lvnmos,
     "elm_dev_lvpmos": dev_lvpmos,
     "elm_dev_ring": dev_ring,
+    "elm_dev_rppd": dev_rppd,
 }

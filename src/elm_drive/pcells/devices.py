@@ -1,4 +1,4 @@
-"""Device PCells: Mos, Series, Tap, GuardRing, ViaStack, drawn from the kit's layers by name.
+"""Device PCells: Mos, Series, Tap, GuardRing, ViaStack, Rppd, drawn from the kit's layers by name.
 
 Each has a plain drawing function (used by the circuit PCells and `elm build`, so a bad parameter
 raises ParamError at once) and a klayout.db PCellDeclarationHelper wrapper for the elm_drive library.
@@ -14,6 +14,7 @@ The terminals come back as boxes on Metal1, so a circuit wires to them and never
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -365,6 +366,71 @@ def draw_stack(layout: db.Layout, cell: db.Cell, bottom: str, top: str, w: float
     return Terminals({bottom: area.transformed(t), top: area.transformed(t)}, area.transformed(t))
 
 
+# Resistor layers of the kit (sg13g2.lyp), apart from kit.LAYERS
+RES_LAYERS = {"SalBlock": (28, 0), "EXTBlock": (111, 0), "PolyRes": (128, 0)}
+
+
+def _res_box(cell: db.Cell, layout: db.Layout, name: str, b: db.Box) -> db.Box:
+    cell.shapes(layout.layer(*RES_LAYERS[name])).insert(b)
+    return b
+
+
+def check_rppd(w: float, l: float, b: int) -> None:
+    """Refuses an rppd outside the kit's range or one that this PCell cannot draw."""
+    if not isinstance(b, int) or isinstance(b, bool) or b != 0:
+        raise ParamError(f"Rppd b={b!r}: only a straight body (b=0) is drawn; bends are not")
+    for name, value, least, most, rule in (("w", w, R.RPPD_A, R.RPPD_W_MAX, "Rppd.a"),
+                                           ("l", l, R.RPPD_E, R.RPPD_L_MAX, "Rppd.e")):
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or math.isnan(value):
+            raise ParamError(f"Rppd {name}={value!r} is not a length in um")
+        if value < least - 1e-9:
+            raise ParamError(f"Rppd {name}={value:g} um is under the minimum of {least:g} um ({rule})")
+        if value > most + 1e-9:
+            raise ParamError(f"Rppd {name}={value:g} um is over the kit's maximum of {most:g} um")
+        if abs(du(value) * 1e-3 - value) > 1e-9:
+            raise ParamError(f"Rppd {name}={value:g} um is not on the kit's {R.GRID * 1000:g} nm grid")
+
+
+def draw_rppd(layout: db.Layout, cell: db.Cell, w: float, l: float, b: int = 0,
+              origin: tuple[int, int] = (0, 0)) -> Terminals:
+    """Draws an rppd of w x l um, its body running up from origin (dbu), the lower left of the
+    poly under SalBlock. Returns A (lower end) and B (upper end) on Metal1, and the bounding box."""
+    check_rppd(w, l, b)
+    t = db.Trans(*origin)
+    put = lambda name, shape: box(cell, layout, name, shape.transformed(t))  # noqa: E731
+    put_res = lambda name, shape: _res_box(cell, layout, name, shape.transformed(t))  # noqa: E731
+    width, length, cnt = du(w), du(l), du(R.CNT_A)
+    to_cont = du(R.RPPD_C)
+    head = to_cont + cnt + du(R.CNT_D)
+
+    # body under SalBlock, contact heads on GatPoly
+    put_res("PolyRes", db.Box(0, 0, width, length))
+    put("GatPoly", db.Box(0, -head, width, 0))
+    put("GatPoly", db.Box(0, length, width, length + head))
+
+    # Keep each contact row exactly Rppd.c from SalBlock: the deck refuses it nearer or farther.
+    xs = cut_array(width, cnt, du(R.CNT_B), du(R.CNT_D))
+    rows = (-to_cont - cnt, length + to_cont)
+    for y in rows:
+        for x in xs:
+            put("Cont", db.Box(x, y, x + cnt, y + cnt))
+
+    # Metal1 across each head
+    m1e = du(R.M1_C1)
+    low = put("Metal1", db.Box(0, rows[0] - m1e, width, rows[0] + cnt + m1e))
+    high = put("Metal1", db.Box(0, rows[1] - m1e, width, rows[1] + cnt + m1e))
+
+    # SalBlock on the body alone, pSD and EXTBlock over all the poly
+    sal_side = du(R.SAL_C)
+    put_res("SalBlock", db.Box(-sal_side, 0, width + sal_side, length))
+    end = max(du_up(R.RPPD_B), du_up(R.RPPD_D))
+    side = max(sal_side, end)
+    implant = db.Box(-side, -head - end, width + side, length + head + end)
+    put("pSD", implant)
+    put_res("EXTBlock", implant)
+    return Terminals({"A": low, "B": high}, implant.transformed(t))
+
+
 # ---- klayout.db PCells -------------------------------------------------------------------------
 
 class Mos(db.PCellDeclarationHelper):
@@ -444,3 +510,19 @@ class ViaStack(db.PCellDeclarationHelper):
 
     def produce_impl(self):
         draw_stack(self.layout, self.cell, self.bottom, self.top, self.w, self.h)
+
+
+class Rppd(db.PCellDeclarationHelper):
+    """rppd, the unsalicided p+ poly resistor: w and l um, b bends."""
+
+    def __init__(self):
+        super().__init__()
+        self.param("w", self.TypeDouble, "width (um)", default=0.5)
+        self.param("l", self.TypeDouble, "length (um)", default=17.0)
+        self.param("b", self.TypeInt, "bends", default=0)
+
+    def display_text_impl(self):
+        return f"Rppd w={self.w:g} l={self.l:g} b={self.b}"
+
+    def produce_impl(self):
+        draw_rppd(self.layout, self.cell, self.w, self.l, self.b)
