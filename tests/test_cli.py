@@ -101,7 +101,7 @@ def test_failed_drawing_writes_nothing(out, capsys, monkeypatch):
     assert snapshot(out) == before
 
 
-@pytest.mark.parametrize("command, step", [("sim", 3), ("compare", 8), ("datasheet", 7)])
+@pytest.mark.parametrize("command, step", [("compare", 8), ("datasheet", 7)])
 def test_not_built_yet(command, step, capsys):
     assert main([command, "pulldown", "--cell", "elm_pd2dio_x8"]) == 2
     assert one_line(capsys) == f"elm {command}: not built yet (plan step {step})"
@@ -116,8 +116,8 @@ def test_check_without_signoff(tmp_path, capsys, monkeypatch):
 def test_entry_point_runs():
     src = Path(__file__).resolve().parents[1] / "src"
     env = {**os.environ, "PYTHONPATH": f"{src}{os.pathsep}{os.environ.get('PYTHONPATH', '')}"}
-    run = subprocess.run([sys.executable, "-m", "elm_drive.cli", "sim"], capture_output=True, text=True, env=env)
-    assert run.returncode == 2 and run.stderr.strip() == "elm sim: not built yet (plan step 3)"
+    run = subprocess.run([sys.executable, "-m", "elm_drive.cli", "compare"], capture_output=True, text=True, env=env)
+    assert run.returncode == 2 and run.stderr.strip() == "elm compare: not built yet (plan step 8)"
 
 
 def test_check_calls_signoff_and_returns_its_status(tmp_path, capfd, monkeypatch):
@@ -141,3 +141,86 @@ def test_help_lists_every_command(capsys):
     printed = capsys.readouterr().out
     for command in ("build", "check", "sim", "compare", "char", "datasheet"):
         assert command in printed
+
+
+# ---- elm sim ------------------------------------------------------------------------------------
+
+SIM = ["sim", "pulldown", "--cell", "elm_pd2dio_x8", "--load", "50p", "--corner", "typical", "--schematic"]
+
+
+def refused(argv: list[str], out: Path, capsys) -> str:
+    # A refused run exits 2 with one line and leaves OUT as it was
+    before = snapshot(out)
+    assert main([*argv, "--out", str(out)]) == 2
+    line = one_line(capsys)
+    assert snapshot(out) == before
+    return line
+
+
+def with_option(option: str, value: str | None) -> list[str]:
+    argv = list(SIM)
+    index = argv.index(option)
+    if value is None:
+        del argv[index:index + 2]
+    else:
+        argv[index + 1] = value
+    return argv
+
+
+@pytest.fixture
+def sim_out(tmp_path):
+    return seeded_out(tmp_path, "sim/keep.png", "keep.txt")
+
+
+def test_sim_load_without_unit(sim_out, capsys):
+    assert "load '100' has no unit" in refused(with_option("--load", "100"), sim_out, capsys)
+
+
+def test_sim_load_missing(sim_out, capsys):
+    assert "bench pulldown needs --load" in refused(with_option("--load", None), sim_out, capsys)
+
+
+def test_sim_load_on_a_bench_without_one(sim_out, capsys):
+    argv = with_option("--load", "50p")
+    argv[argv.index("pulldown")] = "dc"
+    assert "bench dc has no load" in refused(argv, sim_out, capsys)
+
+
+def test_sim_unknown_corner(sim_out, capsys):
+    assert "unknown corner 'nokit'" in refused(with_option("--corner", "nokit"), sim_out, capsys)
+
+
+def test_sim_unknown_bench(sim_out, capsys):
+    argv = list(SIM)
+    argv[argv.index("pulldown")] = "nosuch"
+    assert "unknown bench 'nosuch'" in refused(argv, sim_out, capsys)
+
+
+def test_sim_unknown_cell(sim_out, capsys):
+    assert "unknown cell 'elm_nosuch'" in refused(with_option("--cell", "elm_nosuch"), sim_out, capsys)
+
+
+def test_sim_cell_not_in_the_bench(sim_out, capsys):
+    assert "bench pulldown holds no instance of elm_ls12_33" in refused(with_option("--cell", "elm_ls12_33"),
+                                                                         sim_out, capsys)
+
+
+def test_sim_missing_netlist(sim_out, capsys, monkeypatch, tmp_path):
+    from elm_drive import char
+    monkeypatch.setattr(char, "extracted_netlist", lambda root, cell: root / "build" / "missing" / f"{cell}.spice")
+    argv = [word for word in SIM if word != "--schematic"]
+    assert "no extracted netlist build/missing/elm_pd2dio_x8.spice" in refused(argv, sim_out, capsys)
+
+
+def test_sim_pulldown_on_the_schematic(tmp_path, capsys):
+    out = tmp_path / "out"
+    assert main([*SIM, "--out", str(out)]) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    figures = dict(line.split(" = ") for line in printed.splitlines() if " = " in line)
+    assert list(figures) == ["t_fall_ns", "ring_count", "undershoot_v", "bounce_v", "node4_lag_ns"]
+    assert 1 < float(figures["t_fall_ns"]) < 20
+    assert 0 < float(figures["node4_lag_ns"]) < 1.5
+    plots = list((out / "sim").glob("*.png"))
+    assert [p.name for p in plots] == ["pulldown_elm_pd2dio_x8_tt_25C_50p_3.3V_schematic.png"]
+    assert plots[0].read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

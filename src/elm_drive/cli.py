@@ -15,7 +15,6 @@ from pathlib import Path
 
 # The subcommands still to come, with the step of the plan (section 9) that brings each.
 NOT_BUILT = {
-    "sim": (3, "run one bench at one corner, temperature and load"),
     "compare": (8, "compare pull-down designs over loads and corners (the paper's Table 1)"),
     "datasheet": (7, "write a cell's datasheet from elm's own measured tables"),
 }
@@ -46,6 +45,18 @@ def _parser() -> argparse.ArgumentParser:
     h.add_argument("--out", default="build", metavar="DIR", help="the build folder (default build)")
     h.add_argument("--jobs", type=int, default=os.cpu_count() or 1, metavar="N",
                    help="ngspice runs at once (default: every core)")
+    m = sub.add_parser("sim", help="run one bench at one corner, temperature and load; plot into DIR/sim")
+    m.add_argument("bench", metavar="BENCH", help="a deck of benches/, for example pulldown")
+    m.add_argument("--cell", required=True, metavar="CELL", help="the cell the bench holds")
+    m.add_argument("--load", metavar="CAP", help="load from the board-side pad to ground, with its unit, "
+                   "for example 100p")
+    m.add_argument("--corner", required=True, metavar="CORNER", help="slow, typical, fast (ss, tt, ff) or "
+                   "another corner of signoff/corners-full.toml")
+    m.add_argument("--temp", type=float, metavar="C", help="temperature (default: the corner's)")
+    m.add_argument("--vddio", type=float, metavar="V", help="board VDDIO (default: the corner's)")
+    m.add_argument("--schematic", action="store_true", help="simulate cells/CELL.spice, not the extracted "
+                   "netlist")
+    m.add_argument("--out", default="build", metavar="DIR", help="the build folder (default build)")
     for name, (step, about) in NOT_BUILT.items():
         sub.add_parser(name, help=f"{about} (not built yet: plan step {step})")
     return p
@@ -64,6 +75,8 @@ def main(argv: list[str] | None = None) -> int:
             return check(args.out)
         if args.command == "char":
             return char(args.cell, args.corners, args.out, args.jobs)
+        if args.command == "sim":
+            return sim(args)
         if args.command in NOT_BUILT:
             print(f"elm {args.command}: not built yet (plan step {NOT_BUILT[args.command][0]})", file=sys.stderr)
             return 2
@@ -226,6 +239,38 @@ def char(cells: str, corners: str, out: str, jobs: int) -> int:
     for path in written:
         print(f"elm char: wrote {path}")
     print(f"elm char: wall time {time.monotonic() - start:.0f} s")
+    return 0
+
+
+# ---- elm sim ------------------------------------------------------------------------------------
+
+def sim(args) -> int:
+    from .paths import RootError, root
+    from .sim import bench
+
+    start = time.monotonic()
+    try:
+        request = bench.check_request(args.bench, args.cell, args.load, args.corner, args.temp, args.vddio,
+                                      Path(args.out), args.schematic, root())
+    except (bench.BenchError, RootError) as e:
+        raise BadInput(f"elm sim: {e}") from None
+
+    where = "schematic" if request.schematic else "extracted"
+    load = f", load {request.load}" if request.load else ""
+    print(f"elm sim: {request.bench} on {request.cell} ({where}) at {request.corner.name}, "
+          f"{request.temp:g} C, VDDIO {request.vddio:g} V{load}", flush=True)
+    try:
+        figures, records = bench.run(request)
+    except bench.RunError as e:
+        print(f"elm sim: FAILED: {e}", file=sys.stderr)
+        return 1
+    from .sim.post import format_figure
+    for name, value in figures.items():
+        print(f"{name} = {format_figure(value)}")
+    if records is not None:
+        bench.plot(request, records, request.plot)
+        print(f"elm sim: wrote {request.plot}")
+    print(f"elm sim: run folder {request.folder}, wall time {time.monotonic() - start:.0f} s")
     return 0
 
 

@@ -1,0 +1,237 @@
+"""One bench at one point"""
+from __future__ import annotations
+
+import re
+import shutil
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import char, kit
+from ..char import Corner
+from ..schematic import SchematicError, ports
+from . import ngspice, post
+from .waves import WaveError
+
+CORNER_NAMES = {"slow": "ss", "typical": "tt", "fast": "ff"}
+
+_LOAD = re.compile(r"(\d+\.?\d*|\.\d+)([fpnu])F?", re.I)
+_ECHO = re.compile(r'^\s*echo\s+"([A-Za-z_][A-Za-z0-9_]*)\s*=[^"]*"\s*$', re.M)
+_MEAS = re.compile(r"^\s*\.?meas\w*\s+\w+\s+([A-Za-z_][A-Za-z0-9_]*)", re.I | re.M)
+_INSTANCE = re.compile(r"^(x\S+)\s+(.*?)\s+(\S+)\s*$", re.I | re.M)
+
+
+class BenchError(Exception):
+    """Bad input to a bench run, found before anything is written."""
+
+
+class RunError(Exception):
+    """A bench run that gave no trustworthy figures."""
+
+
+@dataclass(frozen=True)
+class Request:
+    bench: str
+    deck: Path
+    cell: str
+    netlist: Path
+    schematic: bool
+    corner: Corner
+    temp: float
+    vddio: float
+    load: str | None
+    out: Path
+    # the cell's ports in the deck's order (its schematic's) and in the netlist's
+    deck_ports: tuple[str, ...]
+    netlist_ports: tuple[str, ...]
+
+    @property
+    def name(self) -> str:
+        parts = [self.bench, self.cell, self.corner.name, f"{self.temp:g}C"]
+        if self.load:
+            parts.append(self.load)
+        parts.append(f"{self.vddio:g}V")
+        if self.schematic:
+            parts.append("schematic")
+        return "_".join(parts)
+
+    @property
+    def folder(self) -> Path:
+        return self.out / "sim" / self.name
+
+    @property
+    def plot(self) -> Path:
+        return self.out / "sim" / f"{self.name}.png"
+
+
+def parse_load(text: str) -> str:
+    """A capacitance with its scale factor ("100p", "1.5nF"), as a SPICE number."""
+    match = _LOAD.fullmatch(text.strip())
+    if not match:
+        raise BenchError(f"load {text!r} has no unit: give it with its scale factor, for example 100p")
+    if float(match.group(1)) <= 0:
+        raise BenchError(f"load {text!r} is not above 0")
+    return f"{match.group(1)}{match.group(2).lower()}"
+
+
+def benches(root: Path) -> list[str]:
+    return sorted(path.stem for path in (root / "benches").glob("*.sp"))
+
+
+def deck_figures(text: str) -> list[str]:
+    """Names of the figures a deck echoes into its log."""
+    # Leave out a measure's name that is echoed again: ngspice prints it twice
+    measured = {name.lower() for name in _MEAS.findall(text)}
+    return [name for name in _ECHO.findall(text) if name.lower() not in measured]
+
+
+def instances(text: str, cell: str) -> list[re.Match]:
+    return [m for m in _INSTANCE.finditer(text) if m.group(3) == cell]
+
+
+def check_request(bench: str, cell: str, load: str | None, corner: str, temp: float | None,
+                  vddio: float | None, out: Path, schematic: bool, root: Path) -> Request:
+    """Everything that can be wrong before a run, each as one BenchError line."""
+    from ..catalogue import CELLS
+
+    # Check bench and cell
+    known = benches(root)
+    if bench not in known:
+        raise BenchError(f"unknown bench {bench!r} (benches: {', '.join(known)})")
+    deck = root / "benches" / f"{bench}.sp"
+    if cell not in CELLS:
+        raise BenchError(f"unknown cell {cell!r} (cells: {', '.join(CELLS)})")
+    text = deck.read_text()
+    if not instances(text, cell):
+        raise BenchError(f"bench {bench} holds no instance of {cell}")
+
+    # Check the load against the deck's use of it
+    uses_load = re.search(r"\bcload\b", text) is not None
+    if uses_load and load is None:
+        raise BenchError(f"bench {bench} needs --load, for example --load 100p")
+    if not uses_load and load is not None:
+        raise BenchError(f"bench {bench} has no load: leave out --load")
+    load = parse_load(load) if load is not None else None
+
+    # Check the corner and its supplies
+    try:
+        corners = char.read_corners(root / char.CORNERS_FILE)
+    except char.CharError as e:
+        raise BenchError(str(e)) from None
+    name = CORNER_NAMES.get(corner, corner)
+    if name not in corners:
+        choices = ", ".join([*CORNER_NAMES, *corners])
+        raise BenchError(f"unknown corner {corner!r} (corners: {choices})")
+    chosen = corners[name]
+    if vddio is None:
+        if "vddio" not in chosen.params:
+            raise BenchError(f"corner {name} sets no vddio: give --vddio")
+        vddio = float(chosen.params["vddio"])
+    if not 0 <= vddio <= 3.6:
+        raise BenchError(f"--vddio {vddio:g} lies outside 0 to 3.6 V")
+    try:
+        kit.pdk_root()
+        char.model_lines(chosen)
+        ngspice.spiceinit()
+    except kit.KitError as e:
+        raise BenchError(str(e)) from None
+    if shutil.which("ngspice") is None:
+        raise BenchError("ngspice is not on PATH")
+
+    # Check the netlist and its ports
+    if schematic:
+        netlist = root / "cells" / f"{cell}.spice"
+        if not netlist.is_file():
+            raise BenchError(f"no schematic {netlist.relative_to(root)}")
+    else:
+        netlist = char.extracted_netlist(root, cell)
+        if not netlist.is_file():
+            raise BenchError(f"no extracted netlist {netlist.relative_to(root)}: "
+                             "run signoff extract signoff/elm.toml first, or give --schematic")
+    try:
+        netlist_ports = ports(netlist, cell)
+        schematic_ports = ports(root / "cells" / f"{cell}.spice", cell)
+    except SchematicError as e:
+        raise BenchError(str(e)) from None
+    if sorted(p.upper() for p in netlist_ports) != sorted(p.upper() for p in schematic_ports):
+        raise BenchError(f"{netlist}: .subckt {cell} has ports {' '.join(netlist_ports)}, "
+                         f"not those of its schematic, {' '.join(schematic_ports)}")
+    for found in instances(text, cell):
+        if len(found.group(2).split()) != len(schematic_ports):
+            raise BenchError(f"bench {bench}: {found.group(1)} has {len(found.group(2).split())} nodes "
+                             f"for the {len(schematic_ports)} ports of {cell}")
+
+    # Check OUT
+    for folder in (out, out / "sim"):
+        if folder.exists() and not folder.is_dir():
+            raise BenchError(f"{folder} is a file, not a folder")
+    return Request(bench, deck, cell, netlist.resolve(), schematic, chosen,
+                   chosen.temp if temp is None else temp, vddio, load, out,
+                   tuple(schematic_ports), tuple(netlist_ports))
+
+
+def deck_text(request: Request) -> str:
+    """The bench with the corner's models, temperature and parameters, and the cell's netlist."""
+    text = request.deck.read_text()
+    title, body = text.split("\n", 1)
+
+    # Reorder each instance's nodes where the netlist orders its ports otherwise
+    for found in reversed(instances(body, request.cell)):
+        by_port = dict(zip((p.upper() for p in request.deck_ports), found.group(2).split()))
+        ordered = [by_port[p.upper()] for p in request.netlist_ports]
+        line = f"{found.group(1)} {' '.join(ordered)} {request.cell}"
+        body = body[:found.start()] + line + body[found.end():]
+
+    params = {**request.corner.params, "vddio": request.vddio}
+    header = [*char.model_lines(request.corner), f".temp {request.temp:g}",
+              f".param vdd={request.corner.vdd:g}"]
+    header += [f".param {key}={float(value):g}" for key, value in params.items()]
+    if request.load:
+        header.append(f".param cload={request.load}")
+    header.append(f".include {request.netlist}")
+    return "\n".join([title, *header, body])
+
+
+def run(request: Request) -> tuple[dict[str, float], dict | None]:
+    """Figures of one run, and the waveforms where the bench writes them."""
+    text = deck_text(request)
+    folder = request.folder
+
+    # Start from an empty folder: a stale waveform must never pass for this run's
+    if folder.exists():
+        shutil.rmtree(folder)
+    try:
+        figures = ngspice.run(text, folder, deck_figures(text))
+    except ngspice.SimError as e:
+        raise RunError(str(e)) from None
+    if request.bench not in post.POSTS:
+        return figures, None
+    read, measure = post.POSTS[request.bench]
+    try:
+        records, window = read(folder)
+        figures.update(measure(records, window))
+    except WaveError as e:
+        raise RunError(f"{folder}: {e}") from None
+    return figures, records
+
+
+def plot(request: Request, records: dict, path: Path) -> None:
+    """The load, PAD, on-chip VSSIO and node 4 against time."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    time_ns = 1e9 * records["time"]
+    figure, axes = plt.subplots(figsize=(9, 5))
+    for key, label in (("load", "load"), ("pad", "PAD"), ("vssio", "on-chip VSSIO"), ("node4", "node 4")):
+        axes.plot(time_ns, records[key], label=label, linewidth=1)
+    axes.axhline(0.4, color="grey", linestyle=":", linewidth=0.8)
+    where = "schematic" if request.schematic else "extracted"
+    axes.set_title(f"{request.bench}: {request.cell} ({where}), {request.corner.name}, {request.temp:g} C, "
+                   f"VDDIO {request.vddio:g} V, load {request.load}")
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("V")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(loc="upper right")
+    figure.tight_layout()
+    figure.savefig(path, dpi=120)
+    plt.close(figure)

@@ -1,0 +1,143 @@
+"""Waveform measures"""
+from __future__ import annotations
+
+import numpy as np
+
+# Levels of the pull-down figures (V)
+VOL = 0.4
+NODE4_NEAR = 0.3
+
+
+class WaveError(ValueError):
+    """A waveform that cannot be measured, or a crossing that never happens."""
+
+
+def checked(time, values, name: str = "waveform") -> tuple[np.ndarray, np.ndarray]:
+    # Refuse anything but two equal, finite, one-dimensional records on a rising time axis
+    try:
+        time = np.asarray(time, dtype=float)
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise WaveError(f"{name}: not a record of numbers") from None
+    if time.ndim != 1 or values.ndim != 1:
+        raise WaveError(f"{name}: not a one-dimensional record")
+    if time.size < 2:
+        raise WaveError(f"{name}: {time.size} samples, too few to measure")
+    if values.size != time.size:
+        raise WaveError(f"{name}: {values.size} values on {time.size} time points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise WaveError(f"{name}: holds NaN or infinite samples")
+    if np.any(np.diff(time) <= 0):
+        where = int(np.argmax(np.diff(time) <= 0))
+        raise WaveError(f"{name}: time does not rise after sample {where} ({time[where]:.6g} s)")
+    return time, values
+
+
+def windowed(time, values, start: float, end: float, name: str = "waveform") -> tuple[np.ndarray, np.ndarray]:
+    """The samples from start to end, with values interpolated at both edges."""
+    time, values = checked(time, values, name)
+    if not end > start:
+        raise WaveError(f"{name}: empty window {start:.6g} s to {end:.6g} s")
+
+    # Allow a rounding error at the edges: the deck stops at exactly the window's end
+    slack = 1e-9 * (time[-1] - time[0])
+    if start < time[0] - slack or end > time[-1] + slack:
+        raise WaveError(f"{name}: window {start:.6g} s to {end:.6g} s lies outside the record "
+                        f"{time[0]:.6g} s to {time[-1]:.6g} s")
+    start, end = max(start, time[0]), min(end, time[-1])
+
+    inside = (time > start) & (time < end)
+    edges = np.interp([start, end], time, values)
+    return (np.concatenate(([start], time[inside], [end])),
+            np.concatenate(([edges[0]], values[inside], [edges[1]])))
+
+
+def crossings(time: np.ndarray, values: np.ndarray, level: float) -> tuple[np.ndarray, np.ndarray]:
+    """Times of falls below level and of rises back to it, interpolated between samples."""
+    above = values >= level
+
+    def at(steps):
+        left, right = values[steps], values[steps + 1]
+        share = (left - level) / (left - right)
+        return time[steps] + share * (time[steps + 1] - time[steps])
+
+    falls = np.flatnonzero(above[:-1] & ~above[1:])
+    rises = np.flatnonzero(~above[:-1] & above[1:])
+    return at(falls), at(rises)
+
+
+def activation(time, drive, name: str = "DN") -> float:
+    """First time the drive rises through 50 % of its swing, from its first to its last value."""
+    time, drive = checked(time, drive, name)
+    low, high = drive[0], drive[-1]
+    if not high > low:
+        raise WaveError(f"{name}: does not rise ({low:.6g} V at the start, {high:.6g} V at the end)")
+    _, rises = crossings(time, drive, (low + high) / 2)
+    if rises.size == 0:
+        raise WaveError(f"{name}: never crosses 50 % of its swing")
+    return float(rises[0])
+
+
+def t_fall(time, load, start: float, end: float, level: float = VOL) -> float:
+    """From start to the last fall of the load below level within the window (s)."""
+    time, load = windowed(time, load, start, end, "load")
+    if load[0] < level:
+        raise WaveError(f"load: already below {level} V at the window's start")
+    falls, _ = crossings(time, load, level)
+    if falls.size == 0:
+        raise WaveError(f"load: never falls below {level} V within the window")
+
+    # Refuse a load that ends above the level: its fall has not finished
+    if load[-1] >= level:
+        raise WaveError(f"load: back above {level} V at the window's end ({load[-1]:.4g} V)")
+    return float(falls[-1] - start)
+
+
+def ring_count(time, load, start: float, end: float, level: float = VOL) -> int:
+    """Rises of the load back through level after its first fall below it, within the window."""
+    time, load = windowed(time, load, start, end, "load")
+    if load[0] < level:
+        raise WaveError(f"load: already below {level} V at the window's start")
+    falls, rises = crossings(time, load, level)
+    if falls.size == 0:
+        raise WaveError(f"load: never falls below {level} V within the window")
+    return int(np.count_nonzero(rises > falls[0]))
+
+
+def undershoot(time, load, start: float, end: float, ground: float = 0.0) -> float:
+    """How far the load goes below ground within the window, 0 if never (V)."""
+    _, load = windowed(time, load, start, end, "load")
+    return max(0.0, float(ground - load.min()))
+
+
+def bounce(time, rails: dict, start: float, end: float) -> float:
+    """Largest deviation of an on-chip rail from its board rail within the window (V).
+
+    rails: name -> (on-chip record, board record or level)"""
+    if not rails:
+        raise WaveError("bounce: no rails given")
+    worst = 0.0
+    for name, (chip, board) in rails.items():
+        _, chip_window = windowed(time, chip, start, end, name)
+        board = np.broadcast_to(np.asarray(board, dtype=float), np.shape(time))
+        _, board_window = windowed(time, board, start, end, f"board {name}")
+        worst = max(worst, float(np.max(np.abs(chip_window - board_window))))
+    return worst
+
+
+def node4_lag(time, node4, pad, start: float, end: float, near: float = NODE4_NEAR) -> float:
+    """From start to the first time node 4 comes within near of PAD (s)."""
+    time, node4 = checked(time, node4, "node 4")
+    _, pad = checked(time, pad, "PAD")
+    time, gap = windowed(time, np.abs(node4 - pad), start, end, "node 4 to PAD")
+
+    # Interpolate between the last sample outside near and the first inside
+    inside = np.flatnonzero(gap <= near)
+    if inside.size == 0:
+        raise WaveError(f"node 4: never within {near} V of PAD in the window")
+    first = inside[0]
+    if first == 0:
+        return 0.0
+    left, right = gap[first - 1], gap[first]
+    share = (left - near) / (left - right)
+    return float(time[first - 1] + share * (time[first] - time[first - 1]) - start)

@@ -1,0 +1,196 @@
+"""Waveform measures on synthetic records"""
+from __future__ import annotations
+
+import numpy as np
+import pytest
+
+from elm_drive.sim import waves
+from elm_drive.sim.waves import WaveError
+
+NS = 1e-9
+START = 1.25 * NS
+END = 61.25 * NS
+TIME = np.linspace(0, END, 6126)
+
+
+def piecewise(*corners):
+    """A record through (ns, V) corners, flat before the first and after the last."""
+    times, volts = zip(*corners)
+    return np.interp(TIME, np.array(times) * NS, volts)
+
+
+def falling(at_ns, *after):
+    # Hold 3.3 V to activation, fall linearly through 0.4 V at at_ns, then follow after
+    slope = (3.3 - 0.4) / (at_ns - 1.25)
+    bottom_ns = at_ns + 0.4 / slope
+    return piecewise((1.25, 3.3), (at_ns, 0.4), (bottom_ns, 0.0), *after)
+
+
+# ---- t_fall -------------------------------------------------------------------------------------
+
+def test_t_fall_of_a_clean_fall():
+    assert waves.t_fall(TIME, falling(6.25), START, END) == pytest.approx(5 * NS, rel=1e-6)
+
+
+def test_t_fall_just_inside_the_window():
+    load = falling(61.0)
+    print("falls through 0.4 V 0.25 ns before the window ends")
+    assert waves.t_fall(TIME, load, START, END) == pytest.approx(59.75 * NS, rel=1e-6)
+
+
+def test_t_fall_just_past_the_window():
+    load = falling(61.0)
+    print("the same fall with the window closed 0.5 ns earlier")
+    with pytest.raises(WaveError, match="never falls below 0.4 V"):
+        waves.t_fall(TIME, load, START, 60.5 * NS)
+
+
+def test_t_fall_takes_the_last_fall():
+    load = falling(6.25, (8, 0.0), (9, 0.6), (10, 0.2), (11, 0.0))
+    expected = 9 + (0.6 - 0.4) / (0.6 - 0.2)
+    assert waves.t_fall(TIME, load, START, END) == pytest.approx((expected - 1.25) * NS, rel=1e-6)
+
+
+def test_t_fall_never_below():
+    with pytest.raises(WaveError, match="never falls below 0.4 V"):
+        waves.t_fall(TIME, piecewise((1.25, 3.3), (20, 0.41)), START, END)
+
+
+def test_t_fall_back_up_at_the_end():
+    load = falling(6.25, (50, 0.0), (60, 1.0))
+    with pytest.raises(WaveError, match="back above 0.4 V"):
+        waves.t_fall(TIME, load, START, END)
+
+
+def test_t_fall_already_low():
+    with pytest.raises(WaveError, match="already below"):
+        waves.t_fall(TIME, np.zeros_like(TIME), START, END)
+
+
+# ---- ring count ---------------------------------------------------------------------------------
+
+def test_no_ring():
+    assert waves.ring_count(TIME, falling(6.25), START, END) == 0
+
+
+def test_ring_back_once():
+    load = falling(6.25, (8, 0.0), (9, 0.45), (10, 0.0))
+    assert waves.ring_count(TIME, load, START, END) == 1
+
+
+def test_ring_back_twice():
+    load = falling(6.25, (8, 0.0), (9, 0.45), (10, 0.0), (11, 0.42), (12, 0.0))
+    assert waves.ring_count(TIME, load, START, END) == 2
+
+
+def test_ring_short_of_the_level():
+    load = falling(6.25, (8, 0.0), (9, 0.39), (10, 0.0))
+    assert waves.ring_count(TIME, load, START, END) == 0
+
+
+def test_ring_past_the_window():
+    load = falling(6.25, (8, 0.0), (60.5, 0.0), (61, 0.5), (61.25, 0.0))
+    assert waves.ring_count(TIME, load, START, END) == 1
+    assert waves.ring_count(TIME, load, START, 60.5 * NS) == 0
+
+
+def test_ring_count_never_below():
+    with pytest.raises(WaveError, match="never falls below 0.4 V"):
+        waves.ring_count(TIME, np.full_like(TIME, 3.3), START, END)
+
+
+# ---- undershoot and bounce ----------------------------------------------------------------------
+
+def test_undershoot():
+    assert waves.undershoot(TIME, falling(6.25, (8, -0.31), (9, 0.0)), START, END) == pytest.approx(0.31)
+
+
+def test_undershoot_clamped_at_zero():
+    assert waves.undershoot(TIME, falling(6.25), START, END) == 0.0
+
+
+def test_undershoot_before_the_window_left_out():
+    load = piecewise((0.5, 3.3), (0.6, -0.2), (0.7, 3.3), (6.25, 0.4), (7, 0.0))
+    assert waves.undershoot(TIME, load, START, END) == 0.0
+
+
+def rail(peak, at_ns=3.0, level=0.0):
+    return piecewise((at_ns - 0.5, level), (at_ns, level + peak), (at_ns + 0.5, level))
+
+
+@pytest.mark.parametrize("vssio_peak, vddio_peak", [(0.3, 0.2), (0.2, 0.3)])
+def test_bounce_worst_rail_in_both_orders(vssio_peak, vddio_peak):
+    rails = {"VSSIO": (rail(vssio_peak), 0.0), "VDDIO": (rail(-vddio_peak, level=3.3), 3.3)}
+    assert waves.bounce(TIME, rails, START, END) == pytest.approx(0.3)
+
+
+def test_bounce_against_a_moving_board_rail():
+    board = rail(0.1, level=3.3)
+    chip = rail(0.35, level=3.3)
+    assert waves.bounce(TIME, {"VDDIO": (chip, board)}, START, END) == pytest.approx(0.25)
+
+
+def test_bounce_below_the_rail_counts():
+    assert waves.bounce(TIME, {"VSSIO": (rail(-0.41), 0.0)}, START, END) == pytest.approx(0.41)
+
+
+def test_bounce_without_rails():
+    with pytest.raises(WaveError, match="no rails"):
+        waves.bounce(TIME, {}, START, END)
+
+
+# ---- node 4 and activation ----------------------------------------------------------------------
+
+def test_node4_lag():
+    pad = np.full_like(TIME, 3.3)
+    node4 = piecewise((1.25, 0.0), (2.25, 3.3))
+    # node 4 reaches 3.0 V at 1.25 + 3.0 / 3.3 ns
+    assert waves.node4_lag(TIME, node4, pad, START, END) == pytest.approx(3.0 / 3.3 * NS, rel=1e-6)
+
+
+def test_node4_already_near():
+    pad = np.full_like(TIME, 3.3)
+    assert waves.node4_lag(TIME, pad - 0.3, pad, START, END) == 0.0
+
+
+def test_node4_never_near():
+    pad = np.full_like(TIME, 3.3)
+    with pytest.raises(WaveError, match="never within 0.3 V"):
+        waves.node4_lag(TIME, pad - 0.31, pad, START, END)
+
+
+def test_activation_at_half_swing():
+    drive = piecewise((1.0, 0.0), (1.5, 3.3))
+    assert waves.activation(TIME, drive) == pytest.approx(START, rel=1e-6)
+
+
+def test_activation_without_a_rise():
+    with pytest.raises(WaveError, match="does not rise"):
+        waves.activation(TIME, piecewise((1.0, 3.3), (1.5, 0.0)))
+
+
+# ---- bad records --------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("time, values, message", [
+    ([], [], "too few"),
+    ([0.0], [1.0], "too few"),
+    ([0.0, 1.0, 2.0], [1.0, 2.0], "2 values on 3 time points"),
+    ([0.0, 1.0, 2.0], [1.0, float("nan"), 2.0], "NaN"),
+    ([0.0, 2.0, 1.0], [1.0, 1.0, 1.0], "time does not rise"),
+    ([0.0, 1.0, 1.0], [1.0, 1.0, 1.0], "time does not rise"),
+    ([[0.0, 1.0], [2.0, 3.0]], [[1.0, 1.0], [1.0, 1.0]], "one-dimensional"),
+    (["0", "x"], [1.0, 1.0], "not a record of numbers"),
+])
+def test_bad_records_fail(time, values, message):
+    with pytest.raises(WaveError, match=message):
+        waves.undershoot(time, values, 0.0, 1.0)
+
+
+def test_window_outside_the_record():
+    with pytest.raises(WaveError, match="outside the record"):
+        waves.t_fall(TIME, falling(6.25), START, END + 1 * NS)
+
+
+def test_empty_window():
+    with pytest.raises(WaveError, match="empty window"):
+        waves.t_fall(TIME, falling(6.25), END, START)

@@ -29,8 +29,20 @@ The command line, once `make build` has made .venv:
 corner and OUT/verilog/CELL.v, whose specify delays come from the tt Liberty. The grid, the thresholds
 and the definitions of energy and capacitance are stated at the top of every Liberty file.
 
-`elm sim`, `elm compare` and `elm datasheet` are named but not built yet; each says at which step of
-the plan it comes.
+`elm sim` runs one deck of benches/ at one point, on the extracted netlist (or on cells/CELL.spice
+with `--schematic`), and prints its figures:
+
+    .venv/bin/elm sim pulldown --cell elm_pd2dio_x8 --load 100p --corner slow --temp 125 --out build
+    .venv/bin/elm sim dc --cell elm_pd2dio_x8 --corner typical --vddio 2.8 --schematic
+
+The corner is slow, typical or fast (ss, tt, ff) or any corner of signoff/corners-full.toml, which
+gives VDD, VDDIO and the temperature; `--temp` and `--vddio` override them. The load needs its unit
+(100p). Each run has its own folder under OUT/sim/, and the pulldown bench also writes
+OUT/sim/NAME.png, with the load, PAD, on-chip VSSIO and node 4 against time. The pulldown figures
+come from the same measures (elm_drive.sim.post) that signoff runs as the bench's post.
+
+`elm compare` and `elm datasheet` are named but not built yet; each says at which step of the plan it
+comes.
 
 ## Tools it needs
 
@@ -40,17 +52,15 @@ the plan it comes.
 | KLayout (0.30) | the kit's DRC deck; the Python package klayout draws the cells |
 | Magic, Netgen | extraction and LVS, run by signoff |
 | ngspice | the benches, run by signoff, and `elm char` |
-| Python 3.11 | the package elm_drive; pip installs klayout, numpy, liberty-parser and pytest into .venv |
+| Python 3.11 | the package elm_drive; pip installs klayout, numpy, liberty-parser, matplotlib and pytest into .venv |
+| matplotlib | the waveform plots of `elm sim`, drawn without a display (Agg) |
 | IHP SG13G2 | the process kit, found as $PDK_ROOT/ihp-sg13g2 |
-
-The plan also names matplotlib; it is not needed yet and joins the dependencies with `elm sim` and
-`elm compare`, which draw plots. Nothing stands in for it meanwhile.
 
 ## The repository
 
 | path | what |
 |---|---|
-| src/elm_drive/ | the package: kit.py (kit paths, layers, IO LEF), rules.py (rule values by kit rule name), pcells/ (device and circuit PCells), catalogue.py (cells, sets, pins, the KLayout library), schematic.py (sizes from cells/), char.py (`elm char`), sim/ngspice.py (one ngspice run), views/lef.py, liberty.py and verilog.py, cli.py (`elm`), study/levelup.py (`make levelup`) |
+| src/elm_drive/ | the package: kit.py (kit paths, layers, IO LEF), rules.py (rule values by kit rule name), pcells/ (device and circuit PCells), catalogue.py (cells, sets, pins, the KLayout library), schematic.py (sizes from cells/), char.py (`elm char`), sim/ngspice.py (one ngspice run), sim/waves.py (waveform measures), sim/post.py (the pulldown bench's post), sim/bench.py (`elm sim`), views/lef.py, liberty.py and verilog.py, cli.py (`elm`), study/levelup.py (`make levelup`) |
 | cells/ | hand-written schematics, CELL.spice: each cell's specification |
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | signoff's configurations (elm.toml, devices.toml), the specification (elm.limits.toml), corners, and pending |
