@@ -13,6 +13,8 @@ timed = start=$$(date +%s); status=0; $(2) || status=$$?; \
 # elm char's runs at once; empty for every core
 JOBS ?=
 CHAR = $(ELM) char $(if $(JOBS),--jobs $(JOBS))
+# the cells that elm char characterises
+CHAR_CELLS = elm_ls12_33,elm_pd2dio_x8
 FULL_CORNERS = $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' signoff/corners-full.toml | paste -sd, -)
 
 .PHONY: build test check views corners levelup
@@ -30,7 +32,7 @@ build: $(VENV)/.installed
 test: build
 	@$(call timed,signoff extract elm,signoff extract signoff/elm.toml)
 	@$(call timed,signoff extract devices,signoff extract signoff/devices.toml)
-	@$(call timed,elm char,$(CHAR) --cell elm_ls12_33 --corners $(FULL_CORNERS) --out build)
+	@$(call timed,elm char,$(CHAR) --cell $(CHAR_CELLS) --corners $(FULL_CORNERS) --out build)
 	@$(call timed,pytest,$(VENV)/bin/pytest -q)
 	@echo "---- signoff/pending ----"; \
 	  if [ -f signoff/pending ]; then cat signoff/pending; else echo "(no signoff/pending file)"; fi
@@ -50,7 +52,7 @@ views: build
 
 corners: build
 	@$(call timed,signoff extract elm,signoff extract signoff/elm.toml)
-	@$(call timed,elm char corners=full,$(CHAR) --cell elm_ls12_33 --corners $(FULL_CORNERS) --out build)
+	@$(call timed,elm char corners=full,$(CHAR) --cell $(CHAR_CELLS) --corners $(FULL_CORNERS) --out build)
 	@$(call timed,signoff run corners=full,signoff run signoff/elm.toml -D corners=full)
 
 # Compare elm_ls12_33 with the kit's sg13g2_LevelUp on a fresh extraction; writes build/study/levelup.md

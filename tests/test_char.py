@@ -63,7 +63,7 @@ def test_tables_take_the_slowest_side_state(order):
     for state in arc.states:
         delay, slew = (3e-10, 9e-11) if state == slow else (2e-10, 5e-11)
         result.edges[("A", state)] = {(i, j): edge_figures(delay, slew)
-                                      for i in range(len(char.SLEWS_NS)) for j in range(len(char.LOADS_PF))}
+                                      for i in range(len(char.LOGIC_GRID.slews_ns)) for j in range(len(char.LOGIC_GRID.loads_pf))}
     tables = char.tables(result, arc)
     print(f"{order}: cell_rise {tables.delay['rise'][0][0]} ns, rise_transition {tables.transition['rise'][0][0]} ns")
     assert tables.delay["rise"][0][0] == pytest.approx(0.3)
@@ -90,8 +90,8 @@ def ls_result(energy_rise: float, energy_fall: float) -> char.CellResult:
                "delay_yb_rise": 7e-10, "slew_yb_rise": 1e-10, "delay_yb_fall": 4e-10, "slew_yb_fall": 1e-10,
                "energy_rise": energy_rise, "energy_fall": energy_fall,
                "charge_rise": 15e-15, "charge_fall": -14e-15, "window_rise": 2e-8, "window_fall": 2e-8}
-    result.edges[("A", ())] = {(i, j): dict(figures) for i in range(len(char.SLEWS_NS))
-                               for j in range(len(char.LOADS_PF))}
+    result.edges[("A", ())] = {(i, j): dict(figures) for i in range(len(char.LOGIC_GRID.slews_ns))
+                               for j in range(len(char.LOGIC_GRID.loads_pf))}
     result.leakage = {(("A", 0),): 1e-6, (("A", 1),): 2e-6}
     return result
 
@@ -100,7 +100,7 @@ def test_energy_takes_out_leakage_and_the_rising_load():
     result = ls_result(energy_rise=600e-15, energy_fall=500e-15)
     assert char.energy_carrier(result, "A") == "Y"
     energy = char.arc_energy(result, result.arcs[0])
-    j = char.LOADS_PF.index(0.02)
+    j = char.LOGIC_GRID.loads_pf.index(0.02)
     # A rises: Y rises and YB falls, so one 20 fF load charges to 3.3 V; leakage of A high for 20 ns
     rise = 600e-15 - 2e-6 * 2e-8 - 20e-15 * 3.3 ** 2
     # A falls: YB rises
@@ -137,14 +137,14 @@ def run_delay_line(monkeypatch, tmp_path, delay_ns: float) -> dict:
     corner = char.Corner("tt", "tt", 1.2, 25.0, {"td": delay_ns * 1e-9})
     job = char.Job("edge", "delay_line", corner, str(CASES / "delay_line.spice"), ("A", "Y", "VDD", "VSS"),
                    str(tmp_path / "run"), pin="A", followers=(("Y", "positive_unate"),),
-                   slew_ns=char.SLEWS_NS[0], load_pf=char.LOADS_PF[0])
+                   slew_ns=char.LOGIC_GRID.slews_ns[0], load_pf=char.LOGIC_GRID.loads_pf[0])
     return char.run_job(job)
 
 
 def window_end_after_input() -> float:
     """From the start of the input's ramp to the end of its window, in ns."""
-    ramp = char.SLEWS_NS[0] / (char.SLEW_UPPER - char.SLEW_LOWER)
-    return ramp + char.SETTLE_NS, ramp
+    ramp = char.LOGIC_GRID.slews_ns[0] / (char.SLEW_UPPER - char.SLEW_LOWER)
+    return ramp + char.LOGIC_GRID.settle_ns, ramp
 
 
 def test_a_crossing_just_inside_the_window_is_measured(monkeypatch, tmp_path):
@@ -166,6 +166,244 @@ def test_a_crossing_just_past_the_window_fails(monkeypatch, tmp_path):
     print(f"line delay {delay:.4f} ns: {failure.value}")
 
 
+# ---- three-state pull-down ------------------------------------------------------------------------
+
+PD = char.RECIPES["elm_pd2dio_x8"]
+
+
+def test_the_pull_down_recipe_matches_its_schematic_and_pins():
+    from elm_drive.catalogue import CELLS
+    from elm_drive.schematic import ports
+
+    print(f"elm_pd2dio_x8: slews {PD.grid.slews_ns} ns, loads {PD.grid.loads_pf} pF, "
+          f"window {PD.grid.settle_ns} ns, step {PD.grid.max_step_ns} ns")
+    pins = set(PD.inputs) | set(PD.outputs) | set(PD.supplies)
+    assert pins == set(ports(ROOT / "cells" / "elm_pd2dio_x8.spice", "elm_pd2dio_x8"))
+    facts = CELLS["elm_pd2dio_x8"].pin_facts()
+    assert {pin for pin in PD.outputs if facts[pin][0] == "INOUT"} == set(PD.inout)
+    assert PD.grid.slews_ns == (0.05, 0.3, 1.2)
+    assert PD.grid.loads_pf == (5.0, 15.0, 50.0, 100.0, 200.0)
+    assert PD.grid.max_step_ns == 0.1
+    assert PD.supplies["NWB"] == "vddio" and PD.wells == {"NWB": "nwell"}
+    assert char.drive(PD, "PAD") == char.Drive("DN", 1, 0)
+
+
+@pytest.mark.parametrize("function, condition, expected", [
+    ("0", "!DN", char.Drive("DN", 1, 0)),
+    ("1", "DN", char.Drive("DN", 0, 1)),
+])
+def test_drive_reads_the_enable_level_and_the_value(function, condition, expected):
+    recipe = char.Recipe(inputs={"DN": ("VDDIO", "VSSIO")}, outputs={"PAD": (function, "VDDIO", "VSSIO")},
+                         supplies={"VDDIO": "vddio", "VSSIO": "0"}, three_state={"PAD": condition})
+    found = char.drive(recipe, "PAD")
+    print(f"function {function}, three_state {condition}: {found}, enabled on its {found.enable_edge}")
+    assert found == expected
+
+
+@pytest.mark.parametrize("inputs, function, condition, message", [
+    ({"DN": ("VDDIO", "VSSIO")}, "DN", "!DN", "not a constant"),
+    ({"DN": ("VDDIO", "VSSIO")}, "0", "0", "does not depend"),
+    ({"DN": ("VDDIO", "VSSIO"), "UP": ("VDDIO", "VSSIO")}, "0", "!DN", "one input"),
+    ({"DN": ("VDDIO", "VSSIO")}, "0", "!DN &", "does not parse"),
+])
+def test_drive_refuses_what_it_cannot_characterise(inputs, function, condition, message):
+    recipe = char.Recipe(inputs=inputs, outputs={"PAD": (function, "VDDIO", "VSSIO")},
+                         supplies={"VDDIO": "vddio", "VSSIO": "0"}, three_state={"PAD": condition})
+    with pytest.raises(char.CharError, match=message) as failure:
+        char.drive(recipe, "PAD")
+    print(f"{function!r} with three_state {condition!r}: {failure.value}")
+
+
+def pd_result(enable: dict, releases: dict) -> char.CellResult:
+    result = char.CellResult("elm_pd2dio_x8", TT, PD, 1.0, [
+        char.Arc("DN", "PAD", "positive_unate", [()], "three_state_enable"),
+        char.Arc("DN", "PAD", "negative_unate", [()], "three_state_disable")])
+    result.edges[("DN", ())] = enable
+    result.releases["PAD"] = releases
+    result.leakage = {(("DN", 0),): 1e-6, (("DN", 1),): 2e-6}
+    return result
+
+
+def enable_figures(i: int, j: int, energy_rise: float = 5e-12) -> dict:
+    return {"delay_pad_enable": (1 + i) * 1e-9 + (1 + j) * 1e-10, "slew_pad_enable": (1 + j) * 1e-9,
+            "end_pad_enable": 0.0, "energy_rise": energy_rise, "energy_fall": 5e-13, "charge_rise": 23e-15,
+            "charge_fall": -22e-15, "window_rise": 6e-8, "window_fall": 6e-8}
+
+
+def pd_points() -> dict:
+    grid = PD.grid
+    return {(i, j): enable_figures(i, j) for i in range(len(grid.slews_ns)) for j in range(len(grid.loads_pf))}
+
+
+RELEASES = {i: {"delay_pad_release": (5 + i) * 1e-10, "slew_pad_release": 3e-10, "held_pad": -0.1}
+            for i in range(3)}
+
+
+def test_enable_tables_are_the_output_fall_at_every_point():
+    result = pd_result(pd_points(), RELEASES)
+    tables = char.tables(result, result.arcs[0])
+    print(f"enable: cell_fall {tables.delay['fall'][1]}")
+    assert list(tables.delay) == ["fall"] and tables.kind == "three_state_enable"
+    assert tables.delay["fall"][1][2] == pytest.approx(2.3)
+    assert tables.transition["fall"][1][2] == pytest.approx(3.0)
+
+
+def test_release_tables_are_0_to_z_and_one_value_a_row():
+    result = pd_result(pd_points(), RELEASES)
+    tables = char.tables(result, result.arcs[1])
+    print(f"release: cell_rise {tables.delay['rise']}")
+    assert list(tables.delay) == ["rise"] and tables.kind == "three_state_disable"
+    assert tables.delay["rise"] == [[pytest.approx(0.5 + 0.1 * i)] * 5 for i in range(3)]
+    assert tables.transition["rise"][2] == [pytest.approx(0.3)] * 5
+
+
+def test_a_release_slew_of_zero_fails():
+    releases = {**RELEASES, 1: {**RELEASES[1], "slew_pad_release": 0.0}}
+    result = pd_result(pd_points(), releases)
+    with pytest.raises(char.CharError, match="slew of 0"):
+        char.tables(result, result.arcs[1])
+
+
+def test_a_missing_release_fails():
+    result = pd_result(pd_points(), {0: RELEASES[0]})
+    with pytest.raises(KeyError):
+        char.tables(result, result.arcs[1])
+
+
+@pytest.mark.parametrize("column", [0, 4])
+def test_input_energy_is_the_greatest_over_loads_less_leakage(column):
+    # 7 pJ in the first or the last load's column, 5 pJ in the others
+    points = pd_points()
+    points[(0, column)]["energy_rise"] = 7e-12
+    energy = char.input_energy(pd_result(points, RELEASES), "PAD")
+    print(f"7 pJ at column {column}: rise_power {energy['rise']} pJ, fall_power {energy['fall']} pJ")
+    # DN rises into its high state, whose leakage is 2 uW, for 60 ns
+    assert energy["rise"][0] == pytest.approx((7e-12 - 2e-6 * 6e-8) * 1e12)
+    assert energy["rise"][1] == pytest.approx((5e-12 - 2e-6 * 6e-8) * 1e12)
+    assert energy["fall"][0] == pytest.approx((5e-13 - 1e-6 * 6e-8) * 1e12)
+
+
+def test_input_energy_takes_out_the_load_an_enabled_pull_up_charges():
+    recipe = char.Recipe(inputs={"UPB": ("VDDIO", "VSSIO")}, outputs={"PAD": ("1", "VDDIO", "VSSIO")},
+                         supplies={"VDDIO": "vddio", "VSSIO": "0"}, grid=PD.grid, three_state={"PAD": "UPB"})
+    result = char.CellResult("pullup", TT, recipe, 1.0, [])
+    result.edges[("UPB", ())] = {key: {**value, "energy_fall": 1e-9, "energy_rise": 1e-12}
+                                 for key, value in pd_points().items()}
+    result.leakage = {(("UPB", 0),): 0.0, (("UPB", 1),): 0.0}
+    energy = char.input_energy(result, "PAD")
+    # UPB falls to enable: 5 pF at 3.3 V is the least taken out, at the first column
+    print(f"pull-up: fall_power {energy['fall'][0]:.3f} pJ")
+    assert energy["fall"][0] == pytest.approx((1e-9 - 5e-12 * 3.3 ** 2) * 1e12)
+    assert energy["rise"][0] == pytest.approx(1.0)
+
+
+def test_offstate_capacitance_is_charge_over_swing():
+    result = pd_result(pd_points(), RELEASES)
+    result.offstate["PAD"] = {"charge_rise": 0.33e-12, "charge_fall": -0.30e-12}
+    found = char.offstate_capacitance(result, "PAD")
+    print(f"PAD released: {found['rise']:.4f} pF up, {found['fall']:.4f} pF down")
+    assert found["rise"] == pytest.approx(0.1) and found["fall"] == pytest.approx(0.3 / 3.3)
+    assert found["mean"] == pytest.approx((0.1 + 0.3 / 3.3) / 2)
+
+
+def test_a_missing_offstate_run_fails():
+    with pytest.raises(char.CharError, match="driver off"):
+        char.offstate_capacitance(pd_result(pd_points(), RELEASES), "PAD")
+
+
+@pytest.mark.parametrize("held, fails", [(-1e-12, False), (0.0, True), (1e-12, True)])
+def test_a_release_needs_current_before_it(held, fails):
+    figures = {"held_pad": held}
+    if fails:
+        with pytest.raises(char.CharError, match="sinks no current"):
+            char.check_release(figures, 0, "PAD")
+    else:
+        char.check_release(figures, 0, "PAD")
+    print(f"held {held} A: {'refused' if fails else 'taken'}")
+
+
+@pytest.mark.parametrize("share, fails", [(0.0099, False), (0.0101, True)])
+def test_an_enabled_output_must_settle_in_its_window(share, fails):
+    figures = {"end_pad_enable": share * 3.3}
+    if fails:
+        with pytest.raises(char.CharError, match="window is too short"):
+            char.check_enable(figures, 0, 0.0, 3.3, "PAD")
+    else:
+        char.check_enable(figures, 0, 0.0, 3.3, "PAD")
+    print(f"PAD {share:.2%} of its swing from VSSIO at the window's end: {'refused' if fails else 'taken'}")
+
+
+# ---- three-state decks on a stand-in ---------------------------------------------------------------
+
+TEST_GRID = char.Grid(slews_ns=(0.05, 0.3), loads_pf=(0.1, 0.2), reference_slew_ns=0.3, reference_load_pf=0.2,
+                      settle_ns=5.0, max_step_ns=0.01, name="test")
+PULLDOWN = char.Recipe(inputs={"DN": ("VDDIO", "VSSIO")}, outputs={"PAD": ("0", "VDDIO", "VSSIO")},
+                       supplies={"VDDIO": "vddio", "VSSIO": "0"}, grid=TEST_GRID, three_state={"PAD": "!DN"},
+                       inout=("PAD",), method="gear")
+PULLDOWN_PORTS = ("DN", "PAD", "VDDIO", "VSSIO")
+
+
+def pulldown_job(monkeypatch, tmp_path, kind: str, delay_ns: float, slew_ns: float = 0.05,
+                 load_pf: float = 0.1, state: tuple = ()) -> char.Job:
+    monkeypatch.setitem(char.RECIPES, "pulldown_line", PULLDOWN)
+    corner = char.Corner("tt", "tt", 1.2, 25.0, {"vddio": 3.3, "td": delay_ns * 1e-9, "gon": 10})
+    return char.Job(kind, "pulldown_line", corner, str(CASES / "pulldown_line.spice"), PULLDOWN_PORTS,
+                    str(tmp_path / kind), pin="DN", slew_ns=slew_ns, load_pf=load_pf, output="PAD", state=state)
+
+
+def test_the_release_runs_to_half_the_held_current(monkeypatch, tmp_path):
+    figures = char.run_job(pulldown_job(monkeypatch, tmp_path, "release", 0.4, slew_ns=0.3))
+    print(f"line delay 0.4 ns, slew 0.3 ns: release {figures['delay_pad_release'] * 1e9:.4f} ns, "
+          f"slew {figures['slew_pad_release'] * 1e9:.4f} ns, held {figures['held_pad'] * 1e3:.2f} mA")
+    assert figures["delay_pad_release"] == pytest.approx(0.4e-9, abs=2e-12)
+    assert figures["slew_pad_release"] == pytest.approx(0.3e-9, abs=2e-12)
+    assert figures["held_pad"] == pytest.approx(-10 * 1.65, rel=1e-3)
+
+
+def test_the_released_output_takes_its_own_charge_only(monkeypatch, tmp_path):
+    figures = char.run_job(pulldown_job(monkeypatch, tmp_path, "offstate", 0.4, state=(("DN", 0),)))
+    print(f"PAD released: {figures['charge_rise'] * 1e15:.2f} fC up, {figures['charge_fall'] * 1e15:.2f} fC down")
+    assert figures["charge_rise"] == pytest.approx(100e-15 * 3.3, rel=1e-3)
+    assert figures["charge_fall"] == pytest.approx(-100e-15 * 3.3, rel=1e-3)
+
+
+def test_an_enable_just_inside_the_window_is_measured(monkeypatch, tmp_path):
+    ramp = 0.05 / (char.SLEW_UPPER - char.SLEW_LOWER)
+    # the line's copy of DN starts to rise 30 ps before the window ends, and PAD falls within a few ps
+    delay = ramp + TEST_GRID.settle_ns - 0.03
+    figures = char.run_job(pulldown_job(monkeypatch, tmp_path, "enable", delay))
+    print(f"line delay {delay:.4f} ns: enable {figures['delay_pad_enable'] * 1e9:.4f} ns, "
+          f"PAD at {figures['end_pad_enable']:.4f} V at the window's end")
+    assert delay - ramp / 2 < figures["delay_pad_enable"] * 1e9 < delay - ramp / 2 + 0.03
+
+
+def test_an_enable_just_past_the_window_fails(monkeypatch, tmp_path):
+    ramp = 0.05 / (char.SLEW_UPPER - char.SLEW_LOWER)
+    delay = ramp + TEST_GRID.settle_ns + 0.005
+    with pytest.raises(ngspice.SimError) as failure:
+        char.run_job(pulldown_job(monkeypatch, tmp_path, "enable", delay))
+    print(f"line delay {delay:.4f} ns: {failure.value}")
+
+
+def test_a_precharge_that_is_not_let_go_fails(monkeypatch, tmp_path):
+    # the enable never wins against a pull it cannot overcome: PAD does not settle at VSSIO
+    monkeypatch.setattr(char, "PRECHARGE_RELEASE_NS", (-10.0, -10.5))
+    with pytest.raises(char.CharError, match="window is too short") as failure:
+        char.run_job(pulldown_job(monkeypatch, tmp_path, "enable", 0.2))
+    print(failure.value)
+
+
+def test_the_pull_down_window_holds_200_pf_at_ss_hot(tmp_path):
+    corners = char.read_corners(ROOT / char.CORNERS_FILE)
+    job = char.Job("enable", "elm_pd2dio_x8", corners["ss_hot"], str(ROOT / "cells" / "elm_pd2dio_x8.spice"),
+                   ("DN", "PAD", "NWB", "VDDIO", "VSSIO"), str(tmp_path / "enable"), pin="DN",
+                   slew_ns=max(PD.grid.slews_ns), load_pf=max(PD.grid.loads_pf), output="PAD")
+    figures = char.run_job(job)
+    print(f"schematic at ss_hot, 200 pF, slew 1.2 ns: enable {figures['delay_pad_enable'] * 1e9:.3f} ns, "
+          f"fall {figures['slew_pad_enable'] * 1e9:.3f} ns, PAD at {figures['end_pad_enable'] * 1e3:.2f} mV "
+          f"after {PD.grid.settle_ns:g} ns")
+
+
 # ---- bad input ------------------------------------------------------------------------------------
 
 @pytest.fixture
@@ -177,7 +415,7 @@ def out(tmp_path):
     ("elm_ls12_33", "tt,nokit", "unknown corner 'nokit'"),
     ("elm_nosuch", "tt,ss", "unknown cell 'elm_nosuch'"),
     ("elm_nwbias", "tt", "elm_nwbias has no logic"),
-    ("elm_pd2dio_x8", "tt", "not characterised yet"),
+    ("elm_pu3st_x8", "tt", "not characterised yet"),
 ])
 def test_bad_input_exits_2_and_leaves_out_alone(out, capsys, cell, corners, message):
     before = snapshot(out)
@@ -230,3 +468,27 @@ def test_a_whole_run_writes_every_view_at_once(monkeypatch, tmp_path):
     assert (out / "char" / "tt" / "delay_line" / "A_s0_l0" / "run.sp").is_file()
     assert any("tt delay_line A to Y: 15 runs done" in line for line in lines)
     assert "(A => Y) = (0.2500, 0.2500);" in (out / "verilog" / "delay_line.v").read_text()
+
+
+def test_a_whole_three_state_run_writes_its_liberty_and_verilog(monkeypatch, tmp_path):
+    monkeypatch.setitem(char.RECIPES, "pulldown_line", PULLDOWN)
+    corner = char.Corner("tt", "tt", 1.2, 25.0, {"vddio": 3.3, "td": 0.4e-9, "gon": 10})
+    out = tmp_path / "out"
+    request = char.Request(["pulldown_line"], [corner], out, {"pulldown_line": CASES / "pulldown_line.spice"},
+                           {"pulldown_line": list(PULLDOWN_PORTS)}, {"pulldown_line": 2.5})
+    lines = []
+    written = char.characterise(request, 2, say=lambda *a, **k: lines.append(a[0]))
+    print("\n".join(lines))
+
+    assert sorted(p.relative_to(out).as_posix() for p in written) == ["lib/elm_drive__tt.lib",
+                                                                     "verilog/pulldown_line.v"]
+    assert any("tt pulldown_line DN to PAD, enable: 4 runs done" in line for line in lines)
+    assert any("tt pulldown_line DN to PAD, release: 2 runs done" in line for line in lines)
+    assert any("tt pulldown_line PAD released: 1 runs done" in line for line in lines)
+    liberty = (out / "lib" / "elm_drive__tt.lib").read_text()
+    assert 'three_state : "!DN";' in liberty and "capacitance : 0.1;" in liberty
+    model = (out / "verilog" / "pulldown_line.v").read_text()
+    print(model)
+    # the release at the reference slew is the line's delay exactly
+    assert "(DN => PAD) = (0.4000, " in model
+    assert "assign PAD = (~DN) ? 1'bz : 1'b0;" in model

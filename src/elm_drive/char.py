@@ -13,14 +13,6 @@ from pathlib import Path
 from . import kit
 from .sim import ngspice
 
-# Table indices: input slew (ns, 20 to 80 %) and output load (pF)
-SLEWS_NS = (0.05, 0.3, 1.2)
-LOADS_PF = (0.002, 0.01, 0.02, 0.05, 0.1)
-
-# Grid point of the pin capacitance and of the Verilog delays
-REFERENCE_SLEW_NS = 0.3
-REFERENCE_LOAD_PF = 0.02
-
 # Thresholds, as shares of the pin's own supply
 DELAY_THRESHOLD = 0.5
 SLEW_LOWER = 0.2
@@ -28,9 +20,37 @@ SLEW_UPPER = 0.8
 
 # Transient timing (ns): quiet start, then a window for each input edge
 START_NS = 1.0
-SETTLE_NS = 20.0
 STEP_NS = 0.001
-MAX_STEP_NS = 0.01
+
+# Precharge of a three-state output before it is enabled, in S, and when it lets go, in ns before the edge
+PRECHARGE_S = 1.0
+PRECHARGE_RELEASE_NS = (0.5, 0.25)
+
+# An enabled output must be this close to its rail, as a share of its swing, when its window ends
+SETTLED_SHARE = 0.01
+
+
+@dataclass(frozen=True)
+class Grid:
+    """A cell's table indices, the point its pin capacitance and Verilog delays are read at, and its run timing."""
+    slews_ns: tuple  # input slew, 20 to 80 %
+    loads_pf: tuple
+    reference_slew_ns: float
+    reference_load_pf: float
+    settle_ns: float  # window after each input edge
+    max_step_ns: float
+    name: str = ""  # tells the Liberty templates of one grid from another's
+
+    def point(self) -> tuple[int, int]:
+        return self.slews_ns.index(self.reference_slew_ns), self.loads_pf.index(self.reference_load_pf)
+
+
+LOGIC_GRID = Grid(slews_ns=(0.05, 0.3, 1.2), loads_pf=(0.002, 0.01, 0.02, 0.05, 0.1),
+                  reference_slew_ns=0.3, reference_load_pf=0.02, settle_ns=20.0, max_step_ns=0.01)
+
+# Board loads for pad drivers, with windows long enough for a 200 pF fall at ss_hot
+PAD_GRID = Grid(slews_ns=(0.05, 0.3, 1.2), loads_pf=(5.0, 15.0, 50.0, 100.0, 200.0),
+                reference_slew_ns=0.3, reference_load_pf=50.0, settle_ns=60.0, max_step_ns=0.1, name="pad")
 
 CORNERS_FILE = "signoff/corners-full.toml"
 MODELS = "libs.tech/ngspice/models"
@@ -68,6 +88,11 @@ class Recipe:
     inputs: dict  # pin -> (power pin, ground pin)
     outputs: dict  # pin -> (Liberty function, power pin, ground pin)
     supplies: dict  # supply pin -> level name for Corner.level
+    grid: Grid = LOGIC_GRID
+    three_state: dict = field(default_factory=dict)  # output -> Liberty three_state condition
+    inout: tuple = ()  # outputs that are pads, read back as inputs too
+    wells: dict = field(default_factory=dict)  # supply pin -> Liberty pg_type of a well bias
+    method: str = ""  # ngspice integration method, when not the kit's default
 
 
 RECIPES: dict[str, Recipe] = {
@@ -75,6 +100,19 @@ RECIPES: dict[str, Recipe] = {
         inputs={"A": ("VDD", "VSS")},
         outputs={"Y": ("A", "VDDIO", "VSSIO"), "YB": ("!A", "VDDIO", "VSSIO")},
         supplies={"VDD": "vdd", "VSS": "0", "VDDIO": "vddio", "VSSIO": "0"},
+    ),
+    # NWB is the pull-up's well, which the slice holds at max(VDDIO, PAD); here it sits at VDDIO.
+    # Gear integration, because the release deck holds PAD with an ideal source, whose current rings
+    # under the trapezoidal rule.
+    "elm_pd2dio_x8": Recipe(
+        inputs={"DN": ("VDDIO", "VSSIO")},
+        outputs={"PAD": ("0", "VDDIO", "VSSIO")},
+        supplies={"VDDIO": "vddio", "VSSIO": "0", "NWB": "vddio"},
+        grid=PAD_GRID,
+        three_state={"PAD": "!DN"},
+        inout=("PAD",),
+        wells={"NWB": "nwell"},
+        method="gear",
     ),
 }
 
@@ -128,7 +166,10 @@ def evaluate(function: str, values: dict[str, int]) -> int:
     """A Liberty function (! & | ^, brackets, juxtaposition as and) at one input vector."""
     from liberty.boolean_functions import parse_boolean_function
     import sympy
-    expression = parse_boolean_function(function)
+    try:
+        expression = parse_boolean_function(function)
+    except Exception as e:
+        raise CharError(f"function {function!r} does not parse: {str(e).splitlines()[0]}") from None
     result = expression.subs({sympy.Symbol(k): bool(v) for k, v in values.items()})
     if result not in (sympy.true, sympy.false):
         raise CharError(f"function {function!r} depends on pins outside {sorted(values)}")
@@ -162,7 +203,7 @@ def slowest(results: dict) -> object:
 
 @dataclass(frozen=True)
 class Job:
-    kind: str  # "edge" or "leakage"
+    kind: str  # "edge", "enable", "release", "offstate" or "leakage"
     cell: str
     corner: Corner
     netlist: str
@@ -173,6 +214,7 @@ class Job:
     followers: tuple = ()  # (output, sense) pairs that follow pin in this state
     slew_ns: float = 0.0
     load_pf: float = 0.0
+    output: str = ""  # the three-state output of an enable, release or offstate run
 
 
 def _number(value: float) -> str:
@@ -183,6 +225,8 @@ def _common(job: Job, recipe: Recipe, title: str) -> list[str]:
     corner = job.corner
     lines = [f"* {title}", *model_lines(corner), f".temp {_number(corner.temp)}",
              f".param vdd={_number(corner.vdd)}"]
+    if recipe.method:
+        lines.append(f".option method={recipe.method}")
     for key, value in corner.params.items():
         lines.append(f".param {key}={_number(float(value))}")
     lines += [f".include {job.netlist}", f"xdut {' '.join(p.lower() for p in job.ports)} {job.cell}"]
@@ -207,6 +251,22 @@ def _supply_energy(recipe: Recipe, corner: Corner, charge: str) -> str:
     return "-(" + " + ".join(terms) + ")"
 
 
+def _at(share: float, bottom: float, top: float) -> str:
+    return _number(bottom + share * (top - bottom))
+
+
+def _energy_lines(recipe: Recipe, corner: Corner, pin: str, edge: str, start: float, end: float) -> list[str]:
+    window = f"from={start:.6g}n to={end:.6g}n"
+    lines = [f"meas tran m_q{supply.lower()}_{edge} integ i(v{supply.lower()}) {window}"
+             for supply in recipe.supplies]
+    return lines + [
+        f"meas tran m_qin_{edge} integ i(v{pin}) {window}",
+        f"let energy_{edge} = {_supply_energy(recipe, corner, 'm_q{pin}_' + edge)}",
+        f"let charge_{edge} = -m_qin_{edge}",
+        f"let window_{edge} = {(end - start) * 1e-9:.6g}",
+    ]
+
+
 def edge_names(job: Job) -> list[str]:
     names = []
     for edge in ("rise", "fall"):
@@ -219,15 +279,16 @@ def edge_names(job: Job) -> list[str]:
 def edge_deck(job: Job, recipe: Recipe) -> tuple[str, list[str]]:
     """One transient: the input rises, then falls, with the load on every output."""
     corner = job.corner
+    grid = recipe.grid
     low, high = rails(recipe, corner, job.pin)
     ramp = job.slew_ns / (SLEW_UPPER - SLEW_LOWER)
     rise_at = START_NS
-    fall_at = rise_at + ramp + SETTLE_NS
-    stop = fall_at + ramp + SETTLE_NS
+    fall_at = rise_at + ramp + grid.settle_ns
+    stop = fall_at + ramp + grid.settle_ns
 
     state = " ".join(f"{p}={v}" for p, v in job.state)
     title = (f"elm char: {job.cell} {job.pin} at {corner.name}, slew {job.slew_ns:g} ns, "
-             f"load {job.load_pf * 1000:g} fF {state}").rstrip()
+             f"load {load_text(job.load_pf)} {state}").rstrip()
     lines = _common(job, recipe, title)
     pin = job.pin.lower()
     lines.append(f"v{pin} {pin} 0 pwl(0 {_number(low)} {rise_at:.6g}n {_number(low)} "
@@ -236,30 +297,20 @@ def edge_deck(job: Job, recipe: Recipe) -> tuple[str, list[str]]:
     for output in recipe.outputs:
         lines.append(f"cload_{output.lower()} {output.lower()} 0 {job.load_pf:.6g}p")
 
-    def at(share, bottom, top):
-        return _number(bottom + share * (top - bottom))
-
-    control = [".control", f"tran {STEP_NS}n {stop:.6g}n 0 {MAX_STEP_NS}n"]
+    control = [".control", f"tran {STEP_NS}n {stop:.6g}n 0 {grid.max_step_ns}n"]
     for edge, start, end in (("rise", rise_at, fall_at), ("fall", fall_at, stop)):
         window = f"from={start:.6g}n to={end:.6g}n"
-        control.append(f"meas tran m_in_{edge} when v({pin})={at(DELAY_THRESHOLD, low, high)} {edge}=1 {window}")
+        control.append(f"meas tran m_in_{edge} when v({pin})={_at(DELAY_THRESHOLD, low, high)} {edge}=1 {window}")
         for output, sense in job.followers:
             out = output.lower()
             out_low, out_high = rails(recipe, corner, output)
             follows = edge if sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[edge]
             for label, share in (("mid", DELAY_THRESHOLD), ("lo", SLEW_LOWER), ("hi", SLEW_UPPER)):
                 control.append(f"meas tran m_{out}_{label}_{edge} when v({out})="
-                               f"{at(share, out_low, out_high)} {follows}=1 {window}")
+                               f"{_at(share, out_low, out_high)} {follows}=1 {window}")
             control += [f"let delay_{out}_{edge} = m_{out}_mid_{edge} - m_in_{edge}",
                         f"let slew_{out}_{edge} = abs(m_{out}_hi_{edge} - m_{out}_lo_{edge})"]
-        for supply in recipe.supplies:
-            control.append(f"meas tran m_q{supply.lower()}_{edge} integ i(v{supply.lower()}) {window}")
-        control += [
-            f"meas tran m_qin_{edge} integ i(v{pin}) {window}",
-            f"let energy_{edge} = {_supply_energy(recipe, corner, 'm_q{pin}_' + edge)}",
-            f"let charge_{edge} = -m_qin_{edge}",
-            f"let window_{edge} = {(end - start) * 1e-9:.6g}",
-        ]
+        control += _energy_lines(recipe, corner, pin, edge, start, end)
     names = edge_names(job)
     control += [f"print {name}" for name in names]
     control += [".endc", ".end"]
@@ -275,10 +326,197 @@ def leakage_deck(job: Job, recipe: Recipe) -> tuple[str, list[str]]:
     return "\n".join(lines + control) + "\n", ["leakage"]
 
 
+def load_text(load_pf: float) -> str:
+    return f"{load_pf:g} pF" if load_pf >= 1 else f"{load_pf * 1000:g} fF"
+
+
+# ---- three-state outputs ------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Drive:
+    """How a three-state output is driven: the input that enables it, at which level, and its value."""
+    pin: str
+    enabled: int
+    value: int
+
+    @property
+    def enable_edge(self) -> str:
+        return "rise" if self.enabled else "fall"
+
+    @property
+    def output_edge(self) -> str:
+        """The output's edge when enabled; when released, the table of the other edge holds it."""
+        return "rise" if self.value else "fall"
+
+
+def drive(recipe: Recipe, output: str) -> Drive:
+    condition = recipe.three_state[output]
+    function = recipe.outputs[output][0]
+    inputs = list(recipe.inputs)
+    if len(inputs) != 1:
+        raise CharError(f"{output}: three-state cells are characterised with one input, not {len(inputs)}")
+    pin = inputs[0]
+
+    # Check the form: z on one level of the input, a constant on the other
+    values = {evaluate(function, {pin: level}) for level in (0, 1)}
+    if len(values) != 1:
+        raise CharError(f"{output}: function {function!r} is not a constant, and only a constant is "
+                        "characterised on a three-state output")
+    floating = {level: evaluate(condition, {pin: level}) for level in (0, 1)}
+    if floating[0] == floating[1]:
+        raise CharError(f"{output}: three_state {condition!r} does not depend on {pin}")
+    return Drive(pin, 0 if floating[1] else 1, values.pop())
+
+
+def enable_names(job: Job) -> list[str]:
+    out = job.output.lower()
+    names = [f"delay_{out}_enable", f"slew_{out}_enable", f"end_{out}_enable"]
+    for edge in ("rise", "fall"):
+        names += [f"energy_{edge}", f"charge_{edge}", f"window_{edge}"]
+    return names
+
+
+def enable_deck(job: Job, recipe: Recipe) -> tuple[str, list[str]]:
+    """The output starts at the other rail, is enabled through the load, then released."""
+    corner = job.corner
+    grid = recipe.grid
+    how = drive(recipe, job.output)
+    low, high = rails(recipe, corner, how.pin)
+    off, on = (low, high) if how.enabled else (high, low)
+    out_low, out_high = rails(recipe, corner, job.output)
+    ramp = job.slew_ns / (SLEW_UPPER - SLEW_LOWER)
+    enable_at = START_NS
+    disable_at = enable_at + ramp + grid.settle_ns
+    stop = disable_at + ramp + grid.settle_ns
+
+    title = (f"elm char: {job.cell} {how.pin} enables {job.output} at {corner.name}, slew {job.slew_ns:g} ns, "
+             f"load {load_text(job.load_pf)}")
+    lines = _common(job, recipe, title)
+    pin, out = how.pin.lower(), job.output.lower()
+    lines.append(f"v{pin} {pin} 0 pwl(0 {_number(off)} {enable_at:.6g}n {_number(off)} "
+                 f"{enable_at + ramp:.6g}n {_number(on)} {disable_at:.6g}n {_number(on)} "
+                 f"{disable_at + ramp:.6g}n {_number(off)})")
+
+    # Precharge the output to the other rail, and let go before the edge: the load holds it
+    other = out_high if how.value == 0 else out_low
+    hold_until, free_at = (enable_at - t for t in PRECHARGE_RELEASE_NS)
+    lines += [f"vpull_{out} pull_{out} 0 pwl(0 {_number(PRECHARGE_S)} {hold_until:.6g}n {_number(PRECHARGE_S)} "
+              f"{free_at:.6g}n 0)",
+              f"bpull_{out} {out} 0 i=v(pull_{out})*(v({out})-{_number(other)})",
+              f"cload_{out} {out} 0 {job.load_pf:.6g}p"]
+
+    # Measure the enable in its window, and energy in both
+    disable_edge = "fall" if how.enable_edge == "rise" else "rise"
+    window = f"from={enable_at:.6g}n to={disable_at:.6g}n"
+    control = [".control", f"tran {STEP_NS}n {stop:.6g}n 0 {grid.max_step_ns}n",
+               f"meas tran m_in when v({pin})={_at(DELAY_THRESHOLD, low, high)} {how.enable_edge}=1 {window}"]
+    for label, share in (("mid", DELAY_THRESHOLD), ("lo", SLEW_LOWER), ("hi", SLEW_UPPER)):
+        control.append(f"meas tran m_{out}_{label} when v({out})={_at(share, out_low, out_high)} "
+                       f"{how.output_edge}=1 {window}")
+    control += [f"meas tran m_{out}_end find v({out}) at={disable_at:.6g}n",
+                f"let delay_{out}_enable = m_{out}_mid - m_in",
+                f"let slew_{out}_enable = abs(m_{out}_hi - m_{out}_lo)",
+                f"let end_{out}_enable = m_{out}_end"]
+    control += _energy_lines(recipe, corner, pin, how.enable_edge, enable_at, disable_at)
+    control += _energy_lines(recipe, corner, pin, disable_edge, disable_at, stop)
+    names = enable_names(job)
+    control += [f"print {name}" for name in names]
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n", names
+
+
+def release_deck(job: Job, recipe: Recipe) -> tuple[str, list[str]]:
+    """The output is held mid-rail by a source while the input releases it; its current is measured."""
+    corner = job.corner
+    grid = recipe.grid
+    how = drive(recipe, job.output)
+    low, high = rails(recipe, corner, how.pin)
+    off, on = (low, high) if how.enabled else (high, low)
+    out_low, out_high = rails(recipe, corner, job.output)
+    ramp = job.slew_ns / (SLEW_UPPER - SLEW_LOWER)
+    stop = START_NS + ramp + grid.settle_ns
+
+    title = f"elm char: {job.cell} {how.pin} releases {job.output} at {corner.name}, slew {job.slew_ns:g} ns"
+    lines = _common(job, recipe, title)
+    pin, out = how.pin.lower(), job.output.lower()
+    lines += [f"v{pin} {pin} 0 pwl(0 {_number(on)} {START_NS:.6g}n {_number(on)} "
+              f"{START_NS + ramp:.6g}n {_number(off)})",
+              f"vhold_{out} {out} 0 {_at(DELAY_THRESHOLD, out_low, out_high)}"]
+
+    # The thresholds are shares of the current held before the edge, crossed as it dies away
+    disable_edge = "fall" if how.enable_edge == "rise" else "rise"
+    window = f"from={START_NS:.6g}n to={stop:.6g}n"
+    control = [".control", f"tran {STEP_NS}n {stop:.6g}n 0 {grid.max_step_ns}n",
+               f"meas tran m_held find i(vhold_{out}) at={START_NS:.6g}n",
+               f"meas tran m_in when v({pin})={_at(DELAY_THRESHOLD, low, high)} {disable_edge}=1 {window}"]
+    for label, share in (("mid", DELAY_THRESHOLD), ("lo", SLEW_LOWER), ("hi", SLEW_UPPER)):
+        control += [f"let level_{label} = m_held * {share:g}",
+                    f"meas tran m_{out}_{label} when i(vhold_{out})=$&level_{label} cross=1 {window}"]
+    control += [f"let delay_{out}_release = m_{out}_mid - m_in",
+                f"let slew_{out}_release = abs(m_{out}_lo - m_{out}_hi)",
+                f"let held_{out} = m_held"]
+    names = [f"delay_{out}_release", f"slew_{out}_release", f"held_{out}"]
+    control += [f"print {name}" for name in names]
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n", names
+
+
+def offstate_deck(job: Job, recipe: Recipe) -> tuple[str, list[str]]:
+    """The released output driven up and down by a ramp: the charge it takes."""
+    corner = job.corner
+    grid = recipe.grid
+    low, high = rails(recipe, corner, job.output)
+    ramp = grid.reference_slew_ns / (SLEW_UPPER - SLEW_LOWER)
+    rise_at = START_NS
+    fall_at = rise_at + ramp + grid.settle_ns
+    stop = fall_at + ramp + grid.settle_ns
+
+    state = " ".join(f"{p}={v}" for p, v in job.state)
+    lines = _common(job, recipe, f"elm char: {job.cell} {job.output} released at {corner.name}, {state}")
+    out = job.output.lower()
+    lines.append(f"v{out} {out} 0 pwl(0 {_number(low)} {rise_at:.6g}n {_number(low)} "
+                 f"{rise_at + ramp:.6g}n {_number(high)} {fall_at:.6g}n {_number(high)} "
+                 f"{fall_at + ramp:.6g}n {_number(low)})")
+    control = [".control", f"tran {STEP_NS}n {stop:.6g}n 0 {grid.max_step_ns}n"]
+    for edge, start, end in (("rise", rise_at, fall_at), ("fall", fall_at, stop)):
+        control += [f"meas tran m_q_{edge} integ i(v{out}) from={start:.6g}n to={end:.6g}n",
+                    f"let charge_{edge} = -m_q_{edge}"]
+    names = ["charge_rise", "charge_fall"]
+    control += [f"print {name}" for name in names]
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n", names
+
+
+def check_enable(figures: dict, value: int, low: float, high: float, output: str) -> None:
+    """The enabled output must have settled by the end of its window, or the window's energy is short."""
+    end = figures[f"end_{output.lower()}_enable"]
+    rail = high if value else low
+    if abs(end - rail) > SETTLED_SHARE * (high - low):
+        raise CharError(f"{output} is at {end:.4g} V when its enable window ends, more than "
+                        f"{SETTLED_SHARE:.0%} of its swing from {rail:g} V: the window is too short")
+
+
+def check_release(figures: dict, value: int, output: str) -> None:
+    """A driver that sinks (value 0) or sources (value 1) no current before its release has nothing to release."""
+    held = figures[f"held_{output.lower()}"]
+    if (held >= 0) if value == 0 else (held <= 0):
+        raise CharError(f"{output} held mid-rail draws {held:.4g} A before the release: "
+                        f"the driver {'sinks' if value == 0 else 'sources'} no current")
+
+
+DECKS = {"edge": edge_deck, "leakage": leakage_deck, "enable": enable_deck, "release": release_deck,
+         "offstate": offstate_deck}
+
+
 def run_job(job: Job) -> dict[str, float]:
     recipe = RECIPES[job.cell]
-    deck, names = (edge_deck if job.kind == "edge" else leakage_deck)(job, recipe)
-    return ngspice.run(deck, Path(job.folder), names)
+    deck, names = DECKS[job.kind](job, recipe)
+    figures = ngspice.run(deck, Path(job.folder), names)
+    if job.kind == "enable":
+        check_enable(figures, drive(recipe, job.output).value, *rails(recipe, job.corner, job.output), job.output)
+    if job.kind == "release":
+        check_release(figures, drive(recipe, job.output).value, job.output)
+    return figures
 
 
 # ---- the run ------------------------------------------------------------------------------------
@@ -289,6 +527,7 @@ class Arc:
     output: str
     sense: str
     states: list  # side states, each a tuple of (pin, level)
+    kind: str = "combinational"  # Liberty timing_type
 
 
 @dataclass
@@ -301,16 +540,13 @@ class CellResult:
     # figures of each edge run: (pin, side state) -> (slew index, load index) -> figures
     edges: dict = field(default_factory=dict)
     leakage: dict = field(default_factory=dict)  # input vector, as (pin, level) pairs -> W
+    releases: dict = field(default_factory=dict)  # three-state output -> slew index -> figures
+    offstate: dict = field(default_factory=dict)  # three-state output -> figures of its charge
 
 
-def plan_jobs(cell: str, corner: Corner, netlist: Path, ports: list[str], area: float,
-              folder: Path) -> tuple[CellResult, list[Job]]:
-    recipe = RECIPES[cell]
+def _logic_arcs(cell: str, recipe: Recipe, result: CellResult) -> dict[tuple, list]:
+    """Find the arcs, and which outputs follow each input in each side state."""
     inputs = list(recipe.inputs)
-    result = CellResult(cell, corner, recipe, area, [])
-    base = dict(cell=cell, corner=corner, netlist=str(netlist), ports=tuple(ports))
-
-    # Find the arcs, and which outputs follow each input in each side state
     followers: dict[tuple, list] = {}
     for output, (function, _, _) in recipe.outputs.items():
         for pin in inputs:
@@ -324,32 +560,84 @@ def plan_jobs(cell: str, corner: Corner, netlist: Path, ports: list[str], area: 
             result.arcs.append(arc)
             for state in arc.states:
                 followers.setdefault((pin, state), []).append((output, arc.sense))
+    return followers
+
+
+def plan_jobs(cell: str, corner: Corner, netlist: Path, ports: list[str], area: float,
+              folder: Path) -> tuple[CellResult, list[Job]]:
+    recipe = RECIPES[cell]
+    grid = recipe.grid
+    inputs = list(recipe.inputs)
+    result = CellResult(cell, corner, recipe, area, [])
+    base = dict(cell=cell, corner=corner, netlist=str(netlist), ports=tuple(ports))
+    here = folder / corner.name / cell
+    points = list(itertools.product(enumerate(grid.slews_ns), enumerate(grid.loads_pf)))
 
     jobs = []
-    for (pin, state), outputs in followers.items():
-        for (i, slew), (j, load) in itertools.product(enumerate(SLEWS_NS), enumerate(LOADS_PF)):
-            name = "_".join([pin, *(f"{p}{v}" for p, v in state), f"s{i}", f"l{j}"])
-            jobs.append(Job("edge", folder=str(folder / corner.name / cell / name), pin=pin, state=state,
-                            followers=tuple(outputs), slew_ns=slew, load_pf=load, **base))
+    if recipe.three_state:
+        if set(recipe.three_state) != set(recipe.outputs):
+            raise CharError(f"{cell}: a cell with three-state outputs is characterised only when every output is one")
+        for output in recipe.outputs:
+            how = drive(recipe, output)
+            enable, disable = ("positive_unate", "negative_unate") if how.enabled else ("negative_unate", "positive_unate")
+            result.arcs += [Arc(how.pin, output, enable, [()], "three_state_enable"),
+                            Arc(how.pin, output, disable, [()], "three_state_disable")]
+
+            # Enable at every grid point; release once for each slew, since the source holds the output
+            for (i, slew), (j, load) in points:
+                jobs.append(Job("enable", folder=str(here / f"{how.pin}_{output}_enable_s{i}_l{j}"), pin=how.pin,
+                                slew_ns=slew, load_pf=load, output=output, **base))
+            for i, slew in enumerate(grid.slews_ns):
+                jobs.append(Job("release", folder=str(here / f"{how.pin}_{output}_release_s{i}"), pin=how.pin,
+                                slew_ns=slew, output=output, **base))
+            jobs.append(Job("offstate", folder=str(here / f"{output}_offstate"), state=((how.pin, 1 - how.enabled),),
+                            output=output, **base))
+    else:
+        for (pin, state), outputs in _logic_arcs(cell, recipe, result).items():
+            for (i, slew), (j, load) in points:
+                name = "_".join([pin, *(f"{p}{v}" for p, v in state), f"s{i}", f"l{j}"])
+                jobs.append(Job("edge", folder=str(here / name), pin=pin, state=state,
+                                followers=tuple(outputs), slew_ns=slew, load_pf=load, **base))
+
     for bits in itertools.product((0, 1), repeat=len(inputs)):
         state = tuple(zip(inputs, bits))
         name = "leakage_" + "_".join(f"{p}{v}" for p, v in state)
-        jobs.append(Job("leakage", folder=str(folder / corner.name / cell / name), state=state, **base))
+        jobs.append(Job("leakage", folder=str(here / name), state=state, **base))
     return result, jobs
+
+
+def _group(job: Job) -> tuple[str, str, str]:
+    if job.kind == "leakage":
+        label = "leakage"
+    elif job.kind == "edge":
+        label = f"{job.pin} to {', '.join(o for o, _ in job.followers)}"
+    elif job.kind == "offstate":
+        label = f"{job.output} released"
+    else:
+        label = f"{job.pin} to {job.output}, {job.kind}"
+    return job.corner.name, job.cell, label
+
+
+def file_figures(result: CellResult, job: Job, figures: dict) -> None:
+    grid = result.recipe.grid
+    if job.kind in ("edge", "enable"):
+        point = (grid.slews_ns.index(job.slew_ns), grid.loads_pf.index(job.load_pf))
+        result.edges.setdefault((job.pin, job.state), {})[point] = figures
+    elif job.kind == "release":
+        result.releases.setdefault(job.output, {})[grid.slews_ns.index(job.slew_ns)] = figures
+    elif job.kind == "offstate":
+        result.offstate[job.output] = figures
+    else:
+        result.leakage[job.state] = figures["leakage"]
 
 
 def simulate(results: list[CellResult], jobs: list[Job], workers: int, say=print) -> None:
     """Run every job on a pool of workers, one ngspice thread each, and file the figures."""
     by_key = {(r.cell, r.corner.name): r for r in results}
 
-    def group(job):
-        if job.kind == "leakage":
-            return job.corner.name, job.cell, "leakage"
-        return job.corner.name, job.cell, f"{job.pin} to {', '.join(o for o, _ in job.followers)}"
-
     total: dict[tuple, int] = {}
     for job in jobs:
-        total[group(job)] = total.get(group(job), 0) + 1
+        total[_group(job)] = total.get(_group(job), 0) + 1
     left = dict(total)
     started = time.monotonic()
 
@@ -363,13 +651,8 @@ def simulate(results: list[CellResult], jobs: list[Job], workers: int, say=print
                 for other in futures:
                     other.cancel()
                 raise CharError(f"{job.cell} at {job.corner.name}: {e}") from None
-            result = by_key[(job.cell, job.corner.name)]
-            if job.kind == "edge":
-                point = (SLEWS_NS.index(job.slew_ns), LOADS_PF.index(job.load_pf))
-                result.edges.setdefault((job.pin, job.state), {})[point] = figures
-            else:
-                result.leakage[job.state] = figures["leakage"]
-            key = group(job)
+            file_figures(by_key[(job.cell, job.corner.name)], job, figures)
+            key = _group(job)
             left[key] -= 1
             if left[key] == 0:
                 corner, cell, label = key
@@ -387,6 +670,7 @@ class Tables:
     sense: str
     delay: dict
     transition: dict
+    kind: str = "combinational"
 
 
 def _leakage_at(result: CellResult, vector: dict) -> float:
@@ -399,22 +683,29 @@ def output_edge(sense: str, input_edge: str) -> str:
     return "fall" if input_edge == "rise" else "rise"
 
 
+def _positive_slew(result: CellResult, arc: Arc, slew: float) -> float:
+    if slew <= 0:
+        raise CharError(f"{result.cell} {arc.pin} to {arc.output}: an output slew of {slew} s")
+    return slew
+
+
 def tables(result: CellResult, arc: Arc) -> Tables:
     """An arc's delay and slew at every grid point, each from its slowest side state."""
+    if arc.kind != "combinational":
+        return three_state_tables(result, arc)
+    grid = result.recipe.grid
     delay = {"rise": [], "fall": []}
     transition = {"rise": [], "fall": []}
     out = arc.output.lower()
-    for i, _ in enumerate(SLEWS_NS):
+    for i, _ in enumerate(grid.slews_ns):
         row_delay = {"rise": [], "fall": []}
         row_slew = {"rise": [], "fall": []}
-        for j, _ in enumerate(LOADS_PF):
+        for j, _ in enumerate(grid.loads_pf):
             for input_edge in ("rise", "fall"):
                 runs = {state: result.edges[(arc.pin, state)][(i, j)] for state in arc.states}
                 state = slowest({s: f[f"delay_{out}_{input_edge}"] for s, f in runs.items()})
                 figures = runs[state]
-                slew = figures[f"slew_{out}_{input_edge}"]
-                if slew <= 0:
-                    raise CharError(f"{result.cell} {arc.pin} to {arc.output}: an output slew of {slew} s")
+                slew = _positive_slew(result, arc, figures[f"slew_{out}_{input_edge}"])
                 edge = output_edge(arc.sense, input_edge)
                 row_delay[edge].append(figures[f"delay_{out}_{input_edge}"] * 1e9)
                 row_slew[edge].append(slew * 1e9)
@@ -422,6 +713,30 @@ def tables(result: CellResult, arc: Arc) -> Tables:
             delay[edge].append(row_delay[edge])
             transition[edge].append(row_slew[edge])
     return Tables(arc.pin, arc.output, arc.sense, delay, transition)
+
+
+def three_state_tables(result: CellResult, arc: Arc) -> Tables:
+    """Enable at every grid point; the release's one run for each slew fills its row."""
+    grid = result.recipe.grid
+    how = drive(result.recipe, arc.output)
+    out = arc.output.lower()
+    delay, transition = [], []
+    for i, _ in enumerate(grid.slews_ns):
+        if arc.kind == "three_state_enable":
+            runs = [result.edges[(arc.pin, ())][(i, j)] for j, _ in enumerate(grid.loads_pf)]
+            key = "enable"
+        else:
+            runs = [result.releases[arc.output][i]] * len(grid.loads_pf)
+            key = "release"
+        delay.append([f[f"delay_{out}_{key}"] * 1e9 for f in runs])
+        transition.append([_positive_slew(result, arc, f[f"slew_{out}_{key}"]) * 1e9 for f in runs])
+
+    # Liberty files 0 to z under cell_rise, and 1 to z under cell_fall
+    if arc.kind == "three_state_enable":
+        edge = how.output_edge
+    else:
+        edge = "fall" if how.output_edge == "rise" else "rise"
+    return Tables(arc.pin, arc.output, arc.sense, {edge: delay}, {edge: transition}, arc.kind)
 
 
 def energy_carrier(result: CellResult, pin: str) -> str:
@@ -439,10 +754,11 @@ def arc_energy(result: CellResult, arc: Arc) -> dict[str, list[list[float]]]:
     leakage over the window. The greatest over side states is kept.
     """
     recipe = result.recipe
+    grid = recipe.grid
     energy = {"rise": [], "fall": []}
-    for i, _ in enumerate(SLEWS_NS):
+    for i, _ in enumerate(grid.slews_ns):
         row = {"rise": [], "fall": []}
-        for j, load in enumerate(LOADS_PF):
+        for j, load in enumerate(grid.loads_pf):
             for input_edge, before, after in (("rise", 0, 1), ("fall", 1, 0)):
                 found = []
                 for state in arc.states:
@@ -460,10 +776,34 @@ def arc_energy(result: CellResult, arc: Arc) -> dict[str, list[list[float]]]:
     return energy
 
 
+def input_energy(result: CellResult, output: str) -> dict[str, list[float]]:
+    """The energy of each edge of a three-state output's enable input, in pJ for each slew.
+
+    Leakage over the window is taken out, and so is the load's C V^2 where the enabled output
+    rises. The greatest over loads is kept.
+    """
+    recipe = result.recipe
+    grid = recipe.grid
+    how = drive(recipe, output)
+    low, high = rails(recipe, result.corner, output)
+    energy = {"rise": [], "fall": []}
+    for i, _ in enumerate(grid.slews_ns):
+        for edge, after in (("rise", 1), ("fall", 0)):
+            found = []
+            for j, load in enumerate(grid.loads_pf):
+                figures = result.edges[(how.pin, ())][(i, j)]
+                spent = figures[f"energy_{edge}"] - _leakage_at(result, {how.pin: after}) * figures[f"window_{edge}"]
+                if edge == how.enable_edge and how.value:
+                    spent -= load * 1e-12 * (high - low) ** 2
+                found.append(spent)
+            energy[edge].append(max(found) * 1e12)
+    return energy
+
+
 def pin_capacitance(result: CellResult, pin: str) -> dict[str, float]:
     """Charge over swing at the reference point, in pF; the greatest over side states."""
     low, high = rails(result.recipe, result.corner, pin)
-    point = (SLEWS_NS.index(REFERENCE_SLEW_NS), LOADS_PF.index(REFERENCE_LOAD_PF))
+    point = result.recipe.grid.point()
     found = {"rise": [], "fall": []}
     for (moving, _), points in result.edges.items():
         if moving == pin:
@@ -472,6 +812,16 @@ def pin_capacitance(result: CellResult, pin: str) -> dict[str, float]:
     if not found["rise"]:
         raise CharError(f"{result.cell}: input {pin} has no arc to measure its capacitance on")
     rise, fall = max(found["rise"]) * 1e12, max(found["fall"]) * 1e12
+    return {"rise": rise, "fall": fall, "mean": (rise + fall) / 2}
+
+
+def offstate_capacitance(result: CellResult, output: str) -> dict[str, float]:
+    """A released output's charge over swing, in pF."""
+    if output not in result.offstate:
+        raise CharError(f"{result.cell}: {output} has no run with its driver off")
+    low, high = rails(result.recipe, result.corner, output)
+    figures = result.offstate[output]
+    rise, fall = figures["charge_rise"] / (high - low) * 1e12, -figures["charge_fall"] / (high - low) * 1e12
     return {"rise": rise, "fall": fall, "mean": (rise + fall) / 2}
 
 
@@ -594,7 +944,9 @@ def characterise(request: Request, workers: int, say=print) -> list[Path]:
         views[out / "lib" / f"elm_drive__{corner.name}.lib"] = text
     if TYPICAL in liberties:
         for cell in request.cells:
-            views[out / "verilog" / f"{cell}.v"] = verilog_text(cell, liberties[TYPICAL], f"elm_drive__{TYPICAL}")
+            grid = RECIPES[cell].grid
+            views[out / "verilog" / f"{cell}.v"] = verilog_text(cell, liberties[TYPICAL], f"elm_drive__{TYPICAL}",
+                                                                grid.reference_slew_ns, grid.reference_load_pf)
     else:
         say(f"elm char: no Verilog written: its delays come from corner {TYPICAL}, which was not run")
 

@@ -5,64 +5,147 @@ from liberty.types import Attribute, EscapedString, Group
 
 from .. import char
 
-DELAY_TEMPLATE = f"delay_{len(char.SLEWS_NS)}x{len(char.LOADS_PF)}"
-ENERGY_TEMPLATE = f"energy_{len(char.SLEWS_NS)}x{len(char.LOADS_PF)}"
-
 
 def _row(values) -> EscapedString:
     return EscapedString(", ".join(f"{v:.6g}" for v in values))
 
 
-def _table(name: str, template: str, rows: list[list[float]]) -> Group:
+def _prefix(grid: char.Grid) -> str:
+    return f"{grid.name}_" if grid.name else ""
+
+
+def delay_template(grid: char.Grid) -> str:
+    return f"delay_{_prefix(grid)}{len(grid.slews_ns)}x{len(grid.loads_pf)}"
+
+
+def energy_template(grid: char.Grid) -> str:
+    return f"energy_{_prefix(grid)}{len(grid.slews_ns)}x{len(grid.loads_pf)}"
+
+
+def input_energy_template(grid: char.Grid) -> str:
+    return f"energy_{_prefix(grid)}{len(grid.slews_ns)}"
+
+
+def _table(name: str, template: str, grid: char.Grid, rows: list[list[float]]) -> Group:
     return Group(name, [template], attributes=[
-        Attribute("index_1", [_row(char.SLEWS_NS)]),
-        Attribute("index_2", [_row(char.LOADS_PF)]),
+        Attribute("index_1", [_row(grid.slews_ns)]),
+        Attribute("index_2", [_row(grid.loads_pf)]),
         Attribute("values", [_row(row) for row in rows]),
     ])
 
 
-def _templates() -> list[Group]:
-    return [
-        Group("lu_table_template", [DELAY_TEMPLATE], attributes=[
-            Attribute("variable_1", "input_net_transition"),
-            Attribute("variable_2", "total_output_net_capacitance"),
-            Attribute("index_1", [_row(char.SLEWS_NS)]),
-            Attribute("index_2", [_row(char.LOADS_PF)]),
-        ]),
-        Group("power_lut_template", [ENERGY_TEMPLATE], attributes=[
+def _input_table(name: str, grid: char.Grid, values: list[float]) -> Group:
+    return Group(name, [input_energy_template(grid)], attributes=[
+        Attribute("index_1", [_row(grid.slews_ns)]),
+        Attribute("values", [_row(values)]),
+    ])
+
+
+def _templates(grid: char.Grid, kinds: set) -> list[Group]:
+    groups = [Group("lu_table_template", [delay_template(grid)], attributes=[
+        Attribute("variable_1", "input_net_transition"),
+        Attribute("variable_2", "total_output_net_capacitance"),
+        Attribute("index_1", [_row(grid.slews_ns)]),
+        Attribute("index_2", [_row(grid.loads_pf)]),
+    ])]
+    if "logic" in kinds:
+        groups.append(Group("power_lut_template", [energy_template(grid)], attributes=[
             Attribute("variable_1", "input_transition_time"),
             Attribute("variable_2", "total_output_net_capacitance"),
-            Attribute("index_1", [_row(char.SLEWS_NS)]),
-            Attribute("index_2", [_row(char.LOADS_PF)]),
-        ]),
-    ]
+            Attribute("index_1", [_row(grid.slews_ns)]),
+            Attribute("index_2", [_row(grid.loads_pf)]),
+        ]))
+    if "three_state" in kinds:
+        groups.append(Group("power_lut_template", [input_energy_template(grid)], attributes=[
+            Attribute("variable_1", "input_transition_time"),
+            Attribute("index_1", [_row(grid.slews_ns)]),
+        ]))
+    return groups
 
 
 def _when(vector: tuple) -> EscapedString:
     return EscapedString(" & ".join(pin if level else f"!{pin}" for pin, level in vector))
 
 
-def header(corner: char.Corner) -> str:
+def _list(values) -> str:
+    return ", ".join(f"{v:g}" for v in values)
+
+
+def _loads(grid: char.Grid) -> str:
+    if min(grid.loads_pf) >= 1:
+        return f"{_list(grid.loads_pf)} pF"
+    return f"{_list(c * 1000 for c in grid.loads_pf)} fF"
+
+
+def _logic_notes(result: char.CellResult) -> list[str]:
+    recipe = result.recipe
+    grid = recipe.grid
+    carriers = {}
+    for arc in result.arcs:
+        carriers.setdefault(arc.pin, arc.output)
+    first = ", ".join(f"{output} for {pin}" for pin, output in carriers.items())
+    return [
+        f"   Pin capacitance at slew {grid.reference_slew_ns:g} ns and load {char.load_text(grid.reference_load_pf)}.",
+        "   All outputs that follow an input move on the same edge, so the energy of that edge",
+        f"   is given once, on the first of them ({first}), and a power tool counts it once.",
+    ]
+
+
+def _three_state_notes(result: char.CellResult) -> list[str]:
+    recipe = result.recipe
+    grid = recipe.grid
+    lines = []
+    for output, condition in recipe.three_state.items():
+        how = char.drive(recipe, output)
+        _, power, ground = recipe.outputs[output]
+        start, end = (power, ground) if how.value == 0 else (ground, power)
+        release = "falls" if how.enable_edge == "rise" else "rises"
+        lines += [
+            f"   {output} is three-state (three_state \"{condition}\", function \"{recipe.outputs[output][0]}\").",
+            f"   Enable (three_state_enable): {how.pin} {how.enable_edge}s, and {output} starts at {start},",
+            f"   held there by a {char.PRECHARGE_S:g} S pull that lets go {char.PRECHARGE_RELEASE_NS[1]:g} ns "
+            f"before {how.pin} moves,",
+            f"   then goes to {end} through the load.",
+            f"   Release (three_state_disable): {how.pin} {release}, with {output} held at "
+            f"{char.DELAY_THRESHOLD:.0%} of its swing by a source.",
+            f"   It is read on {output}'s current: the delay runs to {char.DELAY_THRESHOLD:.0%} of the "
+            f"current held before",
+            f"   the edge, the slew from {char.SLEW_UPPER:.0%} to {char.SLEW_LOWER:.0%} of it. The held "
+            f"{output} does not see the load,",
+            "   so each row of the release's tables holds one value.",
+            f"   {output}'s capacitance is charge over swing with the driver off ({how.pin} "
+            f"{'low' if how.enabled else 'high'}), {output} driven",
+            f"   by a ramp of slew {grid.reference_slew_ns:g} ns. {how.pin}'s capacitance is taken at slew "
+            f"{grid.reference_slew_ns:g} ns and load {char.load_text(grid.reference_load_pf)}.",
+            f"   The energy of {how.pin}'s edges is given on {how.pin} (internal_power), the greatest over loads.",
+        ]
+    for pin, kind in recipe.wells.items():
+        lines.append(f"   {pin} ({kind}) is held at {recipe.supplies[pin].upper()}.")
+    return lines
+
+
+def header(corner: char.Corner, results: list[char.CellResult]) -> str:
     supplies = ", ".join(f"{k.upper()} {v:g} V" for k, v in corner.params.items())
-    slews = ", ".join(f"{s:g}" for s in char.SLEWS_NS)
-    loads = ", ".join(f"{c * 1000:g}" for c in char.LOADS_PF)
-    return "\n".join([
+    lines = [
         f"/* elm_drive__{corner.name}: elm-drive cells at corner {corner.name} (process {corner.process},",
         f"   VDD {corner.vdd:g} V, {supplies}, {corner.temp:g} C).",
         "   Generated by elm char from the netlists that signoff extract writes; do not edit.",
-        f"   Grid: input slew {slews} ns by output load {loads} fF.",
         f"   Delays run from {char.DELAY_THRESHOLD:.0%} of the input's swing to {char.DELAY_THRESHOLD:.0%} "
         "of the output's,",
         "   each on the pin's own supply (related_power_pin). Slews run from "
         f"{char.SLEW_LOWER:.0%} to {char.SLEW_UPPER:.0%} of the swing,",
-        "   and the input is driven by a straight ramp.",
-        f"   Pin capacitance is charge over swing at slew {char.REFERENCE_SLEW_NS:g} ns and load "
-        f"{char.REFERENCE_LOAD_PF * 1000:g} fF.",
-        "   Every output carries the load. Energy is that of the supplies less leakage and the loads'",
-        "   C V^2. All outputs that follow an input move on the same edge, so the energy of that edge",
-        "   is given once, on the first of them (Y for A), and a power tool counts it once.",
-        "   Leakage is given for every input state. */",
-    ])
+        "   and the input is driven by a straight ramp. Every output carries the load.",
+        "   Pin capacitance is charge over swing. Energy is that of the supplies less leakage and the",
+        "   loads' C V^2 where they charge them. Leakage is given for every input state.",
+    ]
+    for result in results:
+        grid = result.recipe.grid
+        lines += ["", f"   {result.cell}: input slew {_list(grid.slews_ns)} ns by output load {_loads(grid)},",
+                  f"   a window of {grid.settle_ns:g} ns after each input edge, time steps of at most "
+                  f"{grid.max_step_ns * 1000:g} ps."]
+        lines += _three_state_notes(result) if result.recipe.three_state else _logic_notes(result)
+    lines[-1] += " */"
+    return "\n".join(lines)
 
 
 def library_group(corner: char.Corner, results: list[char.CellResult]) -> Group:
@@ -97,17 +180,41 @@ def library_group(corner: char.Corner, results: list[char.CellResult]) -> Group:
     for pin, volts in levels.items():
         library.attributes.append(Attribute("voltage_map", [pin, volts]))
 
-    library.groups += [
-        Group("operating_conditions", [corner.name], attributes=[
-            Attribute("process", 1), Attribute("voltage", corner.vdd), Attribute("temperature", corner.temp)]),
-        *_templates(),
-    ]
+    # Give each grid its templates once
+    grids: dict[char.Grid, set] = {}
+    for result in results:
+        grids.setdefault(result.recipe.grid, set()).add("three_state" if result.recipe.three_state else "logic")
+    library.groups.append(Group("operating_conditions", [corner.name], attributes=[
+        Attribute("process", 1), Attribute("voltage", corner.vdd), Attribute("temperature", corner.temp)]))
+    for grid, kinds in grids.items():
+        library.groups += _templates(grid, kinds)
     library.groups += [cell_group(result) for result in results]
     return library
 
 
+def _capacitance(values: dict) -> list[Attribute]:
+    return [Attribute("capacitance", float(f"{values['mean']:.6g}")),
+            Attribute("rise_capacitance", float(f"{values['rise']:.6g}")),
+            Attribute("fall_capacitance", float(f"{values['fall']:.6g}"))]
+
+
+def _timing(tables: char.Tables, grid: char.Grid) -> Group:
+    group = Group("timing", [], attributes=[
+        Attribute("related_pin", EscapedString(tables.pin)),
+        Attribute("timing_sense", tables.sense),
+        Attribute("timing_type", tables.kind),
+    ])
+    template = delay_template(grid)
+    for edge in ("rise", "fall"):
+        if edge in tables.delay:
+            group.groups += [_table(f"cell_{edge}", template, grid, tables.delay[edge]),
+                             _table(f"{edge}_transition", template, grid, tables.transition[edge])]
+    return group
+
+
 def cell_group(result: char.CellResult) -> Group:
     recipe = result.recipe
+    grid = recipe.grid
     # Order the states by input vector: runs finish in any order
     leakage = {vector: watts * 1e9 for vector, watts in sorted(result.leakage.items())}
     cell = Group("cell", [result.cell], attributes=[
@@ -129,60 +236,61 @@ def cell_group(result: char.CellResult) -> Group:
 
     grounds = {g for _, g in recipe.inputs.values()} | {o[2] for o in recipe.outputs.values()}
     for pin in recipe.supplies:
+        kind = recipe.wells.get(pin, "primary_ground" if pin in grounds else "primary_power")
         cell.groups.append(Group("pg_pin", [pin], attributes=[
-            Attribute("voltage_name", pin),
-            Attribute("pg_type", "primary_ground" if pin in grounds else "primary_power")]))
+            Attribute("voltage_name", pin), Attribute("pg_type", kind)]))
 
     by_output = {}
     for arc in result.arcs:
         by_output.setdefault(arc.output, []).append(arc)
 
+    # Give a three-state output's enable energy to the input that moves it
+    input_energy = {}
+    for output in recipe.three_state:
+        input_energy[char.drive(recipe, output).pin] = char.input_energy(result, output)
+
     for pin, (power, ground) in recipe.inputs.items():
-        capacitance = char.pin_capacitance(result, pin)
         group = Group("pin", [pin], attributes=[
             Attribute("direction", "input"),
             Attribute("related_power_pin", power),
             Attribute("related_ground_pin", ground),
-            Attribute("capacitance", float(f"{capacitance['mean']:.6g}")),
-            Attribute("rise_capacitance", float(f"{capacitance['rise']:.6g}")),
-            Attribute("fall_capacitance", float(f"{capacitance['fall']:.6g}")),
-            Attribute("max_transition", max(char.SLEWS_NS)),
+            *_capacitance(char.pin_capacitance(result, pin)),
+            Attribute("max_transition", max(grid.slews_ns)),
         ])
         if "is_level_shifter" in cell:
             group.attributes.append(Attribute("level_shifter_data_pin", "true"))
+        if pin in input_energy:
+            group.groups.append(Group("internal_power", [], groups=[
+                _input_table("rise_power", grid, input_energy[pin]["rise"]),
+                _input_table("fall_power", grid, input_energy[pin]["fall"]),
+            ]))
         cell.groups.append(group)
 
     for pin, (function, power, ground) in recipe.outputs.items():
         group = Group("pin", [pin], attributes=[
-            Attribute("direction", "output"),
+            Attribute("direction", "inout" if pin in recipe.inout else "output"),
             Attribute("function", EscapedString(function)),
-            Attribute("related_power_pin", power),
-            Attribute("related_ground_pin", ground),
-            Attribute("max_capacitance", max(char.LOADS_PF)),
         ])
+        if pin in recipe.three_state:
+            group.attributes.append(Attribute("three_state", EscapedString(recipe.three_state[pin])))
+        group.attributes += [Attribute("related_power_pin", power), Attribute("related_ground_pin", ground)]
+        if pin in recipe.three_state:
+            group.attributes += _capacitance(char.offstate_capacitance(result, pin))
+        group.attributes.append(Attribute("max_capacitance", max(grid.loads_pf)))
+
         for arc in by_output.get(pin, []):
-            tables = char.tables(result, arc)
-            group.groups.append(Group("timing", [], attributes=[
-                Attribute("related_pin", EscapedString(tables.pin)),
-                Attribute("timing_sense", tables.sense),
-                Attribute("timing_type", "combinational"),
-            ], groups=[
-                _table("cell_rise", DELAY_TEMPLATE, tables.delay["rise"]),
-                _table("rise_transition", DELAY_TEMPLATE, tables.transition["rise"]),
-                _table("cell_fall", DELAY_TEMPLATE, tables.delay["fall"]),
-                _table("fall_transition", DELAY_TEMPLATE, tables.transition["fall"]),
-            ]))
-            if char.energy_carrier(result, arc.pin) == pin:
+            group.groups.append(_timing(char.tables(result, arc), grid))
+            if arc.kind == "combinational" and char.energy_carrier(result, arc.pin) == pin:
                 energy = char.arc_energy(result, arc)
                 group.groups.append(Group("internal_power", [], attributes=[
                     Attribute("related_pin", EscapedString(arc.pin)),
                 ], groups=[
-                    _table("rise_power", ENERGY_TEMPLATE, energy["rise"]),
-                    _table("fall_power", ENERGY_TEMPLATE, energy["fall"]),
+                    _table("rise_power", energy_template(grid), grid, energy["rise"]),
+                    _table("fall_power", energy_template(grid), grid, energy["fall"]),
                 ]))
         cell.groups.append(group)
     return cell
 
 
 def liberty_text(corner: char.Corner, results: list[char.CellResult]) -> str:
-    return header(corner) + "\n" + str(library_group(corner, results)) + "\n"
+    return header(corner, results) + "\n" + str(library_group(corner, results)) + "\n"

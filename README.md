@@ -9,8 +9,8 @@ circuit" (IBM J. Res. Develop., 1995), re-sized for this process and measured af
     make build    # the main job: .venv, the package, then elm build --set core and --set devices into build/
     make test     # the tests, as CI runs them: build, signoff extract, elm char, pytest, signoff run whole
 
-`make test` characterises elm_ls12_33 at all ten corners of signoff/corners-full.toml, and signoff
-judges the Liberty of tt and ss. `make check` runs `elm check build` (signoff's drawn checks only).
+`make test` characterises elm_ls12_33 and elm_pd2dio_x8 at all ten corners of
+signoff/corners-full.toml, and signoff judges the Liberty of tt and ss. `make check` runs `elm check build` (signoff's drawn checks only).
 `make views` copies build/lef/*.lef into lef/, build/lib/*.lib into lib/ and build/verilog/*.v into
 verilog/ for commit. `make corners` runs signoff at every corner of signoff/corners-full.toml.
 `make test JOBS=3` limits elm char to three ngspice runs at once.
@@ -22,7 +22,7 @@ The command line, once `make build` has made .venv:
 
     .venv/bin/elm build --set core --out build      # or --set central, --set devices, or cell names
     .venv/bin/elm check build                       # signoff run signoff/elm.toml -D out=build --only drawn
-    .venv/bin/elm char --cell elm_ls12_33 --corners tt,ss --out build
+    .venv/bin/elm char --cell elm_ls12_33,elm_pd2dio_x8 --corners tt,ss --out build
 
 `elm char` characterises a cell on the netlist that `signoff extract signoff/elm.toml` writes
 (build/extracted/CELL.spice), so run that first. It writes OUT/lib/elm_drive__CORNER.lib for each
