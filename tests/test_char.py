@@ -346,7 +346,7 @@ PULLDOWN_PORTS = ("DN", "PAD", "VDDIO", "VSSIO")
 def pulldown_job(monkeypatch, tmp_path, kind: str, delay_ns: float, slew_ns: float = 0.05,
                  load_pf: float = 0.1, state: tuple = ()) -> char.Job:
     monkeypatch.setitem(char.RECIPES, "pulldown_line", PULLDOWN)
-    corner = char.Corner("tt", "tt", 1.2, 25.0, {"vddio": 3.3, "td": delay_ns * 1e-9, "gon": 10})
+    corner = char.Corner("tt", "tt", 1.2, 25.0, {"vddio": 3.3, "td": delay_ns * 1e-9, "gon": 10, "csup": 1e-12})
     return char.Job(kind, "pulldown_line", corner, str(CASES / "pulldown_line.spice"), PULLDOWN_PORTS,
                     str(tmp_path / kind), pin="DN", slew_ns=slew_ns, load_pf=load_pf, output="PAD", state=state)
 
@@ -363,8 +363,8 @@ def test_the_release_runs_to_half_the_held_current(monkeypatch, tmp_path):
 def test_the_released_output_takes_its_own_charge_only(monkeypatch, tmp_path):
     figures = char.run_job(pulldown_job(monkeypatch, tmp_path, "offstate", 0.4, state=(("DN", 0),)))
     print(f"PAD released: {figures['charge_rise'] * 1e15:.2f} fC up, {figures['charge_fall'] * 1e15:.2f} fC down")
-    assert figures["charge_rise"] == pytest.approx(100e-15 * 3.3, rel=1e-3)
-    assert figures["charge_fall"] == pytest.approx(-100e-15 * 3.3, rel=1e-3)
+    assert figures["charge_rise"] * 1e15 == pytest.approx(100 * 3.3, rel=1e-3)
+    assert figures["charge_fall"] * 1e15 == pytest.approx(-100 * 3.3, rel=1e-3)
 
 
 def test_an_enable_just_inside_the_window_is_measured(monkeypatch, tmp_path):
@@ -375,6 +375,16 @@ def test_an_enable_just_inside_the_window_is_measured(monkeypatch, tmp_path):
     print(f"line delay {delay:.4f} ns: enable {figures['delay_pad_enable'] * 1e9:.4f} ns, "
           f"PAD at {figures['end_pad_enable']:.4f} V at the window's end")
     assert delay - ramp / 2 < figures["delay_pad_enable"] * 1e9 < delay - ramp / 2 + 0.03
+
+
+def test_enable_energy_is_what_the_supplies_give_on_each_edge(monkeypatch, tmp_path):
+    # The stand-in's 1 pF swings with DN, so each edge moves 3.3 pC through VDDIO. A 0.3 ns slew keeps
+    # the time steps' error in that charge under 1 %; at 0.05 ns it reaches 3 %.
+    figures = char.run_job(pulldown_job(monkeypatch, tmp_path, "enable", 0.4, slew_ns=0.3))
+    print(f"1 pF from VDDIO on each edge: {figures['energy_rise'] * 1e12:.4f} pJ as DN rises, "
+          f"{figures['energy_fall'] * 1e12:.4f} pJ as it falls")
+    assert figures["energy_rise"] * 1e12 == pytest.approx(3.3 ** 2, rel=0.01)
+    assert figures["energy_fall"] * 1e12 == pytest.approx(-3.3 ** 2, rel=0.01)
 
 
 def test_an_enable_just_past_the_window_fails(monkeypatch, tmp_path):
@@ -402,6 +412,7 @@ def test_the_pull_down_window_holds_200_pf_at_ss_hot(tmp_path):
     print(f"schematic at ss_hot, 200 pF, slew 1.2 ns: enable {figures['delay_pad_enable'] * 1e9:.3f} ns, "
           f"fall {figures['slew_pad_enable'] * 1e9:.3f} ns, PAD at {figures['end_pad_enable'] * 1e3:.2f} mV "
           f"after {PD.grid.settle_ns:g} ns")
+    assert abs(figures["end_pad_enable"]) <= char.SETTLED_SHARE * corners["ss_hot"].level("vddio")
 
 
 # ---- bad input ------------------------------------------------------------------------------------
@@ -472,7 +483,7 @@ def test_a_whole_run_writes_every_view_at_once(monkeypatch, tmp_path):
 
 def test_a_whole_three_state_run_writes_its_liberty_and_verilog(monkeypatch, tmp_path):
     monkeypatch.setitem(char.RECIPES, "pulldown_line", PULLDOWN)
-    corner = char.Corner("tt", "tt", 1.2, 25.0, {"vddio": 3.3, "td": 0.4e-9, "gon": 10})
+    corner = char.Corner("tt", "tt", 1.2, 25.0, {"vddio": 3.3, "td": 0.4e-9, "gon": 10, "csup": 1e-12})
     out = tmp_path / "out"
     request = char.Request(["pulldown_line"], [corner], out, {"pulldown_line": CASES / "pulldown_line.spice"},
                            {"pulldown_line": list(PULLDOWN_PORTS)}, {"pulldown_line": 2.5})
