@@ -1,16 +1,21 @@
-"""elm_ls12_33 as drawn: sizes the drawing refuses, its ports, and the LevelShifter PCell."""
+"""elm_ls12_33 and elm_pd2dio_x8 as drawn: sizes the drawings refuse, their ports, and their PCells."""
 from __future__ import annotations
 
 import copy
+import os
+import re
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from elm_drive import catalogue
-from elm_drive.pcells.circuits import draw_level_shifter, level_shifter
+from elm_drive.pcells import PullDown2, WidthError
+from elm_drive.pcells.circuits import (CIRCUIT_CELLS, HV_NMOS_FINGER_MAX, HV_NMOS_NG_MAX, HV_NMOS_W_MIN,
+                                       _fingers, draw_level_shifter, draw_pulldown2, level_shifter,
+                                       pulldown2, pulldown_sizes, pulldown_width)
 from elm_drive.pcells.geometry import ParamError
-from elm_drive.schematic import device_sizes, ports
+from elm_drive.schematic import device_sizes, ports, spice_number
 from elm_drive.views.lef import lef_text
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -128,4 +133,167 @@ def test_pcell_equals_the_drawing():
         assert (mine ^ theirs).is_empty(), f"layer {info} differs"
         compared += 1
     print(f"LevelShifter equals level_shifter() on {compared} layers")
+    assert compared >= 10
+
+
+# ---- elm_pd2dio_x8 and PullDown2 ----------------------------------------------------------------
+
+PD_SCHEMATIC = ROOT / "cells" / "elm_pd2dio_x8.spice"
+
+
+def gate_widths(cell: db.Cell) -> list[int]:
+    """Each channel's width along the gate, in dbu, over every shape below cell."""
+    layout = cell.layout()
+    poly = db.Region(cell.begin_shapes_rec(layout.layer(5, 0)))
+    active = db.Region(cell.begin_shapes_rec(layout.layer(1, 0)))
+    return [g.bbox().height() for g in (poly & active).each()]
+
+
+def test_pulldown_ports_and_node4():
+    layout = new_layout()
+    cell = CIRCUIT_CELLS["elm_pd2dio_x8"](layout)
+    print("drawn elm_pd2dio_x8:", cell.dbbox())
+    found = labels(cell)
+    assert sorted(found) == sorted(ports(PD_SCHEMATIC, "elm_pd2dio_x8"))
+    for name, (metal, point, pins) in found.items():
+        assert any(p.inside(point) for p in pins.each()), f"{name} is on no {metal} pin shape"
+    texts = [s.text.string for s in cell.shapes(layout.layer(8, 0)).each(db.Shapes.STexts)]
+    assert texts == ["node4"]
+    text = lef_text(cell, catalogue.CELLS["elm_pd2dio_x8"].pin_facts())
+    names = [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")]
+    assert names == ["DN", "PAD", "NWB", "VDDIO", "VSSIO"]
+    assert cell.dbbox().width() < 80
+
+
+def test_pulldown_takes_the_schematics_sizes():
+    sizes = device_sizes(PD_SCHEMATIC, "elm_pd2dio_x8")
+    widths = gate_widths(CIRCUIT_CELLS["elm_pd2dio_x8"](new_layout()))
+    for name in ("XQN1", "XQN2"):
+        finger = round(sizes[name]["w"] / sizes[name]["ng"] * 1000)
+        assert finger <= round(HV_NMOS_FINGER_MAX * 1000)
+        print(name, sizes[name]["ng"], "fingers of", finger, "nm")
+    big = sorted(w for w in widths if w >= 5000)
+    expected = sorted([round(sizes["XQN1"]["w"] / sizes["XQN1"]["ng"] * 1000)] * sizes["XQN1"]["ng"]
+                      + [round(sizes["XQN2"]["w"] / sizes["XQN2"]["ng"] * 1000)] * sizes["XQN2"]["ng"])
+    assert big == expected
+    assert len(widths) == sum(s["ng"] for s in sizes.values())
+
+
+@pytest.mark.parametrize("value", ["200u", "0.2m", "2e-4", "200U", 200, 200.0])
+def test_width_in_both_forms(value):
+    assert pulldown_width("w_cs", value) == 200.0
+
+
+@pytest.mark.parametrize("value, says", [
+    ("0.295u", "outside sg13_hv_nmos's 0.3 to 1000 um"),
+    (0.295, "outside"),
+    ("1000.005u", "1000.005 um, outside"),
+    (1000.005, "outside"),
+    ("200x", "not a SPICE width"),
+    ("", "not a SPICE width"),
+    (None, "give a SPICE width"),
+    ("u200", "not a SPICE width"),
+    ("200", "200000000 um, outside"),
+    (True, "give a SPICE width"),
+])
+def test_width_refused(value, says):
+    with pytest.raises(WidthError, match=re.escape(says)) as e:
+        PullDown2(new_layout(), w_cs=value, w_dio="20u")
+    assert isinstance(e.value, ValueError) and "\n" not in str(e.value)
+    print(e.value)
+
+
+def test_width_at_the_limits():
+    assert pulldown_width("w_dio", "0.3u") == 0.3
+    assert pulldown_width("w_cs", 1000) == 1000.0
+    sizes = pulldown_sizes(w_cs="1000u", w_dio="0.3u")
+    assert (sizes["XQN1"]["ng"], sizes["XQN2"]["ng"]) == (100, 1)
+
+
+def test_width_off_the_grid():
+    with pytest.raises(WidthError, match="does not split into at most 100 fingers"):
+        PullDown2(new_layout(), w_cs="200.001u", w_dio="20u")
+
+
+@pytest.mark.parametrize("stages", [1, "3", "two", 2.0, None])
+def test_stages_refused(stages):
+    with pytest.raises(WidthError, match="exactly 2 stages"):
+        PullDown2(new_layout(), w_cs="200u", w_dio="120u", stages=stages)
+
+
+def test_pulldown2_at_user_widths():
+    layout = new_layout()
+    cell = PullDown2(layout, w_cs="200u", w_dio="120u", stages="2")
+    other = PullDown2(layout, w_cs=200, w_dio=120.0, stages=2)
+    assert cell.layout() is layout and other.cell_index() == cell.cell_index()
+    widths = gate_widths(cell)
+    print("PullDown2 200u/120u:", cell.dbbox(), len(widths), "gates")
+    assert sorted(w for w in widths if w == 10000) == [10000] * 32  # 20 + 12 fingers of 10 um
+    assert not cell.bbox().empty() and cell.dbbox().width() < 80
+
+
+def test_finger_counts_follow_the_widths():
+    own = device_sizes(PD_SCHEMATIC, "elm_pd2dio_x8")
+    same = pulldown_sizes(w_cs=f"{own['XQN1']['w']:g}u", w_dio=f"{own['XQN2']['w']:g}u")
+    assert same["XQN1"]["ng"] == own["XQN1"]["ng"] and same["XQN2"]["ng"] == own["XQN2"]["ng"]
+    finger = own["XQN1"]["w"] / own["XQN1"]["ng"]
+    wider = pulldown_sizes(w_cs=own["XQN1"]["w"] + finger, w_dio=own["XQN2"]["w"])
+    assert wider["XQN1"]["ng"] == own["XQN1"]["ng"] + 1
+
+
+@pytest.mark.parametrize("width, fingers", [(10.0, 1), (10.005, 3), (201.0, 24), (1000.0, 100)])
+def test_fewest_fingers_of_10_um(width, fingers):
+    assert _fingers("w_cs", width, 10.0) == fingers
+
+
+def test_no_fingers_fit():
+    with pytest.raises(WidthError, match="200.005 um does not split"):
+        _fingers("w_cs", 200.005, 10.0)
+    with pytest.raises(WidthError, match="does not split"):
+        _fingers("w_cs", 1000.005, 10.0)
+
+
+def test_the_kits_hv_nmos_range():
+    root = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
+    path = root / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech_mod.json"
+    assert path.is_file(), f"the kit's PCell parameters are missing: {path}"
+    text = path.read_text()
+    kit = {k: v for k, v in re.findall(r'"(nmosHV_\w+)":\s*"([^"]*)"', text)}
+    assert spice_number(kit["nmosHV_minW"]) * 1e6 == pytest.approx(HV_NMOS_W_MIN)
+    assert spice_number(kit["nmosHV_maxW"]) * 1e6 == pytest.approx(HV_NMOS_FINGER_MAX)
+    assert int(kit["nmosHV_maxNG"]) == HV_NMOS_NG_MAX
+
+
+def test_qp2_needs_its_schematic_line():
+    sizes = device_sizes(PD_SCHEMATIC, "elm_pd2dio_x8")
+    del sizes["XQP2"]
+    layout = new_layout()
+    with pytest.raises(ValueError, match="the schematic has no XQP2"):
+        draw_pulldown2(layout, layout.create_cell("elm_pd2dio_x8"), sizes)
+
+
+def test_output_finger_over_the_kits_10_um():
+    sizes = device_sizes(PD_SCHEMATIC, "elm_pd2dio_x8")
+    sizes["XQN2"].update(w=20.01, ng=2)
+    layout = new_layout()
+    with pytest.raises(ValueError, match="XQN2's fingers are 10.005 um, over the kit's 10 um"):
+        draw_pulldown2(layout, layout.create_cell("elm_pd2dio_x8"), sizes)
+
+
+def test_pulldown2_pcell_equals_the_drawing():
+    catalogue.register_library()
+    library = db.Library.library_by_name(catalogue.LIBRARY)
+    assert "PullDown2" in library.layout().pcell_names()
+    layout = new_layout()
+    variant = layout.create_cell("PullDown2", catalogue.LIBRARY, {"w_cs": "300u", "w_dio": "40u", "stages": "2"})
+    reference = pulldown2(new_layout(), w_cs="300u", w_dio="40u")
+    other = reference.layout()
+    compared = 0
+    for index in other.layer_indexes():
+        info = other.get_info(index)
+        mine = db.Region(reference.begin_shapes_rec(index))
+        theirs = db.Region(variant.begin_shapes_rec(layout.layer(info)))
+        assert (mine ^ theirs).is_empty(), f"layer {info} differs"
+        compared += 1
+    print(f"PullDown2 equals pulldown2() on {compared} layers")
     assert compared >= 10

@@ -67,3 +67,15 @@ def test_missing_subckt():
 def test_missing_file(tmp_path):
     with pytest.raises(SchematicError, match="no such schematic"):
         device_sizes(tmp_path / "absent.spice", "absent")
+
+
+def test_params_set_in_place_of_the_files():
+    sizes = device_sizes(CASES / "units.spice", "units", {"wbase": 3e-6, "LQ": 0.6e-6})
+    assert (sizes["XQ4"]["w"], sizes["XQ4"]["l"]) == (6.0, 0.6)
+    assert sizes["XM1"]["w"] == 1.0
+    assert device_sizes(CASES / "units.spice", "units")["XQ4"]["w"] == 4.0
+
+
+def test_param_the_file_lacks():
+    with pytest.raises(SchematicError, match=r"\.subckt units has no \.param w_cs"):
+        device_sizes(CASES / "units.spice", "units", {"w_cs": 2e-4})

@@ -13,7 +13,7 @@ from typing import Callable
 
 import klayout.db as db
 
-from .pcells.circuits import CIRCUIT_CELLS, LevelShifter
+from .pcells.circuits import CIRCUIT_CELLS, LevelShifter, PullDown2
 from .pcells.devcells import DEVICE_CELLS
 from .pcells.devices import GuardRing, Mos, Series, Tap, ViaStack
 
@@ -115,7 +115,7 @@ devices = SETS["devices"]
 
 LIBRARY = "elm_drive"
 PCELLS = {"Mos": Mos, "Series": Series, "Tap": Tap, "GuardRing": GuardRing, "ViaStack": ViaStack,
-          "LevelShifter": LevelShifter}
+          "LevelShifter": LevelShifter, "PullDown2": PullDown2}
 
 
 class _Library(db.Library):

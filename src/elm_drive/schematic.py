@@ -5,7 +5,7 @@ device_sizes() rather than from numbers of their own. Anything this reader does 
 raises SchematicError with the file and line: a size is never guessed and a line never skipped.
 
 Sizes come back in um. SPICE values are in metres: "20u", "0.45u", "450n" and "2e-05" all read;
-a bare number of a millimetre or more is taken for a missing unit and refused.
+a bare number over a millimetre is taken for a missing unit and refused.
 """
 from __future__ import annotations
 
@@ -100,7 +100,8 @@ def _words(card: str) -> list[str]:
     return re.sub(r"\s*=\s*", "=", card).split()
 
 
-def _assignments(words: list[str], where: str, params: dict[str, float]) -> dict[str, float]:
+def _assignments(words: list[str], where: str, params: dict[str, float],
+                 overrides: dict[str, float] | None = None) -> dict[str, float]:
     found = {}
     for word in words:
         key, eq, value = word.partition("=")
@@ -110,14 +111,25 @@ def _assignments(words: list[str], where: str, params: dict[str, float]) -> dict
             found[key.lower()] = _evaluate(value, {**params, **found})
         except ValueError as e:
             raise SchematicError(f"{where}: {key}={value}: {e}") from None
+        if overrides and key.lower() in overrides:
+            found[key.lower()] = overrides[key.lower()]
     return found
 
 
-def _subckt(path: Path, subckt: str) -> tuple[list[str], list[tuple[int, str]], dict[str, float], set[str]]:
+def _subckt(path: Path, subckt: str, overrides: dict[str, float] | None = None
+            ) -> tuple[list[str], list[tuple[int, str]], dict[str, float], set[str]]:
     """Ports, body cards and parameters (file level, then the .subckt line's) of one subcircuit,
-    and the names of every subcircuit defined in the file."""
+    and the names of every subcircuit defined in the file. A name in overrides keeps its given
+    value wherever the file assigns it."""
+    overrides = {k.lower(): v for k, v in (overrides or {}).items()}
     cards = _lines(path)
     file_params: dict[str, float] = {}
+    assigned: set[str] = set()
+
+    def keep(found: dict[str, float]) -> dict[str, float]:
+        assigned.update(found)
+        return found
+
     defined = {w[1].lower() for _, c in cards if (w := c.split()) and w[0].lower() == ".subckt" and len(w) > 1}
     inside, ports, body, params = False, None, [], {}
     for number, card in cards:
@@ -126,18 +138,21 @@ def _subckt(path: Path, subckt: str) -> tuple[list[str], list[tuple[int, str]], 
         where = f"{path}:{number}"
         if not inside:
             if head == ".param":
-                file_params.update(_assignments(words[1:], where, file_params))
+                file_params.update(keep(_assignments(words[1:], where, file_params, overrides)))
             elif head == ".subckt" and len(words) > 1 and words[1].lower() == subckt.lower():
                 inside, start = True, number
                 names = [w for w in words[2:] if "=" not in w and w.lower() != "params:"]
                 ports = names
                 params = dict(file_params)
-                params.update(_assignments([w for w in words[2:] if "=" in w], where, params))
+                params.update(keep(_assignments([w for w in words[2:] if "=" in w], where, params, overrides)))
             continue
         if head == ".ends":
+            unknown = sorted(set(overrides) - assigned)
+            if unknown:
+                raise SchematicError(f"{path}: .subckt {subckt} has no .param {', '.join(unknown)}")
             return ports, body, params, defined
         if head == ".param":
-            params.update(_assignments(words[1:], where, params))
+            params.update(keep(_assignments(words[1:], where, params, overrides)))
         elif head.startswith("."):
             raise SchematicError(f"{where}: {words[0]} inside .subckt {subckt} is not read here")
         else:
@@ -152,8 +167,8 @@ def ports(path: str | Path, subckt: str) -> list[str]:
     return _subckt(Path(path), subckt)[0]
 
 
-def _elements(path: Path, subckt: str):
-    port_list, body, params, defined = _subckt(path, subckt)
+def _elements(path: Path, subckt: str, overrides: dict[str, float] | None = None):
+    port_list, body, params, defined = _subckt(path, subckt, overrides)
     seen = set()
     for number, card in body:
         where = f"{path}:{number}"
@@ -181,8 +196,8 @@ def _is_cell(model: str, defined: set[str]) -> bool:
 def _um(value: float, key: str, where: str, name: str) -> float:
     if value <= 0:
         raise SchematicError(f"{where}: {name}: {key}={value:g} must be positive")
-    if value >= 1e-3:
-        raise SchematicError(f"{where}: {name}: {key}={value:g} m is a millimetre or more: give the unit (u)")
+    if value > 1e-3 + 1e-12:
+        raise SchematicError(f"{where}: {name}: {key}={value:g} m is over a millimetre: give the unit (u)")
     return round(value * 1e6, 6)
 
 
@@ -193,13 +208,14 @@ def _count(values: dict[str, float], key: str, where: str, name: str) -> int:
     return int(v)
 
 
-def device_sizes(path: str | Path, subckt: str) -> dict[str, dict]:
+def device_sizes(path: str | Path, subckt: str, params: dict[str, float] | None = None) -> dict[str, dict]:
     """Each device of a subcircuit by instance name: model, w and l in um, ng and m as counts, and
     its nodes, for example {"XQP1": {"model": "sg13_hv_pmos", "w": 20.0, "l": 0.45, "ng": 4, "m": 1,
     "nodes": ["NWB", "PAD", "VDDIO", "NWB"]}}. Instances of other cells have no sizes of their own
-    and are left out."""
+    and are left out. params sets .param values (in SPICE units, metres for a width) in place of the
+    file's; each must be a .param of the file or the subcircuit."""
     found = {}
-    for where, name, nodes, model, values, defined in _elements(Path(path), subckt):
+    for where, name, nodes, model, values, defined in _elements(Path(path), subckt, params):
         if _is_cell(model, defined):
             continue
         missing = [k for k in ("w", "l") if k not in values]

@@ -2,14 +2,18 @@
 hand-written schematic in cells/, so the drawing and the specification share one set of numbers."""
 from __future__ import annotations
 
+import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
 from .. import rules as R
-from .devices import Terminals, draw_mos, draw_ring, draw_series, draw_tap
-from .geometry import ParamError, box, du, label, layer
+from ..paths import RootError
+from ..schematic import spice_number
+from .devices import Terminals, draw_mos, draw_ring, draw_series, draw_stack, draw_tap
+from .geometry import ParamError, box, cut_array, du, label, layer
 
 # Spacings of the floor plan, in um, each larger than the rule it clears.
 DEV_GAP = 1.20  # Activ to Activ of two pMOS side by side: room for the right one's gate contact
@@ -165,31 +169,32 @@ def _extent(layout: db.Layout, cell: db.Cell, names: tuple[str, ...], window: db
     return found
 
 
-def _device(sizes: dict[str, dict], name: str, model: str) -> dict:
+def _device(sizes: dict[str, dict], name: str, model: str, owner: str = "elm_ls12_33") -> dict:
     if name not in sizes:
-        raise ValueError(f"elm_ls12_33: the schematic has no {name} ({model})")
+        raise ValueError(f"{owner}: the schematic has no {name} ({model})")
     size = sizes[name]
     if size["model"] != model:
-        raise ValueError(f"elm_ls12_33: {name} is {size['model']} in the schematic; the layout draws {model}")
+        raise ValueError(f"{owner}: {name} is {size['model']} in the schematic; the layout draws {model}")
     if size["m"] != 1:
-        raise ValueError(f"elm_ls12_33: {name} has m={size['m']}; the layout draws fingers (ng), not m")
+        raise ValueError(f"{owner}: {name} has m={size['m']}; the layout draws fingers (ng), not m")
     return size
 
 
-def _mos(layout: db.Layout, cell: db.Cell, name: str, size: dict, origin=(0, 0), well=True) -> Terminals:
+def _mos(layout: db.Layout, cell: db.Cell, name: str, size: dict, origin=(0, 0), well=True,
+         owner: str = "elm_ls12_33") -> Terminals:
     kind, mtype = size["model"].split("_")[1:]
     try:
         return draw_mos(layout, cell, kind, mtype, size["w"], size["l"], size["ng"], origin=origin, well=well)
     except ParamError as e:
-        raise ParamError(f"elm_ls12_33 {name}: {e}") from None
+        raise ParamError(f"{owner} {name}: {e}") from None
 
 
-def _measure(name: str, size: dict, well: bool = True) -> _Shape:
+def _measure(name: str, size: dict, well: bool = True, owner: str = "elm_ls12_33") -> _Shape:
     """A device drawn at the origin of a scratch layout, for its extent before it is placed."""
     scratch = db.Layout()
     scratch.dbu = 0.001
     cell = scratch.create_cell("scratch")
-    terms = _mos(scratch, cell, name, size, well=well)
+    terms = _mos(scratch, cell, name, size, well=well, owner=owner)
     core = _pad(_gate(terms)) + _pad(_drain(terms))
     for layer_name in ("Activ", "GatPoly", "Metal1"):
         core = core + cell.bbox_per_layer(layer(scratch, layer_name))
@@ -448,8 +453,430 @@ def _detector(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict], frame: _
     box(cell, layout, "Metal1", db.Box(x, end.bottom, x + joint, top + du(RING) // 2))
 
 
+# ---- elm_pd2dio_x8 -------------------------------------------------------------------------------
+
+PULLDOWN = "elm_pd2dio_x8"
+
+# The kit's range for sg13_hv_nmos (nmosHV_minW, nmosHV_maxW and nmosHV_maxNG of its PCell library).
+HV_NMOS_W_MIN = 0.30
+HV_NMOS_FINGER_MAX = 10.0
+HV_NMOS_NG_MAX = 100
+
+# The PAD and VSSIO straps each stack Metal1 and Metal2 and carry the whole DC sink current IOL
+# along their length, wherever the slice takes it off, at the kit's maximum current densities
+# (SG13G2 Process Specification, 2.15: JMAXM1 1 mA/um, JMAXM2 2 mA/um, 11 years at 105 C). The
+# 100 to 200 mA of an edge last nanoseconds, and the kit gives no limit for them.
+IOL_MA = 32.0
+JMAX_M1 = 1.0
+JMAX_M2 = 2.0
+STRAP = math.ceil(IOL_MA / (JMAX_M1 + JMAX_M2) / R.GRID - 1e-9) * R.GRID  # 10.67 um
+
+WIDE_SPACE = 0.60  # M1.f and Mn.f: space to a line over 10 um wide along more than 10 um
+COLUMN_M1 = 0.40  # Metal1 over each source and drain column of QN1 and QN2
+COLUMN_M2 = 0.50  # Metal2 from each of those columns to its strap
+OUTPUT_GAP = 0.60  # Activ of QN1 to Activ of QN2
+GATE_REACH = 0.90  # an output gate's via past the end of its Activ: the gate wire clears the VSSIO strap by Mn.f
+RAIL_GAP = 0.20  # the PAD rail in the NWB well: past the ring's Metal1 and under the gate pads
+WELL_SPACE = 2 * (RING_GAP + RING + R.NW_E1) + R.NW_B1 + 0.10  # pSD of one well's pMOS to the other's
+INVERTERS = ("XI3", "XI1", "XI2", "XI4", "XI5", "XI6", "XI7")  # left to right, I3 beside QN1's gate wire
+NWB_COLUMNS = (("XQN9", "XQP9"), ("XQN5", "XQP1"), ("XQN6", "XQP2"), ("XQN4",))
+NWB_PMOS = ("XQP9", "XQP1", "XQP2")
+TRACK_NETS = ("DN", "node1b", "gate1", "node1", "node3", "node3a", "node3b", "node3c", "node4", "node8")
+
+
+class WidthError(ParamError):
+    """A PullDown2 parameter that is no width of the kit's sg13_hv_nmos, or no stage count it has."""
+
+
+def pulldown_width(name: str, value) -> float:
+    """A width in um from a SPICE string ("200u", "0.2m", "2e-4", in metres) or a plain number in um."""
+    if isinstance(value, bool) or not isinstance(value, (int, float, str)):
+        raise WidthError(f"PullDown2 {name}={value!r}: give a SPICE width such as '200u' or a number in um")
+    if isinstance(value, str):
+        text = value.strip()
+        if not re.fullmatch(r"[+-]?(\d+\.?\d*|\.\d+)(e[+-]?\d+)?(meg|mil|[tgkmunpfa])?", text, re.I):
+            raise WidthError(f"PullDown2 {name}={value!r} is not a SPICE width such as '200u', '0.2m' or '2e-4'")
+        um = spice_number(text) * 1e6
+    else:
+        um = float(value)
+    if not math.isfinite(um) or um < HV_NMOS_W_MIN - 1e-9 or um > HV_NMOS_FINGER_MAX * HV_NMOS_NG_MAX + 1e-9:
+        raise WidthError(f"PullDown2 {name}={value!r} is {um:.10g} um, outside sg13_hv_nmos's {HV_NMOS_W_MIN:g} to "
+                         f"{HV_NMOS_FINGER_MAX * HV_NMOS_NG_MAX:g} um")
+    return round(um, 6)
+
+
+def pulldown_stages(value) -> int:
+    if isinstance(value, bool) or not isinstance(value, (int, str)) or str(value).strip() != "2":
+        raise WidthError(f"PullDown2 stages={value!r}: this cell has exactly 2 stages (QN1 and QN2)")
+    return 2
+
+
+def _fingers(name: str, width: float, finger: float) -> int:
+    """The fewest fingers, each no wider than finger um and on the kit's grid, that make width um."""
+    total, widest, grid = round(width * 1000), round(finger * 1000), round(R.GRID * 1000)
+    for ng in range(max(1, -(-total // widest)), HV_NMOS_NG_MAX + 1):
+        if total % ng == 0 and (total // ng) % grid == 0 and total // ng >= round(HV_NMOS_W_MIN * 1000):
+            return ng
+    raise WidthError(f"PullDown2 {name}={width:g} um does not split into at most {HV_NMOS_NG_MAX} fingers of "
+                     f"{finger:g} um or less on the kit's {R.GRID * 1000:g} nm grid")
+
+
+def pulldown_sizes(w_cs=None, w_dio=None, stages=2, schematic: str | Path | None = None) -> dict[str, dict]:
+    """The schematic's sizes, with QN1 and QN2 at the widths given. Their finger counts follow the
+    widths, each finger no wider than the schematic's own finger of that device."""
+    pulldown_stages(stages)
+    from ..paths import schematic as schematic_path
+    from ..schematic import device_sizes
+    path = schematic or schematic_path(PULLDOWN)
+    own = device_sizes(path, PULLDOWN)
+    given = {key: pulldown_width(key, value) for key, value in (("w_cs", w_cs), ("w_dio", w_dio))
+             if value is not None}
+    if not given:
+        return own
+    sizes = device_sizes(path, PULLDOWN, {key: um * 1e-6 for key, um in given.items()})
+    for device, key in (("XQN1", "w_cs"), ("XQN2", "w_dio")):
+        size = _device(sizes, device, "sg13_hv_nmos", PULLDOWN)
+        size["ng"] = _fingers(key, size["w"], min(own[device]["w"] / own[device]["ng"], HV_NMOS_FINGER_MAX))
+    return sizes
+
+
+@dataclass
+class _Part:
+    scratch: db.Layout
+    cell: db.Cell
+    terms: Terminals
+    act: db.Box
+    columns: list[tuple[int, str]]  # x of each contact column and its terminal, S or D
+
+
+@dataclass
+class _PullDownFrame:
+    tracks: dict[str, int]
+    ends: dict[str, int]  # an x that each track already reaches
+    rail: db.Box  # the PAD rail in the NWB well
+    qp2: tuple[int, int]  # where QP2 goes
+
+
+def _part(name: str, size: dict) -> _Part:
+    scratch = db.Layout()
+    scratch.dbu = 0.001
+    part = scratch.create_cell("part")
+    terms = _mos(scratch, part, name, size, owner=PULLDOWN)
+    act = part.bbox_per_layer(layer(scratch, "Activ"))
+    xs = sorted({c.bbox().center().x for c in part.shapes(layer(scratch, "Cont")).each()
+                 if act.contains(c.bbox().center())})
+    return _Part(scratch, part, terms, act, [(x, "S" if j % 2 == 0 else "D") for j, x in enumerate(xs)])
+
+
+def _place(layout: db.Layout, cell: db.Cell, part: _Part, trans: db.Trans) -> _Part:
+    for index in part.scratch.layer_indexes():
+        cell.shapes(layout.layer(part.scratch.get_info(index))).insert(part.cell.shapes(index), trans)
+    terms = Terminals({k: b.transformed(trans) for k, b in part.terms.boxes.items()},
+                      part.terms.bbox.transformed(trans))
+    columns = [((trans * db.Point(x, 0)).x, kind) for x, kind in part.columns]
+    return _Part(part.scratch, cell, terms, part.act.transformed(trans), columns)
+
+
+def _gate_via(cell: db.Cell, layout: db.Layout, part: _Part, side: int) -> db.Point:
+    """A via GATE_REACH past the end of Activ on side -1 (left) or 1 (right), on a Metal1 arm from the gate pad."""
+    g = part.terms.boxes["G"]
+    x = part.act.left - du(GATE_REACH) if side < 0 else part.act.right + du(GATE_REACH)
+    p = db.Point(x, g.center().y)
+    half = du(WIRE) // 2
+    box(cell, layout, "Metal1", db.Box(min(x - half, g.center().x), p.y - half, max(x + half, g.center().x),
+                                       p.y + half))
+    _via(cell, layout, p)
+    return p
+
+
+def _vias_along(cell: db.Cell, layout: db.Layout, x: int, bottom: int, top: int) -> None:
+    v = du(R.V1_A)
+    for y in cut_array(top - bottom, v, du(R.V1_B), du(0.10)):
+        box(cell, layout, "Via1", db.Box(x - v // 2, bottom + y, x + v // 2, bottom + y + v))
+
+
+def _vias_across(cell: db.Cell, layout: db.Layout, left: int, right: int, y: int) -> None:
+    v = du(R.V1_A)
+    for x in cut_array(right - left, v, du(R.V1_B), du(0.10)):
+        box(cell, layout, "Via1", db.Box(left + x, y - v // 2, left + x + v, y + v // 2))
+
+
+def pulldown2(layout: db.Layout, w_cs=None, w_dio=None, stages=2, name: str = PULLDOWN) -> db.Cell:
+    """elm_pd2dio_x8 at the schematic's sizes, or with QN1 and QN2 at the widths given."""
+    sizes = pulldown_sizes(w_cs, w_dio, stages)
+    cell = layout.create_cell(name)
+    draw_pulldown2(layout, cell, sizes)
+    return _finish(layout, cell)
+
+
+class PullDown2(db.PCellDeclarationHelper):
+    """elm_pd2dio_x8 with QN1 and QN2 at the widths given, every other size from the schematic."""
+
+    def __init__(self):
+        super().__init__()
+        # The library also loads outside the project, where the schematic is not at hand.
+        try:
+            own = pulldown_sizes()
+            cs, dio = f"{own['XQN1']['w']:g}u", f"{own['XQN2']['w']:g}u"
+        except (RootError, OSError, ValueError):
+            cs, dio = "", ""
+        self.param("w_cs", self.TypeString, "QN1 width (SPICE, e.g. 200u)", default=cs)
+        self.param("w_dio", self.TypeString, "QN2 width (SPICE, e.g. 120u)", default=dio)
+        self.param("stages", self.TypeString, "stages", default="2")
+
+    def display_text_impl(self):
+        return f"PullDown2 w_cs={self.w_cs} w_dio={self.w_dio}"
+
+    def produce_impl(self):
+        draw_pulldown2(self.layout, self.cell, pulldown_sizes(self.w_cs, self.w_dio, self.stages))
+        _finish(self.layout, self.cell)
+
+
+def draw_pulldown2(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict]) -> None:
+    """QN1 and QN2 in a VSSIO ring between the PAD strap (bottom) and the VSSIO strap; the other
+    nMOS in a second VSSIO ring above; Metal1 tracks; the inverters' pMOS in a VDDIO well and QP1,
+    QP9 (and QP2) in the NWB well, each well in its own n+ ring."""
+    wire, rw, gap = du(WIRE), du(RING), du(RING_GAP)
+    half = wire // 2
+    space = du(TRACK_PITCH) - wire
+    edge = (rw - du(R.CNT_A)) // 2 - du(R.M1_C1)  # ring Activ edge to its Metal1
+    wide = du(WIDE_SPACE)
+
+    # check the devices and their nets
+    nmos = [f"{i}N" for i in INVERTERS] + [n for column in NWB_COLUMNS for n in column if "QN" in n]
+    pmos = [f"{i}P" for i in INVERTERS] + [n for n in NWB_PMOS if n != "XQP2"]
+    devices = {n: _device(sizes, n, "sg13_hv_nmos", PULLDOWN) for n in nmos}
+    devices.update({n: _device(sizes, n, "sg13_hv_pmos", PULLDOWN) for n in pmos})
+    for n, size in devices.items():
+        body = "NWB" if n in NWB_PMOS else "VDDIO" if n.endswith("P") else "VSSIO"
+        if size["nodes"][3] != body:
+            raise ValueError(f"{PULLDOWN}: {n}'s body is {size['nodes'][3]}; the layout puts it on {body}")
+
+    # draw QN1 turned over (gate at the upper left) and QN2 turned round (gate at the upper right)
+    for n in ("XQN1", "XQN2"):
+        finger = sizes[n]["w"] / sizes[n]["ng"]
+        if finger > HV_NMOS_FINGER_MAX + 1e-9:
+            raise ValueError(f"{PULLDOWN}: {n}'s fingers are {finger:g} um, over the kit's {HV_NMOS_FINGER_MAX:g} um")
+    parts = [_part(n, _device(sizes, n, "sg13_hv_nmos", PULLDOWN)) for n in ("XQN1", "XQN2")]
+    a1, a2 = parts[0].act, parts[1].act
+    x2 = a1.width() + du(OUTPUT_GAP)
+    qn1 = _place(layout, cell, parts[0], db.Trans(db.Trans.M0, 0, a1.height()))
+    qn2 = _place(layout, cell, parts[1], db.Trans(db.Trans.R180, x2 + a2.width(), a2.height()))
+    m1_half, m2_half = du(COLUMN_M1) // 2, du(COLUMN_M2) // 2
+    for q in (qn1, qn2):
+        for x, _ in q.columns:
+            box(cell, layout, "Metal1", db.Box(x - m1_half, q.act.bottom, x + m1_half, q.act.top))
+            _vias_along(cell, layout, x, q.act.bottom, q.act.top)
+    g1 = _gate_via(cell, layout, qn1, -1)
+    g2 = _gate_via(cell, layout, qn2, 1)
+
+    # draw the output ring, the PAD strap under it and the VSSIO strap over it
+    out_inner = _extent(layout, cell, ("Activ", "GatPoly", "Metal1", "Metal2"), db.Box(-FAR, -FAR, FAR, FAR))
+    out_inner = out_inner.enlarged(gap, gap)
+    out_ring = draw_ring(layout, cell, "ptap", "hv", out_inner.width() / 1000, out_inner.height() / 1000, RING,
+                         origin=(out_inner.left, out_inner.bottom))
+    sources = [x for q in (qn1, qn2) for x, kind in q.columns if kind == "S"]
+    vss_left, vss_right = min(sources) - m2_half, max(sources) + m2_half
+    vss_bottom = out_inner.top + rw - edge + wide
+    vss = draw_stack(layout, cell, "Metal1", "Metal2", (vss_right - vss_left) / 1000, STRAP,
+                     origin=(vss_left, vss_bottom)).boxes["Metal2"]
+    logic_bottom = vss.top + wide + rw - edge  # inner edge of the logic ring's lower side
+    vss_m2 = box(cell, layout, "Metal2", db.Box(vss_left, out_inner.top + edge, vss_right, logic_bottom - edge))
+    _vias_across(cell, layout, vss_left, vss_right, out_inner.top + rw // 2)
+    _vias_across(cell, layout, vss_left, vss_right, logic_bottom - rw // 2)
+
+    # place the logic: inverter columns, then the NWB columns a well's space further right
+    shapes = {n: _measure(n, s, well=not n.endswith("P"), owner=PULLDOWN) for n, s in devices.items()}
+    if "XQP2" in sizes:
+        shapes["XQP2"] = _measure("XQP2", _device(sizes, "XQP2", "sg13_hv_pmos", PULLDOWN), well=False,
+                                  owner=PULLDOWN)
+    left_columns = [(f"{i}N", f"{i}P") for i in INVERTERS]
+    right_columns = [tuple(n for n in column if n in shapes) for column in NWB_COLUMNS]
+    xs, right = _columns(shapes, left_columns, None)
+    more, _ = _columns(shapes, right_columns, right)
+    vddio_psd = max(xs[n] + shapes[n].psd.right for _, n in left_columns)
+    nwb_psd = min(more[n] + shapes[n].psd.left for n in NWB_PMOS if n in shapes)
+    shift = max(0, vddio_psd + du(WELL_SPACE) - nwb_psd)
+    xs.update({n: x + shift for n, x in more.items()})
+    first = min(xs[n] + shapes[n].core.left for column in left_columns + right_columns for n in column)
+    move = g1.x + half + du(COLUMN_GAP) - first
+    xs = {n: x + move for n, x in xs.items()}
+    vddio_psd += move
+
+    # draw the logic nMOS
+    n_low = min(shapes[n].core.bottom for n in nmos)
+    y_n = logic_bottom + gap - n_low
+    placed = {n: _mos(layout, cell, n, devices[n], origin=(xs[n], y_n), owner=PULLDOWN) for n in nmos}
+    taps: dict[str, list[db.Point]] = {net: [] for net in TRACK_NETS}
+    below: list[tuple[str, db.Point]] = []  # terminals under the tracks
+    above: list[tuple[str, db.Point]] = []  # terminals over them
+    stub = None
+    for n in nmos:
+        t = placed[n]
+        drain, gate_net, source = devices[n]["nodes"][:3]
+        if source == "VSSIO":
+            _strap(cell, layout, t.boxes["S"], db.Box(0, logic_bottom - rw + edge, 1, logic_bottom - edge))
+        elif drain == "PAD":
+            drain, stub = source, t.boxes["S"]  # the S bus takes PAD, the D bus the other net
+        else:
+            raise ValueError(f"{PULLDOWN}: {n} has neither VSSIO nor PAD on a source or drain")
+        below += [(gate_net, _gate(t)), (drain, _drain(t))]
+
+    # take the right channel past every nMOS and QN2's gate: node 4 first, then PAD
+    logic_right = max(xs[n] + shapes[n].core.right for column in right_columns for n in column)
+    x_n4 = max(logic_right + du(COLUMN_GAP) + half, g2.x)
+    x_pad = x_n4 + du(TRACK_PITCH)
+    if stub is None:
+        raise ValueError(f"{PULLDOWN}: no nMOS of the schematic has PAD on its drain (QN4)")
+    box(cell, layout, "Metal1", db.Box(stub.right - du(R.M1_C1), stub.bottom, x_pad + half, stub.top))
+    _via(cell, layout, db.Point(x_pad, stub.center().y))
+
+    # stack the tracks over the logic ring, then the wells
+    n_top = max(placed[n].bbox.top for n in nmos)
+    n_top = max(n_top, max(_pad(p).top for _, p in below))
+    logic_top = n_top + gap
+    first_track = logic_top + rw - edge + space + half
+    tracks = {net: first_track + i * du(TRACK_PITCH) for i, net in enumerate(TRACK_NETS)}
+    well_bottom = tracks[TRACK_NETS[-1]] + half + space - edge + rw
+
+    # draw the inverters' pMOS over their nMOS, sources down to the VDDIO ring
+    vddio_side = db.Box(0, well_bottom - rw + edge, 1, well_bottom - edge)
+    y_p = well_bottom + gap - min(shapes[p].psd.bottom for _, p in left_columns)
+    for _, p in left_columns:
+        placed[p] = _mos(layout, cell, p, devices[p], origin=(xs[p], y_p), well=False, owner=PULLDOWN)
+        _strap(cell, layout, placed[p].boxes["S"], vddio_side)
+        if devices[p]["nodes"][2] != "VDDIO":
+            raise ValueError(f"{PULLDOWN}: {p}'s source is {devices[p]['nodes'][2]}, not VDDIO")
+        above += [(devices[p]["nodes"][1], _gate(placed[p])), (devices[p]["nodes"][0], _drain(placed[p]))]
+
+    # draw QP9 and QP1 in the NWB well over the PAD rail, sources down to the rail
+    rail_bottom = well_bottom - edge + du(R.M1_B)
+    rail = db.Box(xs["XQP9"] + shapes["XQP9"].terms.boxes["S"].left, rail_bottom, x_pad + half, rail_bottom + wire)
+    box(cell, layout, "Metal1", rail)
+    _via(cell, layout, db.Point(x_pad, rail.center().y))
+    nwb = [n for n in NWB_PMOS if n in shapes]
+    y_q = max(rail.top + du(RAIL_GAP) - min(shapes[n].terms.boxes["G"].bottom for n in nwb),
+              well_bottom + gap - min(shapes[n].psd.bottom for n in nwb))
+    if devices["XQP9"]["nodes"][1] != "VDDIO":
+        raise ValueError(f"{PULLDOWN}: XQP9's gate is {devices['XQP9']['nodes'][1]}; the layout ties it to VDDIO")
+    for p in ("XQP9", "XQP1"):
+        placed[p] = _mos(layout, cell, p, devices[p], origin=(xs[p], y_q), well=False, owner=PULLDOWN)
+        drain, gate_net, source = devices[p]["nodes"][:3]
+        if source != "PAD":
+            raise ValueError(f"{PULLDOWN}: {p}'s source is {source}, not PAD")
+        _strap(cell, layout, placed[p].boxes["S"], rail)
+        above.append((drain, _drain(placed[p])))
+        if p != "XQP9":
+            above.append((gate_net, _gate(placed[p])))
+
+    # drop every terminal onto its track, one Metal2 wire for a column's joined drains
+    for net, point in below + above:
+        if net not in taps:
+            raise ValueError(f"{PULLDOWN}: the layout has no track for net {net}")
+        _via(cell, layout, point)
+        on_track = db.Point(point.x, tracks[net])
+        _wire(cell, layout, "Metal2", point, on_track)
+        taps[net].append(on_track)
+
+    # bring gate1 and node 4 from QN1 and QN2 up their channels
+    taps["gate1"].append(db.Point(g1.x, tracks["gate1"]))
+    _wire(cell, layout, "Metal2", g1, taps["gate1"][-1])
+    corner = db.Point(x_n4, g2.y)
+    _wire(cell, layout, "Metal2", g2, corner)
+    taps["node4"].append(db.Point(x_n4, tracks["node4"]))
+    _wire(cell, layout, "Metal2", corner, taps["node4"][-1])
+
+    # draw the tracks; DN reaches past the gate1 wire, for a via from outside
+    lines = {}
+    for net, points in taps.items():
+        xs_on = sorted({p.x for p in points})
+        ends = xs_on + ([g1.x - du(TRACK_PITCH)] if net == "DN" else [])
+        lines[net] = _wire(cell, layout, "Metal1", db.Point(min(ends), tracks[net]), db.Point(max(ends), tracks[net]))
+        for x in xs_on:
+            _via(cell, layout, db.Point(x, tracks[net]))
+
+    # PAD from the strap below up to the rail
+    pad_top = out_inner.bottom - rw + edge - wide
+    _wire(cell, layout, "Metal2", db.Point(x_pad, pad_top), db.Point(x_pad, rail.center().y))
+
+    frame = _PullDownFrame(tracks, {net: taps[net][0].x for net in TRACK_NETS if taps[net]}, rail,
+                           (xs.get("XQP2", 0), y_q))
+    _qp2(layout, cell, sizes, frame)
+
+    # draw the logic ring, from QN1's gate wire to past the PAD wire
+    reach = _extent(layout, cell, ("Activ", "GatPoly", "Metal1"), db.Box(-FAR, logic_bottom, FAR, logic_top))
+    logic_inner = db.Box(reach.left - gap, logic_bottom, max(reach.right, x_pad + half) + gap, logic_top)
+    logic_ring = draw_ring(layout, cell, "ptap", "hv", logic_inner.width() / 1000, logic_inner.height() / 1000,
+                           RING, origin=(logic_inner.left, logic_inner.bottom))
+
+    # draw the VDDIO well and ring, then the NWB well and its tie ring, each with one pSD
+    split = (vddio_psd + xs["XQP9"] + shapes["XQP9"].psd.left) // 2
+    wells = {}
+    for net, window in (("VDDIO", db.Box(-FAR, well_bottom, split, FAR)),
+                        ("NWB", db.Box(split, well_bottom, FAR, FAR))):
+        reach = _extent(layout, cell, ("Activ", "GatPoly", "pSD"), window)
+        if net == "NWB":
+            reach = reach + rail + _pad(db.Point(x_pad, rail.center().y))
+        inner = db.Box(reach.left - gap, well_bottom, reach.right + gap, reach.top + gap)
+        box(cell, layout, "pSD", _extent(layout, cell, ("pSD",), window))
+        draw_ring(layout, cell, "ntap", "hv", inner.width() / 1000, inner.height() / 1000, RING,
+                  origin=(inner.left, inner.bottom))
+        box(cell, layout, "NWell", inner.enlarged(rw + du(R.NW_E1), rw + du(R.NW_E1)))
+        wells[net] = inner
+
+    # take QP9's gate left to the VDDIO ring
+    g9 = _gate(placed["XQP9"])
+    _via(cell, layout, g9)
+    ring_x = wells["VDDIO"].right + rw // 2
+    _wire(cell, layout, "Metal2", g9, db.Point(ring_x, g9.y))
+    v = du(R.V1_A)
+    box(cell, layout, "Via1", db.Box(ring_x - v // 2, g9.y - v // 2, ring_x + v // 2, g9.y + v // 2))
+
+    # draw the PAD strap under the output ring, and every column's Metal2 to its strap
+    left = min(out_ring.bbox.left, logic_ring.bbox.left)
+    pad = draw_stack(layout, cell, "Metal1", "Metal2", (x_pad + half - left) / 1000, STRAP,
+                     origin=(left, pad_top - du(STRAP))).boxes["Metal2"]
+    for q in (qn1, qn2):
+        for x, kind in q.columns:
+            if kind == "S":
+                box(cell, layout, "Metal2", db.Box(x - m2_half, q.act.bottom, x + m2_half, vss_m2.bottom + wire))
+            else:
+                box(cell, layout, "Metal2", db.Box(x - m2_half, pad.top - wire, x + m2_half, q.act.top))
+
+    # one thick oxide over the whole cell: every device is hv
+    box(cell, layout, "ThickGateOx", cell.bbox_per_layer(layer(layout, "ThickGateOx")))
+
+    # label the ports, and node 4 as a plain text that names the net without making it a port
+    label(cell, layout, "Metal2", "PAD", pad)
+    label(cell, layout, "Metal2", "VSSIO", vss)
+    label(cell, layout, "Metal1", "DN", lines["DN"])
+    label(cell, layout, "Metal1", "VDDIO", _ring_side(wells["VDDIO"], "top"))
+    label(cell, layout, "Metal1", "NWB", _ring_side(wells["NWB"], "top"))
+    node4 = lines["node4"].center()
+    cell.shapes(layer(layout, "Metal1")).insert(db.Text("node4", db.Trans(node4.x, node4.y)))
+
+
+def _qp2(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict], frame: _PullDownFrame) -> None:
+    """QP2, which shorts node 4 to PAD at once, with its wiring: in the NWB well right of QP1."""
+    size = _device(sizes, "XQP2", "sg13_hv_pmos", PULLDOWN)
+    drain, gate_net, source = size["nodes"][:3]
+    if source != "PAD" or size["nodes"][3] != "NWB":
+        raise ValueError(f"{PULLDOWN}: XQP2 must have its source on PAD and its body on NWB")
+    qp2 = _mos(layout, cell, "XQP2", size, origin=frame.qp2, well=False, owner=PULLDOWN)
+    _strap(cell, layout, qp2.boxes["S"], frame.rail)
+    for net, point in ((gate_net, _gate(qp2)), (drain, _drain(qp2))):
+        if net not in frame.tracks:
+            raise ValueError(f"{PULLDOWN}: the layout has no track for net {net}")
+        on_track = db.Point(point.x, frame.tracks[net])
+        _via(cell, layout, point)
+        _wire(cell, layout, "Metal2", point, on_track)
+        _via(cell, layout, on_track)
+        _wire(cell, layout, "Metal1", on_track, db.Point(frame.ends[net], on_track.y))
+
+
 # cell name -> drawing function; a cell of the plan that is not here is not drawn yet.
 CIRCUIT_CELLS = {
     "elm_nwbias": nwbias,
     "elm_ls12_33": level_shifter,
+    "elm_pd2dio_x8": pulldown2,
 }

@@ -29,6 +29,16 @@ The command line, once `make build` has made .venv:
 corner and OUT/verilog/CELL.v, whose specify delays come from the tt Liberty. The grid, the thresholds
 and the definitions of energy and capacitance are stated at the top of every Liberty file.
 
+The PCells are also a KLayout library, elm_drive, for layout by hand. Start KLayout with it as
+
+    klayout -e -rm src/elm_drive/klayout_library.py
+
+and PullDown2, LevelShifter and the device PCells (Mos, Series, Tap, GuardRing, ViaStack) appear in
+the library browser. PullDown2 draws elm_pd2dio_x8 with the widths of QN1 (w_cs) and QN2 (w_dio) that
+you give, as SPICE values such as 200u, and every other size from cells/elm_pd2dio_x8.spice. In Python,
+`PullDown2(layout, w_cs="200u", w_dio="120u", stages="2")` from `elm_drive.pcells` places the same
+PCell in your layout and refuses a width outside sg13_hv_nmos's range (0.3 to 1000 um).
+
 `elm sim`, `elm compare` and `elm datasheet` are named but not built yet; each says at which step of
 the plan it comes.
 
@@ -50,7 +60,7 @@ The plan also names matplotlib; it is not needed yet and joins the dependencies 
 
 | path | what |
 |---|---|
-| src/elm_drive/ | the package: kit.py (kit paths, layers, IO LEF), rules.py (rule values by kit rule name), pcells/ (device and circuit PCells), catalogue.py (cells, sets, pins, the KLayout library), schematic.py (sizes from cells/), char.py (`elm char`), sim/ngspice.py (one ngspice run), views/lef.py, liberty.py and verilog.py, cli.py (`elm`), study/levelup.py (`make levelup`) |
+| src/elm_drive/ | the package: kit.py (kit paths, layers, IO LEF), rules.py (rule values by kit rule name), pcells/ (device and circuit PCells), klayout_library.py (the KLayout library), catalogue.py (cells, sets, pins, the KLayout library), schematic.py (sizes from cells/), char.py (`elm char`), sim/ngspice.py (one ngspice run), views/lef.py, liberty.py and verilog.py, cli.py (`elm`), study/levelup.py (`make levelup`) |
 | cells/ | hand-written schematics, CELL.spice: each cell's specification |
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | signoff's configurations (elm.toml, devices.toml), the specification (elm.limits.toml), corners, and pending |
