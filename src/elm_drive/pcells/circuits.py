@@ -472,10 +472,10 @@ JMAX_M2 = 2.0
 STRAP = math.ceil(IOL_MA / (JMAX_M1 + JMAX_M2) / R.GRID - 1e-9) * R.GRID  # 10.67 um
 
 WIDE_SPACE = 0.60  # M1.f and Mn.f: space to a line over 10 um wide along more than 10 um
-COLUMN_M1 = 0.40  # Metal1 over each source and drain column of QN1 and QN2
-COLUMN_M2 = 0.50  # Metal2 from each of those columns to its strap
+COLUMN_M1 = 0.50  # Metal1 over each source and drain column of QN1 and QN2 (JMAXM1: 0.5 mA)
+COLUMN_M2 = 0.56  # Metal2 from each of those columns to its strap (JMAXM2: 1.12 mA), Mn.e apart
 OUTPUT_GAP = 0.60  # Activ of QN1 to Activ of QN2
-GATE_REACH = 0.90  # an output gate's via past the end of its Activ: the gate wire clears the VSSIO strap by Mn.f
+GATE_REACH = 0.95  # an output gate's via past the end of its Activ: the gate wire clears the VSSIO strap by Mn.f
 RAIL_GAP = 0.20  # the PAD rail in the NWB well: past the ring's Metal1 and under the gate pads
 WELL_SPACE = 2 * (RING_GAP + RING + R.NW_E1) + R.NW_B1 + 0.10  # pSD of one well's pMOS to the other's
 INVERTERS = ("XI3", "XI1", "XI2", "XI4", "XI5", "XI6", "XI7")  # left to right, I3 beside QN1's gate wire
