@@ -168,15 +168,11 @@ def test_pulldown_ports_and_node4():
 def test_pulldown_takes_the_schematics_sizes():
     sizes = device_sizes(PD_SCHEMATIC, "elm_pd2dio_x8")
     widths = gate_widths(CIRCUIT_CELLS["elm_pd2dio_x8"](new_layout()))
+    expected = [round(s["w"] / s["ng"] * 1000) for s in sizes.values() for _ in range(s["ng"])]
     for name in ("XQN1", "XQN2"):
-        finger = round(sizes[name]["w"] / sizes[name]["ng"] * 1000)
-        assert finger <= round(HV_NMOS_FINGER_MAX * 1000)
-        print(name, sizes[name]["ng"], "fingers of", finger, "nm")
-    big = sorted(w for w in widths if w >= 5000)
-    expected = sorted([round(sizes["XQN1"]["w"] / sizes["XQN1"]["ng"] * 1000)] * sizes["XQN1"]["ng"]
-                      + [round(sizes["XQN2"]["w"] / sizes["XQN2"]["ng"] * 1000)] * sizes["XQN2"]["ng"])
-    assert big == expected
-    assert len(widths) == sum(s["ng"] for s in sizes.values())
+        print(name, sizes[name]["ng"], "fingers of", sizes[name]["w"] / sizes[name]["ng"], "um")
+        assert sizes[name]["w"] / sizes[name]["ng"] <= HV_NMOS_FINGER_MAX
+    assert sorted(widths) == sorted(expected)
 
 
 @pytest.mark.parametrize("value", ["200u", "0.2m", "2e-4", "200U", 200, 200.0])
@@ -193,7 +189,8 @@ def test_width_in_both_forms(value):
     ("", "not a SPICE width"),
     (None, "give a SPICE width"),
     ("u200", "not a SPICE width"),
-    ("200", "200000000 um, outside"),
+    ("200", "'200' is 200 m as a SPICE value: give the unit, such as '200u'"),
+    ("1.1e-3", "'1.1e-3' is 1100 um, outside"),
     (True, "give a SPICE width"),
 ])
 def test_width_refused(value, says):

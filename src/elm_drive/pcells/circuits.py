@@ -497,6 +497,9 @@ def pulldown_width(name: str, value) -> float:
         if not re.fullmatch(r"[+-]?(\d+\.?\d*|\.\d+)(e[+-]?\d+)?(meg|mil|[tgkmunpfa])?", text, re.I):
             raise WidthError(f"PullDown2 {name}={value!r} is not a SPICE width such as '200u', '0.2m' or '2e-4'")
         um = spice_number(text) * 1e6
+        if um > 1e3 and re.fullmatch(r"[+-]?(\d+\.?\d*|\.\d+)", text):
+            raise WidthError(f"PullDown2 {name}={value!r} is {um / 1e6:g} m as a SPICE value: give the unit, "
+                             f"such as '{text}u'")
     else:
         um = float(value)
     if not math.isfinite(um) or um < HV_NMOS_W_MIN - 1e-9 or um > HV_NMOS_FINGER_MAX * HV_NMOS_NG_MAX + 1e-9:
