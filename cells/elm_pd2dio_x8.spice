@@ -31,7 +31,7 @@ XI6N node3b node3a VSSIO VSSIO sg13_hv_nmos w=0.3u l=0.45u ng=1
 XI7P node3c node3b VDDIO VDDIO sg13_hv_pmos w=0.6u l=0.45u ng=1
 XI7N node3c node3b VSSIO VSSIO sg13_hv_nmos w=0.3u l=0.45u ng=1
 
-* output stages, 5 um a finger: each drain column of QN1 carries 32 mA / 26 at iol
+* output stages: 5 um fingers keep each drain column within the kit's current density at iol
 XQN1 PAD gate1 VSSIO VSSIO sg13_hv_nmos w={w_cs} l=0.45u ng=52
 XQN2 PAD node4 VSSIO VSSIO sg13_hv_nmos w={w_dio} l=0.45u ng=2
 
