@@ -11,10 +11,12 @@ import pytest
 
 from elm_drive import catalogue
 from elm_drive.pcells import PullDown2, WidthError
-from elm_drive.pcells.circuits import (CIRCUIT_CELLS, HV_NMOS_FINGER_MAX, HV_NMOS_NG_MAX, HV_NMOS_W_MIN,
-                                       _fingers, draw_level_shifter, draw_pulldown2, level_shifter,
-                                       pulldown2, pulldown_sizes, pulldown_width)
-from elm_drive.pcells.geometry import ParamError
+from elm_drive.pcells.circuits import (CIRCUIT_CELLS, COLUMN_M1, COLUMN_M2, COLUMN_STUB, HV_NMOS_FINGER_MAX,
+                                       HV_NMOS_NG_MAX, HV_NMOS_W_MIN, IOL_MA, JMAX_M1, JMAX_M2, _fingers,
+                                       draw_level_shifter, draw_pulldown2, level_shifter, pulldown2,
+                                       pulldown_sizes, pulldown_width)
+from elm_drive.pcells.devices import RES_LAYERS
+from elm_drive.pcells.geometry import ParamError, layer
 from elm_drive.schematic import device_sizes, ports, spice_number
 from elm_drive.views.lef import lef_text
 
@@ -168,7 +170,8 @@ def test_pulldown_ports_and_node4():
 def test_pulldown_takes_the_schematics_sizes():
     sizes = device_sizes(PD_SCHEMATIC, "elm_pd2dio_x8")
     widths = gate_widths(CIRCUIT_CELLS["elm_pd2dio_x8"](new_layout()))
-    expected = [round(s["w"] / s["ng"] * 1000) for s in sizes.values() for _ in range(s["ng"])]
+    expected = [round(s["w"] / s["ng"] * 1000) for s in sizes.values() if s["model"].startswith("sg13_")
+                for _ in range(s["ng"])]
     for name in ("XQN1", "XQN2"):
         print(name, sizes[name]["ng"], "fingers of", sizes[name]["w"] / sizes[name]["ng"], "um")
         assert sizes[name]["w"] / sizes[name]["ng"] <= HV_NMOS_FINGER_MAX
@@ -203,8 +206,10 @@ def test_width_refused(value, says):
 def test_width_at_the_limits():
     assert pulldown_width("w_dio", "0.3u") == 0.3
     assert pulldown_width("w_cs", 1000) == 1000.0
-    sizes = pulldown_sizes(w_cs="1000u", w_dio="0.3u")
+    sizes = pulldown_sizes(w_cs="500u", w_dio="0.3u")
     assert (sizes["XQN1"]["ng"], sizes["XQN2"]["ng"]) == (100, 1)
+    with pytest.raises(WidthError, match="500.005 um does not split into at most 100 fingers of 5 um"):
+        pulldown_sizes(w_cs="500.005u", w_dio="0.3u")
 
 
 def test_width_off_the_grid():
@@ -225,7 +230,7 @@ def test_pulldown2_at_user_widths():
     assert cell.layout() is layout and other.cell_index() == cell.cell_index()
     widths = gate_widths(cell)
     print("PullDown2 200u/120u:", cell.dbbox(), len(widths), "gates")
-    assert sorted(w for w in widths if w == 10000) == [10000] * 32  # 20 + 12 fingers of 10 um
+    assert sorted(w for w in widths if w == 5000) == [5000] * 64  # 40 + 24 fingers of 5 um
     assert not cell.bbox().empty() and cell.dbbox().width() < 80
 
 
@@ -267,6 +272,50 @@ def test_qp2_needs_its_schematic_line():
     layout = new_layout()
     with pytest.raises(ValueError, match="the schematic has no XQP2"):
         draw_pulldown2(layout, layout.create_cell("elm_pd2dio_x8"), sizes)
+
+
+def test_r1_in_a_vssio_ring_out_of_every_nwell():
+    layout = new_layout()
+    cell = CIRCUIT_CELLS["elm_pd2dio_x8"](layout)
+    size = device_sizes(PD_SCHEMATIC, "elm_pd2dio_x8")["XR1"]
+    body = db.Region(cell.shapes(layout.layer(*RES_LAYERS["PolyRes"])))
+    implant = db.Region(cell.shapes(layout.layer(*RES_LAYERS["EXTBlock"])))
+    print("R1 body:", body.bbox().to_dtype(layout.dbu), "implant:", implant.bbox().to_dtype(layout.dbu))
+    assert body.count() == 1
+    assert sorted((body.bbox().width(), body.bbox().height())) == [round(size["w"] * 1000), round(size["l"] * 1000)]
+    assert (implant & db.Region(cell.shapes(layer(layout, "NWell")))).is_empty()
+    ptap = db.Region(cell.shapes(layer(layout, "Activ"))) & db.Region(cell.shapes(layer(layout, "pSD")))
+    assert any((implant - db.Region(hole)).is_empty() for hole in ptap.holes().each())
+
+
+@pytest.mark.parametrize("change, says", [
+    ({"model": "rhigh"}, "XR1 is rhigh in the schematic; the layout draws rppd"),
+    ({"nodes": ["gate1r", "gate1", "VDDIO"]}, "XR1's substrate is VDDIO; the layout puts it on VSSIO"),
+    ({"l": 0.495}, "XR1: Rppd l=0.495 um is under the minimum of 0.5 um"),
+])
+def test_r1_refused(change, says):
+    sizes = device_sizes(PD_SCHEMATIC, "elm_pd2dio_x8")
+    sizes["XR1"].update(change)
+    layout = new_layout()
+    with pytest.raises(ValueError, match=re.escape(says)):
+        draw_pulldown2(layout, layout.create_cell("elm_pd2dio_x8"), sizes)
+
+
+def test_r1_needs_its_schematic_line():
+    sizes = device_sizes(PD_SCHEMATIC, "elm_pd2dio_x8")
+    del sizes["XR1"]
+    layout = new_layout()
+    with pytest.raises(ValueError, match="the schematic has no XR1"):
+        draw_pulldown2(layout, layout.create_cell("elm_pd2dio_x8"), sizes)
+
+
+def test_qn1_columns_carry_iol():
+    size = device_sizes(PD_SCHEMATIC, "elm_pd2dio_x8")["XQN1"]
+    column = IOL_MA * 2 / size["ng"]  # a column between two fingers
+    over_activ = JMAX_M1 * COLUMN_M1 + JMAX_M2 * COLUMN_M2
+    past_activ = JMAX_M2 * COLUMN_STUB
+    print(f"QN1 column {column:.3f} mA; Metal1 and Metal2 carry {over_activ:.3f} mA, Metal2 alone {past_activ:.3f} mA")
+    assert column <= min(over_activ, past_activ)
 
 
 def test_output_finger_over_the_kits_10_um():

@@ -12,7 +12,7 @@ import klayout.db as db
 from .. import rules as R
 from ..paths import RootError
 from ..schematic import spice_number
-from .devices import Terminals, draw_mos, draw_ring, draw_series, draw_stack, draw_tap
+from .devices import Terminals, draw_mos, draw_ring, draw_rppd, draw_series, draw_stack, draw_tap
 from .geometry import ParamError, box, cut_array, du, label, layer
 
 # Spacings of the floor plan, in um, each larger than the rule it clears.
@@ -465,15 +465,20 @@ HV_NMOS_NG_MAX = 100
 # The PAD and VSSIO straps each stack Metal1 and Metal2 and carry the whole DC sink current IOL
 # along their length, wherever the slice takes it off, at the kit's maximum current densities
 # (SG13G2 Process Specification, 2.15: JMAXM1 1 mA/um, JMAXM2 2 mA/um, 11 years at 105 C). The
-# 100 to 200 mA of an edge last nanoseconds, and the kit gives no limit for them.
+# 100 to 200 mA of an edge last nanoseconds, and the kit gives no limit for them. The same rule
+# holds for QN1's columns. Its 52 fingers of 5 um share IOL, so each drain column and each inner
+# source column carries 32 mA / 26 = 1.23 mA. Over the Activ, a column's Metal1 (0.50 um) and
+# Metal2 (0.56 um) carry 0.50 + 1.12 = 1.62 mA. Past the Activ, Metal2 goes on alone to its strap,
+# so it widens there to 0.62 um (1.24 mA).
 IOL_MA = 32.0
 JMAX_M1 = 1.0
 JMAX_M2 = 2.0
 STRAP = math.ceil(IOL_MA / (JMAX_M1 + JMAX_M2) / R.GRID - 1e-9) * R.GRID  # 10.67 um
 
 WIDE_SPACE = 0.60  # M1.f and Mn.f: space to a line over 10 um wide along more than 10 um
-COLUMN_M1 = 0.50  # Metal1 over each source and drain column of QN1 and QN2 (JMAXM1: 0.5 mA)
-COLUMN_M2 = 0.56  # Metal2 from each of those columns to its strap (JMAXM2: 1.12 mA), Mn.e apart
+COLUMN_M1 = 0.50  # Metal1 over each source and drain column of QN1 and QN2
+COLUMN_M2 = 0.56  # Metal2 over the same columns, Mn.e apart
+COLUMN_STUB = 0.62  # Metal2 from the Activ's edge to the strap: Mn.e from the next column where they meet
 OUTPUT_GAP = 0.60  # Activ of QN1 to Activ of QN2
 GATE_REACH = 0.95  # an output gate's via past the end of its Activ: the gate wire clears the VSSIO strap by Mn.f
 RAIL_GAP = 0.20  # the PAD rail in the NWB well: past the ring's Metal1 and under the gate pads
@@ -481,7 +486,8 @@ WELL_SPACE = 2 * (RING_GAP + RING + R.NW_E1) + R.NW_B1 + 0.10  # pSD of one well
 INVERTERS = ("XI3", "XI1", "XI2", "XI4", "XI5", "XI6", "XI7")  # left to right, I3 beside QN1's gate wire
 NWB_COLUMNS = (("XQN9", "XQP9"), ("XQN5", "XQP1"), ("XQN6", "XQP2"), ("XQN4",))
 NWB_PMOS = ("XQP9", "XQP1", "XQP2")
-TRACK_NETS = ("DN", "node1b", "gate1", "node1", "node3", "node3a", "node3b", "node3c", "node4", "node8")
+RES_GAP = 0.45  # R1's implant to the nMOS and to the logic ring: EXTB.c past the ring's pSD, with margin
+TRACK_NETS = ("DN", "node1b", "gate1", "gate1r", "node1", "node3", "node3a", "node3b", "node3c", "node4", "node8")
 
 
 class WidthError(ParamError):
@@ -571,6 +577,17 @@ def _part(name: str, size: dict) -> _Part:
     return _Part(scratch, part, terms, act, [(x, "S" if j % 2 == 0 else "D") for j, x in enumerate(xs)])
 
 
+def _resistor_part(name: str, size: dict) -> _Part:
+    scratch = db.Layout()
+    scratch.dbu = 0.001
+    part = scratch.create_cell("part")
+    try:
+        terms = draw_rppd(scratch, part, size["w"], size["l"])
+    except ParamError as e:
+        raise ParamError(f"{PULLDOWN} {name}: {e}") from None
+    return _Part(scratch, part, terms, terms.bbox, [])
+
+
 def _place(layout: db.Layout, cell: db.Cell, part: _Part, trans: db.Trans) -> _Part:
     for index in part.scratch.layer_indexes():
         cell.shapes(layout.layer(part.scratch.get_info(index))).insert(part.cell.shapes(index), trans)
@@ -637,8 +654,8 @@ class PullDown2(db.PCellDeclarationHelper):
 
 def draw_pulldown2(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict]) -> None:
     """QN1 and QN2 in a VSSIO ring between the PAD strap (bottom) and the VSSIO strap; the other
-    nMOS in a second VSSIO ring above; Metal1 tracks; the inverters' pMOS in a VDDIO well and QP1,
-    QP9 (and QP2) in the NWB well, each well in its own n+ ring."""
+    nMOS and R1 in a second VSSIO ring above; Metal1 tracks; the inverters' pMOS in a VDDIO well
+    and QP1, QP9 (and QP2) in the NWB well, each well in its own n+ ring."""
     wire, rw, gap = du(WIRE), du(RING), du(RING_GAP)
     half = wire // 2
     space = du(TRACK_PITCH) - wire
@@ -654,6 +671,9 @@ def draw_pulldown2(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict]) -> 
         body = "NWB" if n in NWB_PMOS else "VDDIO" if n.endswith("P") else "VSSIO"
         if size["nodes"][3] != body:
             raise ValueError(f"{PULLDOWN}: {n}'s body is {size['nodes'][3]}; the layout puts it on {body}")
+    resistor = _device(sizes, "XR1", "rppd", PULLDOWN)
+    if resistor["nodes"][2] != "VSSIO":
+        raise ValueError(f"{PULLDOWN}: XR1's substrate is {resistor['nodes'][2]}; the layout puts it on VSSIO")
 
     # draw QN1 turned over (gate at the upper left) and QN2 turned round (gate at the upper right)
     for n in ("XQN1", "XQN2"):
@@ -665,7 +685,7 @@ def draw_pulldown2(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict]) -> 
     x2 = a1.width() + du(OUTPUT_GAP)
     qn1 = _place(layout, cell, parts[0], db.Trans(db.Trans.M0, 0, a1.height()))
     qn2 = _place(layout, cell, parts[1], db.Trans(db.Trans.R180, x2 + a2.width(), a2.height()))
-    m1_half, m2_half = du(COLUMN_M1) // 2, du(COLUMN_M2) // 2
+    m1_half, m2_half, stub_half = du(COLUMN_M1) // 2, du(COLUMN_M2) // 2, du(COLUMN_STUB) // 2
     for q in (qn1, qn2):
         for x, _ in q.columns:
             box(cell, layout, "Metal1", db.Box(x - m1_half, q.act.bottom, x + m1_half, q.act.top))
@@ -679,7 +699,7 @@ def draw_pulldown2(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict]) -> 
     out_ring = draw_ring(layout, cell, "ptap", "hv", out_inner.width() / 1000, out_inner.height() / 1000, RING,
                          origin=(out_inner.left, out_inner.bottom))
     sources = [x for q in (qn1, qn2) for x, kind in q.columns if kind == "S"]
-    vss_left, vss_right = min(sources) - m2_half, max(sources) + m2_half
+    vss_left, vss_right = min(sources) - stub_half, max(sources) + stub_half
     vss_bottom = out_inner.top + rw - edge + wide
     vss = draw_stack(layout, cell, "Metal1", "Metal2", (vss_right - vss_left) / 1000, STRAP,
                      origin=(vss_left, vss_bottom)).boxes["Metal2"]
@@ -725,19 +745,31 @@ def draw_pulldown2(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict]) -> 
             raise ValueError(f"{PULLDOWN}: {n} has neither VSSIO nor PAD on a source or drain")
         below += [(gate_net, _gate(t)), (drain, _drain(t))]
 
-    # take the right channel past every nMOS and QN2's gate: node 4 first, then PAD
-    logic_right = max(xs[n] + shapes[n].core.right for column in right_columns for n in column)
-    x_n4 = max(logic_right + du(COLUMN_GAP) + half, g2.x)
-    x_pad = x_n4 + du(TRACK_PITCH)
     if stub is None:
         raise ValueError(f"{PULLDOWN}: no nMOS of the schematic has PAD on its drain (QN4)")
+
+    # lay R1 along the logic row, right of the nMOS and clear of QN4's PAD stub
+    logic_right = max(xs[n] + shapes[n].core.right for column in right_columns for n in column)
+    r1 = _resistor_part("XR1", resistor)
+    turn = db.Trans(db.Trans.R270, 0, 0)
+    lying = r1.act.transformed(turn)
+    foot = r1.terms.boxes["A"].transformed(turn).bottom - lying.bottom
+    r1_y = max(logic_bottom + du(RES_GAP), stub.top + du(R.M1_B) - foot)
+    r1_x = logic_right + du(RES_GAP)
+    r1 = _place(layout, cell, r1, db.Trans(db.Trans.R270, r1_x - lying.left, r1_y - lying.bottom))
+    ends = (r1.terms.boxes["A"].center(), r1.terms.boxes["B"].center())
+    below += list(zip(resistor["nodes"][:2], ends))
+
+    # take the right channel past every nMOS, R1 and QN2's gate: node 4 first, then PAD
+    x_n4 = max(r1.act.right + du(COLUMN_GAP) + half, g2.x)
+    x_pad = x_n4 + du(TRACK_PITCH)
     box(cell, layout, "Metal1", db.Box(stub.right - du(R.M1_C1), stub.bottom, x_pad + half, stub.top))
     _via(cell, layout, db.Point(x_pad, stub.center().y))
 
     # stack the tracks over the logic ring, then the wells
     n_top = max(placed[n].bbox.top for n in nmos)
     n_top = max(n_top, max(_pad(p).top for _, p in below))
-    logic_top = n_top + gap
+    logic_top = max(n_top + gap, r1.act.top + du(RES_GAP))
     first_track = logic_top + rw - edge + space + half
     tracks = {net: first_track + i * du(TRACK_PITCH) for i, net in enumerate(TRACK_NETS)}
     well_bottom = tracks[TRACK_NETS[-1]] + half + space - edge + rw
@@ -835,16 +867,17 @@ def draw_pulldown2(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict]) -> 
     v = du(R.V1_A)
     box(cell, layout, "Via1", db.Box(ring_x - v // 2, g9.y - v // 2, ring_x + v // 2, g9.y + v // 2))
 
-    # draw the PAD strap under the output ring, and every column's Metal2 to its strap
+    # draw the PAD strap under the output ring, and every column's Metal2 over the Activ and on to its strap
     left = min(out_ring.bbox.left, logic_ring.bbox.left)
     pad = draw_stack(layout, cell, "Metal1", "Metal2", (x_pad + half - left) / 1000, STRAP,
                      origin=(left, pad_top - du(STRAP))).boxes["Metal2"]
     for q in (qn1, qn2):
         for x, kind in q.columns:
+            box(cell, layout, "Metal2", db.Box(x - m2_half, q.act.bottom, x + m2_half, q.act.top))
             if kind == "S":
-                box(cell, layout, "Metal2", db.Box(x - m2_half, q.act.bottom, x + m2_half, vss_m2.bottom + wire))
+                box(cell, layout, "Metal2", db.Box(x - stub_half, q.act.top, x + stub_half, vss_m2.bottom + wire))
             else:
-                box(cell, layout, "Metal2", db.Box(x - m2_half, pad.top - wire, x + m2_half, q.act.top))
+                box(cell, layout, "Metal2", db.Box(x - stub_half, pad.top - wire, x + stub_half, q.act.bottom))
 
     # one thick oxide over the whole cell: every device is hv
     box(cell, layout, "ThickGateOx", cell.bbox_per_layer(layer(layout, "ThickGateOx")))
