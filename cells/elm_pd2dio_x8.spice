@@ -5,15 +5,15 @@
 * Hand-written: this is the circuit's specification; the layout is proved equal to it by LVS.
 * Device order: drain gate source body.
 .subckt elm_pd2dio_x8 DN PAD NWB VDDIO VSSIO
-.param w_cs=260u w_dio=10u l_ramp=17u
+.param w_cs=260u w_dio=10u l_ramp=16u
 
 * I1, I2: node 1 follows DN
-XI1P node1b DN VDDIO VDDIO sg13_hv_pmos w=2u l=0.45u ng=1
-XI1N node1b DN VSSIO VSSIO sg13_hv_nmos w=1u l=0.45u ng=1
+XI1P node1b DN VDDIO VDDIO sg13_hv_pmos w=4u l=0.45u ng=1
+XI1N node1b DN VSSIO VSSIO sg13_hv_nmos w=2u l=0.45u ng=1
 XI2P node1 node1b VDDIO VDDIO sg13_hv_pmos w=4u l=0.45u ng=1
 XI2N node1 node1b VSSIO VSSIO sg13_hv_nmos w=2u l=0.45u ng=1
 
-* I3 and R1: QN1's gate rises through about 8 kohm of rppd, so the fall's di/dt is spread over
+* I3 and R1: QN1's gate rises through about 8.3 kohm of rppd, so the fall's di/dt is spread over
 * several ns, with little spread over process and temperature
 XI3P gate1r node1b VDDIO VDDIO sg13_hv_pmos w=4u l=0.45u ng=1
 XR1 gate1r gate1 VSSIO rppd w=0.5u l={l_ramp} b=0
@@ -36,7 +36,7 @@ XQN1 PAD gate1 VSSIO VSSIO sg13_hv_nmos w={w_cs} l=0.45u ng=52
 XQN2 PAD node4 VSSIO VSSIO sg13_hv_nmos w={w_dio} l=0.45u ng=2
 
 * gate shorts of the diode configuration: QP2 at once, QN4 late
-XQP2 node4 node8 PAD NWB sg13_hv_pmos w=2u l=0.45u ng=1
+XQP2 node4 node8 PAD NWB sg13_hv_pmos w=4u l=0.45u ng=1
 XQN4 PAD node3c node4 VSSIO sg13_hv_nmos w=2u l=0.45u ng=1
 
 * level shifter on PAD: node 4 low and node 8 at PAD in high-Z
