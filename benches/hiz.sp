@@ -16,6 +16,11 @@ vsweep sweep 0 0
 bload load_source 0 v = 3.6 - abs(v(sweep) - 3.6)
 vload load_source load 0
 
+* Every node gets 1 Tohm to ground. With PAD near 0 V node 8 is held by leakage alone, and at -40 C
+* the operating point then fails over to a transient start, whose jump reads as a false PAD current
+* (0.08 uA at ls_worst). The shunts on PAD's three nodes add about 10 pA at 3.6 V.
+.option rshunt=1e12
+
 * NWB is held at max(on-chip VDDIO, PAD) by an ideal source, which stands in for elm_nwbias.
 * The well's own current therefore flows in this source and not in PAD.
 bnwb nwb 0 v = max(v(vddio_chip), v(pad))

@@ -19,7 +19,7 @@ its limit. Low means that only the bookkeeping or the schedule is at stake.
 
 "Step N" is step N of the order of work ("elm-drive: architecture", section 9). A case that is
 not covered yet names the step that will cover it. The runs named below are those that closed
-step 2 (elm_ls12_33 and ``elm char``).
+step 3 (elm_pd2dio_x8, its benches and ``elm sim``).
 
 The cases
 ---------
@@ -66,15 +66,20 @@ The cases
      - Medium
      - The entry stays, and its miss is listed with the measured counts if it is not caught.
        The row node4 and the fault cut_qp2_node4 see QP2 directly.
-     - Not yet: step 3. The rows node4 and node4_ocd and both faults stand in signoff/pending.
+     - ``signoff run signoff/elm.toml``: cut_qp2_node4 is caught by node4 (3.93 ns at ss, limit
+       1 ns). cut_qp2 is not caught. The pull-down rings 0 times at 15 to 200 pF at tt and ss
+       with QP2 and without it on the RC extraction, and 0 times in all 80 points of the ten
+       corners on the schematic (``signoff sim ... --schematic -D corners=full``). Its entry
+       stays and the miss stands in signoff/pending as elm:faults:cut_qp2. node4_ocd: step 7.
    * - D5
      - A height that can be negative fails a lone max when it is met only by being negative.
      - Low
      - Every such figure is clamped at 0 (max(0, ...)).
      - nwbias.deficit_v and nwbias_ramp.deficit_v are clamped in their decks, which
        ``signoff run signoff/elm.toml`` runs, and so is ls_hold.hold_v in benches/ls_hold.sp
-       (tests/test_benches.py holds a level 1 mV under ground at 0). Overshoot and undershoot:
-       steps 3 and 4.
+       (tests/test_benches.py holds a level 1 mV under ground at 0). pulldown.undershoot_v is
+       clamped in sim/waves.py (tests/test_waves.py holds a load that never goes under ground at
+       0). Overshoot: step 4.
    * - D6
      - With VDDIO up first, the level shifters were undefined. Their latches wake at random,
        and the pull-up and pull-down can both conduct or drive the bus.
@@ -106,8 +111,9 @@ The cases
      - One run at a (load, VDDIO) point prints every figure, and the rows' load lists
        coincide. pd3cs rows are in the full corner set only. The time step is 50 to 100 ps and
        the window depends on the load. Measured times go into the time budget.
-     - The load lists coincide in the specification (15, 30, 50, 100 and 200 pF). The pulldown
-       bench and its measured time: not yet, step 3.
+     - The load lists coincide in the specification (15, 30, 50, 100 and 200 pF). One run of
+       benches/pulldown.sp prints all five pulldown figures, so CI runs 8 points a corner. Its
+       time is in the time budget ("Time budget" in doc/).
    * - D10
      - Two steps of the plan were larger than a three-hour issue.
      - Low
@@ -183,7 +189,10 @@ The cases
      - Low
      - pulldown.bounce_v and pullup.bounce_v both take the larger deviation of the two rails
        over the whole window.
-     - Not yet: step 3 (pulldown) and step 4 (pullup).
+     - pulldown.bounce_v takes the larger deviation of on-chip VSSIO and VDDIO over the whole
+       window (sim/waves.py; tests/test_waves.py picks the worse rail in both orders). The bounce
+       row is met at tt and ss in ``signoff run signoff/elm.toml`` (worst 0.208 V at tt). pullup:
+       step 4.
    * - R5
      - The fault nwb_tied_to_vddio proves the bench, not the cell: the tie is in the bench's
        copy, and the 0 V leg reads 3.6 V whatever the cell does.

@@ -47,10 +47,10 @@ def test_t_fall_of_a_constant_current_sink(tmp_path, load, farads):
     assert figures["ring_count"] == 0
 
 
-@pytest.mark.skipif(not EXTRACTED.is_file(), reason="no build/extracted/elm_pd2dio_x8.spice: it comes from "
-                    "signoff extract signoff/elm.toml once the cell's layout exists, as in make test")
 def test_elm_sim_against_signoff_sim(tmp_path, capsys):
     # signoff sim first, on the same netlist, at tt and 100 pF
+    if not EXTRACTED.is_file():
+        pytest.fail(f"no {EXTRACTED.relative_to(ROOT)}: run signoff extract signoff/elm.toml first, as make test does")
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
     command = ["signoff", "sim", "signoff/elm.toml", "pulldown", "--at", "cload=100p", "--corner", "tt", "-j", "1",

@@ -76,6 +76,6 @@ comes.
 | signoff/ | signoff's configurations (elm.toml, devices.toml), the specification (elm.limits.toml), corners, and pending |
 | tests/ | pytest; tests/cases holds inputs the project writes, tests/fixtures files taken from elsewhere |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views (`make views`) |
-| doc/ | elm_ls12_33.md (the level shifter's user guide), budget.md (measured times against the plan's budget), design_review.rst (every review case with its severity, its fix and the test that covers it) and levelup.md (elm_ls12_33 beside sg13g2_LevelUp, from `make levelup`) |
+| doc/ | elm_ls12_33.md and elm_pd2dio_x8.md (the cells' user guides), budget.md (measured times against the plan's budget), design_review.rst (every review case with its severity, its fix and the test that covers it) and levelup.md (elm_ls12_33 beside sg13g2_LevelUp, from `make levelup`) |
 | .ci/run | CI: installs what it uses, then `make test` |
 | build/ | what make builds (GDS, LEF, signoff's reports); never committed |

@@ -36,37 +36,65 @@ layout and takes every size from that schematic.
 
 | device | W/L (um) | set by |
 |---|---|---|
-| QN1 | 260/0.45, 26 fingers | iol, 32 mA at VOL 0.4 V at ss_hot (VDDIO 2.8 V, 150 C) |
-| R1 (rppd) | 0.5/17 | t_fall at ss_hot against undershoot at ff (3.6 V, -40 C) |
+| QN1 | 260/0.45, 52 fingers of 5 um | iol, 32 mA at VOL 0.4 V at ss_hot (VDDIO 2.8 V, 150 C); 5 um fingers keep each drain column within the kit's current density at iol |
+| R1 (rppd) | 0.5/16, about 8.3 kohm | t_fall at ss_hot against undershoot at ff (3.6 V, -40 C) |
 | I3 | 4 and 4 | drives R1; its nMOS turns QN1 off fast |
-| QN2 | 10/0.45 | bounce and node 4 lag at ff |
-| QP2 | 2/0.45 | node 4 lag (at most 1 ns) against bounce |
+| I1, I2 | 4 and 2 | node 1 early enough for the node 4 lag |
+| QN2 | 10/0.45, 2 fingers | bounce and node 4 lag at ff |
+| QP2 | 4/0.45 | node 4 lag (at most 1 ns) against bounce |
 | QN4 | 2/0.45 | the late short of node 4 to PAD |
 | QP1, QN5, QN6 | 1, 2, 2 | the level shifter on PAD |
 | QP9, QN9 | 0.3/5 each | hold node 4 low with VDDIO at 0 V |
 
-The sizes were chosen on the schematic. A wider QN2 pulls node 4 later and bounces more. QN1's own
-gate drive sets the trade between t_fall and undershoot. The table below is the sizing run, at
-every corner of signoff/corners-full.toml:
+The trade is between the slow and the fast corners. t_fall at 50 and 100 pF binds at ss_hot, and
+undershoot and bounce bind at ff. QN1's gate ramp sets the first pair, and a wider QN2 or QP2
+bounces more at ff while a narrower one engages node 4 too late. A weak pMOS in place of R1 gave
+the ramp too much spread: in a design deck with the same package model, no width from 0.6 to 2 um
+met t_fall at ss_hot and undershoot at ff together. The first
+sizes came from the schematic at every corner of signoff/corners-full.toml. I1, QP2 and R1 were
+then set again on the cell's RC extraction, where the wiring adds about 14 fF to node 4 and the
+straps' resistance damps the fall. The table below is the final schematic, from
 
     signoff sim signoff/elm.toml pulldown dc hiz --schematic -D corners=full --corner CORNER
 
 Each t_fall is the larger of the corner's VDDIO and 2.8 V. Rings, undershoot and bounce are the
-worst over 15, 30, 50, 100 and 200 pF at the corner's VDDIO.
+worst over 15, 30, 50, 100 and 200 pF at the corner's VDDIO. The schematic has no strap
+resistance, so its bounce at ff (0.412 V) is higher than the extracted cell's (see below).
 
 | corner | t_fall 50 pF (ns) | t_fall 100 pF (ns) | t_fall 200 pF (ns) | rings | undershoot (V) | bounce (V) | node 4 lag (ns) | iol (mA) | hiz (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 5.95 | 8.04 | 11.41 | 0 | 0.286 | 0.202 | 0.62 | 61.8 | 2.8e-05 |
-| ss | 7.23 | 9.87 | 14.21 | 0 | 0.128 | 0.088 | 0.83 | 40.1 | 0.0024 |
-| ff | 5.18 | 6.97 | 9.80 | 0 | 0.472 | 0.312 | 0.50 | 84.2 | 1e-06 |
-| sf | 6.05 | 8.21 | 11.70 | 0 | 0.285 | 0.214 | 0.61 | 59.6 | 1.1e-05 |
-| fs | 5.87 | 7.91 | 11.17 | 0 | 0.289 | 0.195 | 0.63 | 64.1 | 0.00011 |
-| ss_hot | 7.46 | 10.21 | 14.74 | 0 | 0.090 | 0.069 | 0.90 | 35.0 | 0.0082 |
-| tt_cold | 5.53 | 7.45 | 10.51 | 0 | 0.376 | 0.241 | 0.56 | 74.6 | 1.4e-07 |
-| tt_hot | 6.74 | 9.19 | 13.18 | 0 | 0.185 | 0.155 | 0.71 | 46.5 | 0.0097 |
-| ls_worst | 5.64 | 7.62 | 10.81 | 0 | 0.437 | 0.283 | 0.54 | 75.4 | 1.1e-07 |
-| ff_hot | 6.35 | 8.65 | 12.34 | 0 | 0.245 | 0.220 | 0.63 | 53.2 | 0.04 |
+| tt | 5.72 | 7.78 | 11.10 | 0 | 0.301 | 0.283 | 0.45 | 61.8 | 2.8e-05 |
+| ss | 6.96 | 9.57 | 13.86 | 0 | 0.136 | 0.149 | 0.61 | 40.1 | 0.0024 |
+| ff | 4.98 | 6.73 | 9.52 | 0 | 0.492 | 0.412 | 0.36 | 84.2 | 1e-06 |
+| sf | 5.82 | 7.94 | 11.38 | 0 | 0.300 | 0.282 | 0.43 | 59.6 | 1.2e-05 |
+| fs | 5.64 | 7.65 | 10.86 | 0 | 0.302 | 0.283 | 0.46 | 64.1 | 0.00011 |
+| ss_hot | 7.19 | 9.90 | 14.38 | 0 | 0.096 | 0.123 | 0.66 | 35.0 | 0.0083 |
+| tt_cold | 5.31 | 7.20 | 10.22 | 0 | 0.392 | 0.310 | 0.40 | 74.6 | 1.4e-07 |
+| tt_hot | 6.49 | 8.90 | 12.83 | 0 | 0.195 | 0.209 | 0.52 | 46.5 | 0.0098 |
+| ls_worst | 5.42 | 7.37 | 10.51 | 0 | 0.456 | 0.346 | 0.39 | 75.4 | 1.1e-07 |
+| ff_hot | 6.11 | 8.36 | 12.00 | 0 | 0.259 | 0.292 | 0.46 | 53.2 | 0.041 |
 | limit | 7.87 | 10.6 | 18.5 | 0 | 0.5 | 0.4 | 1.0 | >= 32 | 1.0 |
+
+## Layout
+
+| figure | value |
+|---|---|
+| size | 53.48 x 49.67 um (2656 um2) |
+| PAD, VSSIO | Metal1 and Metal2 straps of 10.67 um along the bottom edge and above the output stage |
+| output stage | QN1 and QN2 in one row inside a VSSIO p+ ring, drains down to the PAD strap |
+| logic | the hv nMOS and R1 in a second VSSIO ring, the inverters' pMOS in a VDDIO NWell with its n+ ring, QP1, QP2 and QP9 in an NWell of their own tied to NWB |
+| labels | DN, PAD, NWB, VDDIO and VSSIO as pins; node4 on Metal1, so that a bench can probe v(xdut.node4) after extraction |
+
+The straps carry iol (32 mA) within the kit's Maximum Current Densities (SG13G2 Process
+Specification, section 2.15): 1 mA/um on Metal1 and 2 mA/um on Metal2. The 100 to 200 mA peaks of a
+fall last a few ns, and the kit gives no limit for them. signoff extracts this cell with wire
+resistance (parasitics = "rc"), because the straps' resistance damps the fall.
+
+The PullDown2 PCell draws the cell in the KLayout library elm_drive (see the README). It takes the
+widths of QN1 and QN2 from you and every other size from the schematic:
+
+    from elm_drive.pcells import PullDown2
+    cell = PullDown2(layout, w_cs="260u", w_dio="10u", stages="2")
 
 ## Specification
 
@@ -74,4 +102,15 @@ RESULTS
 
 ## Faults
 
-FAULTS
+Two faults of signoff/elm.toml remove QP2 from copies of the schematic and the layout
+(tests/faults/cut_qp2.patch and cut_qp2_node4.patch). Node 4 then reaches PAD only through QN4, at
+the end of the chain I5 to I7.
+
+| fault | row it must fail | result in `signoff run signoff/elm.toml` |
+|---|---|---|
+| cut_qp2_node4 | node4 | caught: 3.93 ns at ss (limit 1 ns) |
+| cut_qp2 | ring_count | not caught: 0 rings at every load at tt and ss, as with QP2 |
+
+cut_qp2's miss is listed in signoff/pending. QN1's gate ramp keeps the end of the fall from ringing
+whether QP2 is there or not, and QP2 is off by then anyway, so no count of rings can see QP2. On the
+schematic the pull-down rings 0 times in all 80 points of the ten corners, with QP2 and without it.
