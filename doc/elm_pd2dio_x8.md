@@ -6,9 +6,9 @@ stacked n-MOS devices, because PAD never exceeds the rating of the sg13_hv devic
 the fall:
 
 - QN1, an sg13_hv_nmos in common source, carries the DC sink current (iol) and the end of the fall.
-  Its gate (gate1) rises through R1, about 8.8 kohm of rppd, so the fall's di/dt is spread over a
+  Its gate (gate1) rises through R1, about 8.3 kohm of rppd, so the fall's di/dt is spread over a
   few ns. A resistor spreads it about equally at every corner, where a weak pMOS would change its
-  current by a factor of about 2.5 between ss_hot and ff.
+  current by a factor of 3.3 between ss_hot and ff (1.2 um at half of VDDIO, in a design deck).
 - QN2 is in the diode configuration. As soon as DN rises, QN5 pulls node 8 low, so QP2 shorts QN2's
   gate (node 4) to PAD. QN4 makes the same short later, when node 3C rises at the end of the odd
   chain I5 to I7.
@@ -98,7 +98,83 @@ widths of QN1 and QN2 from you and every other size from the schematic:
 
 ## Specification
 
-RESULTS
+Every row is measured on the RC extraction, with the package of the benches: 0.2 ohm and 5 nH on
+PAD, VDDIO and VSSIO, the load from the board side of PAD to board ground, and NWB held at
+max(VDDIO, PAD) by an ideal source in place of elm_nwbias. DN rises in 0.3 ns (20 to 80 %), and
+activation is DN at half its swing.
+
+| row | figure | limit | loads |
+|---|---|---|---|
+| t_fall_50p, _100p, _200p | activation to the last fall of the load below 0.4 V | 7.87, 10.6, 18.5 ns | 50, 100, 200 pF, at the corner's VDDIO and at 2.8 V |
+| ring_count | rises of the load back through 0.4 V | 0 | 15 to 200 pF |
+| undershoot | the load's lowest level below ground | 0.5 V | 15 to 200 pF |
+| bounce | on-chip VSSIO and VDDIO against the board's, the larger | 0.4 V | 15 to 200 pF |
+| node4 | activation to node 4 within 0.3 V of PAD | 1.0 ns | 50 pF |
+| iol | sink current at 0.4 V on the board side | at least 32 mA | DC |
+| hiz_current_pd | largest I(PAD) with DN low, PAD swept 0 to 3.6 V and back at the corner's VDDIO, 2.8 V and 0 V | 1.0 uA | DC |
+
+`make test` judges the rows at tt and ss, and `make corners` at all ten corners
+(`signoff run signoff/elm.toml -D corners=full`). Every row is met at every corner. The table is
+that run, each t_fall the larger of its two VDDIO points and each other figure the worst over the
+loads. The hiz column comes from `signoff sim signoff/elm.toml hiz -D corners=full --corner CORNER`
+after the bench gained its 1 Tohm shunts.
+
+| corner | t_fall 50 pF (ns) | t_fall 100 pF (ns) | t_fall 200 pF (ns) | rings | undershoot (V) | bounce (V) | node 4 lag (ns) | iol (mA) | hiz (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 5.92 | 8.03 | 11.41 | 0 | 0.294 | 0.208 | 0.55 | 59.7 | 0.0003 |
+| ss | 7.22 | 9.88 | 14.25 | 0 | 0.131 | 0.097 | 0.81 | 39.2 | 0.0026 |
+| ff | 5.14 | 6.94 | 9.78 | 0 | 0.479 | 0.304 | 0.40 | 80.5 | 0.002 |
+| sf | 6.02 | 8.20 | 11.71 | 0 | 0.292 | 0.190 | 0.53 | 57.8 | 0.00023 |
+| fs | 5.83 | 7.89 | 11.17 | 0 | 0.294 | 0.215 | 0.59 | 61.9 | 0.0015 |
+| ss_hot | 7.45 | 10.22 | 14.78 | 0 | 0.092 | 0.083 | 0.88 | 34.3 | 0.0085 |
+| tt_cold | 5.49 | 7.43 | 10.51 | 0 | 0.379 | 0.211 | 0.48 | 71.8 | 0.00071 |
+| tt_hot | 6.71 | 9.18 | 13.19 | 0 | 0.190 | 0.168 | 0.67 | 45.3 | 0.01 |
+| ls_worst | 5.61 | 7.60 | 10.81 | 0 | 0.442 | 0.240 | 0.45 | 72.6 | 0.00022 |
+| ff_hot | 6.31 | 8.61 | 12.33 | 0 | 0.253 | 0.235 | 0.57 | 51.6 | 0.041 |
+| limit | 7.87 | 10.6 | 18.5 | 0 | 0.5 | 0.4 | 1.0 | >= 32 | 1.0 |
+
+The margins are thin at the two ends of the trade: t_fall at 100 pF is 10.22 ns at ss_hot (limit
+10.6 ns) and undershoot is 0.479 V at ff with 30 pF (limit 0.5 V).
+
+### Beside the kit's pad cell
+
+The kit's sg13g2_IOPadTriOut30mA falls in 11.8, 21.0 and 39.3 ns at 50, 100 and 200 pF on the same
+package at ss (125 C, VDDIO 2.8 V). Those three figures were not measured in this repository: the
+kit's cell on the project's own benches comes with the pad ring, and stands in signoff/pending
+(plan:block:padring). The paper's Figure 2 row of Table 1 (100 C, 2.8 V, nominal process) gives the
+limits.
+
+| at ss, 125 C, VDDIO 2.8 V | 50 pF | 100 pF | 200 pF |
+|---|---|---|---|
+| elm_pd2dio_x8 (RC extraction) | 7.22 ns | 9.88 ns | 14.25 ns |
+| sg13g2_IOPadTriOut30mA | 11.8 ns | 21.0 ns | 39.3 ns |
+| Table 1, Figure 2 row | 7.87 ns | 10.6 ns | 18.5 ns |
+
+The cell sinks about 39 mA at VOL 0.4 V at ss where the kit's cell is rated for 30 mA, so the
+comparison is not one of equal strength. The study against the conventional three-stage
+pull-down of the same width class (elm_pd3cs_x8) answers how much the diode configuration itself
+gives.
+
+## Timing
+
+`elm char` characterises DN to PAD at every corner into lib/elm_drive__CORNER.lib. PAD is an inout
+pin with function "0" and three_state "!DN". The grid is input slews of 0.05, 0.3 and 1.2 ns by
+loads of 5, 15, 50, 100 and 200 pF. The enable arc (DN rises) runs from DN at 50 % to PAD at 50 %
+of VDDIO with PAD starting at VDDIO. The disable arc (DN falls) is measured on PAD's current while
+PAD is held at half its swing, so it has no load dependence. The Liberty has no package, so its
+delays are shorter than the t_fall above. At tt, with a 0.3 ns slew:
+
+| load | 5 pF | 15 pF | 50 pF | 100 pF | 200 pF |
+|---|---|---|---|---|---|
+| DN to PAD, enable (ns) | 1.79 | 2.51 | 3.88 | 5.17 | 7.15 |
+| PAD fall transition (ns) | 1.22 | 1.52 | 2.40 | 3.40 | 5.13 |
+
+The disable delay is 0.53 ns at tt. DN's capacitance is 14 fF, and PAD's with the driver off is
+0.26 pF. signoff's arcs check simulates the enable tables again; it does not simulate the disable
+arc or the energy, which tests/test_char.py checks on a stand-in cell against its closed form.
+Its logic check cannot judge PAD's high-Z state: the pull it uses to tell a floating output takes
+PAD only to about 2 V through the cell's own 0.26 pF, so that item stands in signoff/pending with
+the rows hiz_current_pd and iol in its place.
 
 ## Faults
 
