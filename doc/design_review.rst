@@ -157,8 +157,9 @@ The cases
      - Low
      - The corner ff_hot (ff, VDD 1.32 V, VDDIO 3.6 V, 125 C) is added to the full corner
        set. The decks show every leakage about 30 times under the 1 uA rows.
-     - The corner is in signoff/corners-full.toml, and ``make corners`` runs it (on elm_nwbias
-       only so far). The leakage rows at ff_hot: not yet, steps 3, 4 and 7.
+     - The corner is in signoff/corners-full.toml, and ``make corners`` runs it. hiz_current_pd
+       is at its worst there (0.041 uA on elm_pd2dio_x8, limit 1 uA). The leakage rows of the
+       pull-up and the slice: steps 4 and 7.
    * - R1
      - The driver's own pMOS defeats the pull-up's gate tracking: with OE low and PAD above
        VDDIO the gate stays at VDDIO, and I(PAD) reaches 0.67 mA at tt and 19 to 24 mA at
