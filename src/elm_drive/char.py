@@ -276,24 +276,31 @@ def edge_names(job: Job) -> list[str]:
     return names
 
 
+def pulse(name: str, low: float, high: float, slew_ns: float, settle_ns: float) -> tuple[str, float, float, float]:
+    """A source that goes from low to high at START_NS and back once settled: its line and times (ns)."""
+    ramp = slew_ns / (SLEW_UPPER - SLEW_LOWER)
+    rise_at = START_NS
+    fall_at = rise_at + ramp + settle_ns
+    stop = fall_at + ramp + settle_ns
+    line = (f"v{name} {name} 0 pwl(0 {_number(low)} {rise_at:.6g}n {_number(low)} "
+            f"{rise_at + ramp:.6g}n {_number(high)} {fall_at:.6g}n {_number(high)} "
+            f"{fall_at + ramp:.6g}n {_number(low)})")
+    return line, rise_at, fall_at, stop
+
+
 def edge_deck(job: Job, recipe: Recipe) -> tuple[str, list[str]]:
     """One transient: the input rises, then falls, with the load on every output."""
     corner = job.corner
     grid = recipe.grid
     low, high = rails(recipe, corner, job.pin)
-    ramp = job.slew_ns / (SLEW_UPPER - SLEW_LOWER)
-    rise_at = START_NS
-    fall_at = rise_at + ramp + grid.settle_ns
-    stop = fall_at + ramp + grid.settle_ns
+    pin = job.pin.lower()
+    source, rise_at, fall_at, stop = pulse(pin, low, high, job.slew_ns, grid.settle_ns)
 
     state = " ".join(f"{p}={v}" for p, v in job.state)
     title = (f"elm char: {job.cell} {job.pin} at {corner.name}, slew {job.slew_ns:g} ns, "
              f"load {load_text(job.load_pf)} {state}").rstrip()
     lines = _common(job, recipe, title)
-    pin = job.pin.lower()
-    lines.append(f"v{pin} {pin} 0 pwl(0 {_number(low)} {rise_at:.6g}n {_number(low)} "
-                 f"{rise_at + ramp:.6g}n {_number(high)} {fall_at:.6g}n {_number(high)} "
-                 f"{fall_at + ramp:.6g}n {_number(low)})")
+    lines.append(source)
     for output in recipe.outputs:
         lines.append(f"cload_{output.lower()} {output.lower()} 0 {job.load_pf:.6g}p")
 
@@ -384,18 +391,13 @@ def enable_deck(job: Job, recipe: Recipe) -> tuple[str, list[str]]:
     low, high = rails(recipe, corner, how.pin)
     off, on = (low, high) if how.enabled else (high, low)
     out_low, out_high = rails(recipe, corner, job.output)
-    ramp = job.slew_ns / (SLEW_UPPER - SLEW_LOWER)
-    enable_at = START_NS
-    disable_at = enable_at + ramp + grid.settle_ns
-    stop = disable_at + ramp + grid.settle_ns
+    pin, out = how.pin.lower(), job.output.lower()
+    source, enable_at, disable_at, stop = pulse(pin, off, on, job.slew_ns, grid.settle_ns)
 
     title = (f"elm char: {job.cell} {how.pin} enables {job.output} at {corner.name}, slew {job.slew_ns:g} ns, "
              f"load {load_text(job.load_pf)}")
     lines = _common(job, recipe, title)
-    pin, out = how.pin.lower(), job.output.lower()
-    lines.append(f"v{pin} {pin} 0 pwl(0 {_number(off)} {enable_at:.6g}n {_number(off)} "
-                 f"{enable_at + ramp:.6g}n {_number(on)} {disable_at:.6g}n {_number(on)} "
-                 f"{disable_at + ramp:.6g}n {_number(off)})")
+    lines.append(source)
 
     # Precharge the output to the other rail, and let go before the edge: the load holds it
     other = out_high if how.value == 0 else out_low
@@ -466,17 +468,12 @@ def offstate_deck(job: Job, recipe: Recipe) -> tuple[str, list[str]]:
     corner = job.corner
     grid = recipe.grid
     low, high = rails(recipe, corner, job.output)
-    ramp = grid.reference_slew_ns / (SLEW_UPPER - SLEW_LOWER)
-    rise_at = START_NS
-    fall_at = rise_at + ramp + grid.settle_ns
-    stop = fall_at + ramp + grid.settle_ns
+    out = job.output.lower()
+    source, rise_at, fall_at, stop = pulse(out, low, high, grid.reference_slew_ns, grid.settle_ns)
 
     state = " ".join(f"{p}={v}" for p, v in job.state)
     lines = _common(job, recipe, f"elm char: {job.cell} {job.output} released at {corner.name}, {state}")
-    out = job.output.lower()
-    lines.append(f"v{out} {out} 0 pwl(0 {_number(low)} {rise_at:.6g}n {_number(low)} "
-                 f"{rise_at + ramp:.6g}n {_number(high)} {fall_at:.6g}n {_number(high)} "
-                 f"{fall_at + ramp:.6g}n {_number(low)})")
+    lines.append(source)
     control = [".control", f"tran {STEP_NS}n {stop:.6g}n 0 {grid.max_step_ns}n"]
     for edge, start, end in (("rise", rise_at, fall_at), ("fall", fall_at, stop)):
         control += [f"meas tran m_q_{edge} integ i(v{out}) from={start:.6g}n to={end:.6g}n",

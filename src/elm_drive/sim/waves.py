@@ -78,14 +78,20 @@ def activation(time, drive, name: str = "DN") -> float:
     return float(rises[0])
 
 
-def t_fall(time, load, start: float, end: float, level: float = VOL) -> float:
-    """From start to the last fall of the load below level within the window (s)."""
+def _fall(time, load, start: float, end: float, level: float):
+    """The windowed load with its falls below level and rises back, refusing one that never falls."""
     time, load = windowed(time, load, start, end, "load")
     if load[0] < level:
         raise WaveError(f"load: already below {level} V at the window's start")
-    falls, _ = crossings(time, load, level)
+    falls, rises = crossings(time, load, level)
     if falls.size == 0:
         raise WaveError(f"load: never falls below {level} V within the window")
+    return load, falls, rises
+
+
+def t_fall(time, load, start: float, end: float, level: float = VOL) -> float:
+    """From start to the last fall of the load below level within the window (s)."""
+    load, falls, _ = _fall(time, load, start, end, level)
 
     # Refuse a load that ends above the level: its fall has not finished
     if load[-1] >= level:
@@ -95,12 +101,7 @@ def t_fall(time, load, start: float, end: float, level: float = VOL) -> float:
 
 def ring_count(time, load, start: float, end: float, level: float = VOL) -> int:
     """Rises of the load back through level after its first fall below it, within the window."""
-    time, load = windowed(time, load, start, end, "load")
-    if load[0] < level:
-        raise WaveError(f"load: already below {level} V at the window's start")
-    falls, rises = crossings(time, load, level)
-    if falls.size == 0:
-        raise WaveError(f"load: never falls below {level} V within the window")
+    _, falls, rises = _fall(time, load, start, end, level)
     return int(np.count_nonzero(rises > falls[0]))
 
 
