@@ -26,6 +26,17 @@ PIN_LAYERS = {(8, 2): "Metal1", (10, 2): "Metal2"}
 KEEP = []
 
 
+def same_drawing(reference: db.Cell, other: db.Cell) -> int:
+    """Assert that two cells hold the same shapes on every layer of the first; the layers compared."""
+    compared = 0
+    for index in reference.layout().layer_indexes():
+        info = reference.layout().get_info(index)
+        mine = db.Region(reference.begin_shapes_rec(index))
+        theirs = db.Region(other.begin_shapes_rec(other.layout().layer(info)))
+        assert (mine ^ theirs).is_empty(), f"layer {info} differs"
+        compared += 1
+    return compared
+
 def new_layout() -> db.Layout:
     layout = db.Layout()
     layout.dbu = 0.001
@@ -125,15 +136,7 @@ def test_pcell_equals_the_drawing():
     assert variant is not None
     top = layout.create_cell("top")
     top.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
-    reference = drawn()
-    other = reference.layout()
-    compared = 0
-    for index in other.layer_indexes():
-        info = other.get_info(index)
-        mine = db.Region(reference.begin_shapes_rec(index))
-        theirs = db.Region(top.begin_shapes_rec(layout.layer(info)))
-        assert (mine ^ theirs).is_empty(), f"layer {info} differs"
-        compared += 1
+    compared = same_drawing(drawn(), top)
     print(f"LevelShifter equals level_shifter() on {compared} layers")
     assert compared >= 10
 
@@ -332,14 +335,6 @@ def test_pulldown2_pcell_equals_the_drawing():
     assert "PullDown2" in library.layout().pcell_names()
     layout = new_layout()
     variant = layout.create_cell("PullDown2", catalogue.LIBRARY, {"w_cs": "300u", "w_dio": "40u", "stages": "2"})
-    reference = pulldown2(new_layout(), w_cs="300u", w_dio="40u")
-    other = reference.layout()
-    compared = 0
-    for index in other.layer_indexes():
-        info = other.get_info(index)
-        mine = db.Region(reference.begin_shapes_rec(index))
-        theirs = db.Region(variant.begin_shapes_rec(layout.layer(info)))
-        assert (mine ^ theirs).is_empty(), f"layer {info} differs"
-        compared += 1
+    compared = same_drawing(pulldown2(new_layout(), w_cs="300u", w_dio="40u"), variant)
     print(f"PullDown2 equals pulldown2() on {compared} layers")
     assert compared >= 10
