@@ -24,6 +24,7 @@ LAYERS: dict[str, tuple[int, int]] = {
     "Metal1": (8, 0),
     "Metal1.pin": (8, 2),
     "pSD": (14, 0),
+    "nSD": (7, 0),
     "Via1": (19, 0),
     "Metal2": (10, 0),
     "Metal2.pin": (10, 2),

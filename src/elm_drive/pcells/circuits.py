@@ -12,7 +12,7 @@ import klayout.db as db
 from .. import rules as R
 from ..paths import RootError
 from ..schematic import spice_number
-from .devices import Terminals, draw_mos, draw_ring, draw_rppd, draw_series, draw_stack, draw_tap
+from .devices import Terminals, draw_mos, draw_rhigh, draw_ring, draw_rppd, draw_series, draw_stack, draw_tap
 from .geometry import ParamError, box, cut_array, du, label, layer
 
 # Spacings of the floor plan, in um, each larger than the rule it clears.
@@ -484,7 +484,7 @@ GATE_REACH = 0.95  # an output gate's via past the end of its Activ: the gate wi
 RAIL_GAP = 0.20  # the PAD rail in the NWB well: past the ring's Metal1 and under the gate pads
 WELL_SPACE = 2 * (RING_GAP + RING + R.NW_E1) + R.NW_B1 + 0.10  # pSD of one well's pMOS to the other's
 INVERTERS = ("XI3", "XI1", "XI2", "XI4", "XI5", "XI6", "XI7")  # left to right, I3 beside QN1's gate wire
-NWB_COLUMNS = (("XQN9", "XQP9"), ("XQN5", "XQP1"), ("XQN6", "XQP2"), ("XQN4",))
+NWB_COLUMNS = (("XQN10",), ("XQN9", "XQP9"), ("XQN5", "XQP1"), ("XQN6", "XQP2"), ("XQN4",))
 NWB_PMOS = ("XQP9", "XQP1", "XQP2")
 RES_GAP = 0.45  # R1's implant to the nMOS and to the logic ring: EXTB.c past the ring's pSD, with margin
 TRACK_NETS = ("DN", "node1b", "gate1", "gate1r", "node1", "node3", "node3a", "node3b", "node3c", "node4", "node8")
@@ -577,12 +577,16 @@ def _part(name: str, size: dict) -> _Part:
     return _Part(scratch, part, terms, act, [(x, "S" if j % 2 == 0 else "D") for j, x in enumerate(xs)])
 
 
+# poly resistors that R1 may be, by the kit's device name
+RESISTORS = {"rppd": draw_rppd, "rhigh": draw_rhigh}
+
+
 def _resistor_part(name: str, size: dict) -> _Part:
     scratch = db.Layout()
     scratch.dbu = 0.001
     part = scratch.create_cell("part")
     try:
-        terms = draw_rppd(scratch, part, size["w"], size["l"])
+        terms = RESISTORS[size["model"]](scratch, part, size["w"], size["l"])
     except ParamError as e:
         raise ParamError(f"{PULLDOWN} {name}: {e}") from None
     return _Part(scratch, part, terms, terms.bbox, [])
@@ -671,7 +675,10 @@ def draw_pulldown2(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict]) -> 
         body = "NWB" if n in NWB_PMOS else "VDDIO" if n.endswith("P") else "VSSIO"
         if size["nodes"][3] != body:
             raise ValueError(f"{PULLDOWN}: {n}'s body is {size['nodes'][3]}; the layout puts it on {body}")
-    resistor = _device(sizes, "XR1", "rppd", PULLDOWN)
+    if sizes.get("XR1", {}).get("model") not in RESISTORS:
+        raise ValueError(f"{PULLDOWN}: XR1 must be one of {', '.join(RESISTORS)}; the schematic has "
+                         f"{sizes.get('XR1', {}).get('model')}")
+    resistor = _device(sizes, "XR1", sizes["XR1"]["model"], PULLDOWN)
     if resistor["nodes"][2] != "VSSIO":
         raise ValueError(f"{PULLDOWN}: XR1's substrate is {resistor['nodes'][2]}; the layout puts it on VSSIO")
 

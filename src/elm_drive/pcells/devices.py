@@ -1,4 +1,4 @@
-"""Device PCells: Mos, Series, Tap, GuardRing, ViaStack, Rppd, drawn from the kit's layers by name.
+"""Device PCells: Mos, Series, Tap, GuardRing, ViaStack, Rppd, Rhigh, drawn from the kit's layers by name.
 
 Each has a plain drawing function (used by the circuit PCells and `elm build`, so a bad parameter
 raises ParamError at once) and a klayout.db PCellDeclarationHelper wrapper for the elm_drive library.
@@ -375,20 +375,31 @@ def _res_box(cell: db.Cell, layout: db.Layout, name: str, b: db.Box) -> db.Box:
     return b
 
 
-def check_rppd(w: float, l: float, b: int) -> None:
-    """Refuses an rppd outside the kit's range or one that this PCell cannot draw."""
+def check_rppd(w: float, l: float, b: int, name: str = "Rppd") -> None:
+    """Refuses an rppd (or rhigh, whose rules Rhi.a and Rhi.f are the same) outside the kit's range or
+    one that this PCell cannot draw."""
+    rules = {"Rppd": ("Rppd.a", "Rppd.e"), "Rhigh": ("Rhi.a", "Rhi.f")}[name]
     if not isinstance(b, int) or isinstance(b, bool) or b != 0:
-        raise ParamError(f"Rppd b={b!r}: only a straight body (b=0) is drawn; bends are not")
-    for name, value, least, most, rule in (("w", w, R.RPPD_A, R.RPPD_W_MAX, "Rppd.a"),
-                                           ("l", l, R.RPPD_E, R.RPPD_L_MAX, "Rppd.e")):
+        raise ParamError(f"{name} b={b!r}: only a straight body (b=0) is drawn; bends are not")
+    for key, value, least, most, rule in (("w", w, R.RPPD_A, R.RPPD_W_MAX, rules[0]),
+                                          ("l", l, R.RPPD_E, R.RPPD_L_MAX, rules[1])):
         if not isinstance(value, (int, float)) or isinstance(value, bool) or math.isnan(value):
-            raise ParamError(f"Rppd {name}={value!r} is not a length in um")
+            raise ParamError(f"{name} {key}={value!r} is not a length in um")
         if value < least - 1e-9:
-            raise ParamError(f"Rppd {name}={value:g} um is under the minimum of {least:g} um ({rule})")
+            raise ParamError(f"{name} {key}={value:g} um is under the minimum of {least:g} um ({rule})")
         if value > most + 1e-9:
-            raise ParamError(f"Rppd {name}={value:g} um is over the kit's maximum of {most:g} um")
+            raise ParamError(f"{name} {key}={value:g} um is over the kit's maximum of {most:g} um")
         if abs(du(value) * 1e-3 - value) > 1e-9:
-            raise ParamError(f"Rppd {name}={value:g} um is not on the kit's {R.GRID * 1000:g} nm grid")
+            raise ParamError(f"{name} {key}={value:g} um is not on the kit's {R.GRID * 1000:g} nm grid")
+
+
+def draw_rhigh(layout: db.Layout, cell: db.Cell, w: float, l: float, b: int = 0,
+               origin: tuple[int, int] = (0, 0)) -> Terminals:
+    """Draws an rhigh of w x l um: an rppd whose implant also carries nSD, identical to its pSD (Rhi.b)."""
+    check_rppd(w, l, b, "Rhigh")
+    terms = draw_rppd(layout, cell, w, l, b, origin)
+    box(cell, layout, "nSD", terms.bbox)
+    return terms
 
 
 def draw_rppd(layout: db.Layout, cell: db.Cell, w: float, l: float, b: int = 0,
@@ -526,3 +537,19 @@ class Rppd(db.PCellDeclarationHelper):
 
     def produce_impl(self):
         draw_rppd(self.layout, self.cell, self.w, self.l, self.b)
+
+
+class Rhigh(db.PCellDeclarationHelper):
+    """rhigh, the unsalicided high-resistance poly resistor: w and l um, b bends."""
+
+    def __init__(self):
+        super().__init__()
+        self.param("w", self.TypeDouble, "width (um)", default=0.5)
+        self.param("l", self.TypeDouble, "length (um)", default=3.0)
+        self.param("b", self.TypeInt, "bends", default=0)
+
+    def display_text_impl(self):
+        return f"Rhigh w={self.w:g} l={self.l:g} b={self.b}"
+
+    def produce_impl(self):
+        draw_rhigh(self.layout, self.cell, self.w, self.l, self.b)

@@ -15,6 +15,7 @@ from .waves import WaveError
 # Files the pulldown deck writes into its run folder
 PULLDOWN_DATA = "pulldown.dat"
 PULLDOWN_WINDOW = "pulldown.window"
+RELEASE_DATA = "release.dat"
 
 # Columns of the pulldown deck's wrdata, by the deck's node names
 PULLDOWN_COLUMNS = {
@@ -28,7 +29,23 @@ PULLDOWN_COLUMNS = {
     "vddio_board": "v(vddio_board)",
 }
 
-PULLDOWN_FIGURES = ("t_fall_ns", "ring_count", "undershoot_v", "bounce_v", "node4_lag_ns")
+# Columns of the release run, by short name; I(PAD) is the package inductor's current
+RELEASE_COLUMNS = {"release_time": "time", "release_dn": "v(dn)", "release_ipad": "i(lpad)"}
+
+PULLDOWN_FIGURES = ("t_fall_ns", "ring_count", "undershoot_v", "bounce_v", "node4_lag_ns", "release_ns")
+
+# The hiz_edge deck's runs: an edge and a slow ramp at each VDDIO leg
+HIZ_EDGE_LEGS = {"0v": 0.0, "2v8": 2.8}
+HIZ_EDGE_COLUMNS = {"time": "time", "pad": "v(pad)", "node4": "v(xdut.node4)", "ipad": "i(lpad)"}
+HIZ_RAMP_COLUMNS = {"time": "time", "pad": "v(pad)", "ipad": "i(lpad)"}
+
+# The bus edge starts at 1 ns; PAD's current counts from 20 ns after it to 200 ns after it
+EDGE_START = 1e-9
+EDGE_QUIET = 20e-9
+EDGE_END = 200e-9
+
+HIZ_EDGE_FIGURES = ("ipad_ua", "charge_pc", "ipad_0v_ua", "ipad_2v8_ua", "charge_0v_pc", "charge_2v8_pc",
+                    "node4_0v_v", "node4_2v8_v")
 
 _NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 
@@ -72,13 +89,19 @@ def read_window(path: Path) -> float:
     return window
 
 
-def pulldown_waves(folder: Path) -> tuple[dict[str, np.ndarray], float]:
-    """The pulldown deck's records by short name, and its window length (s)."""
-    data = read_wrdata(folder / PULLDOWN_DATA)
-    missing = [column for column in PULLDOWN_COLUMNS.values() if column not in data]
+def columns(path: Path, names: dict[str, str]) -> dict[str, np.ndarray]:
+    """A wrdata file's columns by short name, refusing one that lacks any."""
+    data = read_wrdata(path)
+    missing = [column for column in names.values() if column not in data]
     if missing:
-        raise WaveError(f"{folder / PULLDOWN_DATA}: no column {', '.join(missing)}")
-    records = {name: data[column] for name, column in PULLDOWN_COLUMNS.items()}
+        raise WaveError(f"{path}: no column {', '.join(missing)}")
+    return {name: data[column] for name, column in names.items()}
+
+
+def pulldown_waves(folder: Path) -> tuple[dict[str, np.ndarray], float]:
+    """The pulldown deck's records by short name, its release run's too, and its window length (s)."""
+    records = columns(folder / PULLDOWN_DATA, PULLDOWN_COLUMNS)
+    records.update(columns(folder / RELEASE_DATA, RELEASE_COLUMNS))
     return records, read_window(folder / PULLDOWN_WINDOW)
 
 
@@ -94,11 +117,49 @@ def measure_pulldown(records: dict[str, np.ndarray], window: float) -> dict[str,
         "undershoot_v": waves.undershoot(time, records["load"], start, end),
         "bounce_v": waves.bounce(time, rails, start, end),
         "node4_lag_ns": 1e9 * waves.node4_lag(time, records["node4"], records["pad"], start, end),
+        "release_ns": 1e9 * release_time(records),
     }
 
 
+def release_time(records: dict[str, np.ndarray]) -> float:
+    """DN at 50 % falling to I(PAD) below 1 mA, over the whole release run (s)."""
+    time = records["release_time"]
+    start = waves.deactivation(time, records["release_dn"])
+    return waves.release(time, records["release_ipad"], start, float(time[-1]))
+
+
+def hiz_edge_waves(folder: Path) -> tuple[dict[str, np.ndarray], float]:
+    """Each leg's edge and ramp records, keyed LEG_NAME, and the end of the current's window (s)."""
+    records = {}
+    for leg in HIZ_EDGE_LEGS:
+        for run, names in (("edge", HIZ_EDGE_COLUMNS), ("ramp", HIZ_RAMP_COLUMNS)):
+            found = columns(folder / f"hiz_{run}_{leg}.dat", names)
+            records.update({f"{run}_{leg}_{name}": values for name, values in found.items()})
+    return records, EDGE_START + EDGE_END
+
+
+def measure_hiz_edge(records: dict[str, np.ndarray], end: float) -> dict[str, float]:
+    """PAD's largest current after the edge, and the charge beyond PAD's own, each leg and the worse."""
+    figures = {}
+    for leg in HIZ_EDGE_LEGS:
+        time, ipad = records[f"edge_{leg}_time"], records[f"edge_{leg}_ipad"]
+        figures[f"ipad_{leg}_ua"] = 1e6 * waves.largest(time, ipad, EDGE_START + EDGE_QUIET, end, "I(PAD)")
+
+        # The current into PAD is the inductor's current with its sign turned
+        edge = -waves.charge(time, ipad, float(time[0]), end, "I(PAD)")
+        ramp_time = records[f"ramp_{leg}_time"]
+        own = -waves.charge(ramp_time, records[f"ramp_{leg}_ipad"], float(ramp_time[0]), float(ramp_time[-1]),
+                            "I(PAD) of the ramp")
+        figures[f"charge_{leg}_pc"] = max(0.0, 1e12 * (edge - own))
+        _, node4 = waves.windowed(time, records[f"edge_{leg}_node4"], float(time[0]), end, "node 4")
+        figures[f"node4_{leg}_v"] = float(np.max(node4))
+    figures["ipad_ua"] = max(figures[f"ipad_{leg}_ua"] for leg in HIZ_EDGE_LEGS)
+    figures["charge_pc"] = max(figures[f"charge_{leg}_pc"] for leg in HIZ_EDGE_LEGS)
+    return {name: figures[name] for name in HIZ_EDGE_FIGURES}
+
+
 # Benches whose figures come from their waveforms: a reader and a measure for each
-POSTS = {"pulldown": (pulldown_waves, measure_pulldown)}
+POSTS = {"pulldown": (pulldown_waves, measure_pulldown), "hiz_edge": (hiz_edge_waves, measure_hiz_edge)}
 
 
 def measure(bench: str, folder: Path) -> dict[str, float]:

@@ -7,6 +7,9 @@ import numpy as np
 VOL = 0.4
 NODE4_NEAR = 0.3
 
+# A released pad carries less than this (A)
+RELEASED = 1e-3
+
 
 class WaveError(ValueError):
     """A waveform that cannot be measured, or a crossing that never happens."""
@@ -78,6 +81,18 @@ def activation(time, drive, name: str = "DN") -> float:
     return float(rises[0])
 
 
+def deactivation(time, drive, name: str = "DN") -> float:
+    """First time the drive falls through 50 % of its swing, from its first to its last value."""
+    time, drive = checked(time, drive, name)
+    high, low = drive[0], drive[-1]
+    if not high > low:
+        raise WaveError(f"{name}: does not fall ({high:.6g} V at the start, {low:.6g} V at the end)")
+    falls, _ = crossings(time, drive, (low + high) / 2)
+    if falls.size == 0:
+        raise WaveError(f"{name}: never crosses 50 % of its swing")
+    return float(falls[0])
+
+
 def _fall(time, load, start: float, end: float, level: float):
     """The windowed load with its falls below level and rises back, refusing one that never falls."""
     time, load = windowed(time, load, start, end, "load")
@@ -142,3 +157,31 @@ def node4_lag(time, node4, pad, start: float, end: float, near: float = NODE4_NE
     left, right = gap[first - 1], gap[first]
     share = (left - near) / (left - right)
     return float(time[first - 1] + share * (time[first] - time[first - 1]) - start)
+
+
+def release(time, current, start: float, end: float, below: float = RELEASED) -> float:
+    """From start to the first time abs(current) falls below the given level within the window (s).
+
+    The first fall is taken, because a pad let go against its package rings: 5 nH against PAD's own
+    capacitance carries a few mA back and forth for ns after the driver has stopped conducting."""
+    time, current = checked(time, current, "I(PAD)")
+    time, size = windowed(time, np.abs(current), start, end, "I(PAD)")
+    if size[0] < below:
+        raise WaveError(f"I(PAD): {size[0]:.4g} A at the window's start, already below {below:g} A: "
+                        "nothing was driven")
+    falls, _ = crossings(time, size, below)
+    if falls.size == 0:
+        raise WaveError(f"I(PAD): never falls below {below:g} A within the window")
+    return float(falls[0] - start)
+
+
+def largest(time, values, start: float, end: float, name: str = "waveform") -> float:
+    """Largest abs(value) within the window."""
+    _, values = windowed(time, values, start, end, name)
+    return float(np.max(np.abs(values)))
+
+
+def charge(time, current, start: float, end: float, name: str = "current") -> float:
+    """The current's integral over the window (C), by the trapezoid rule."""
+    time, current = windowed(time, current, start, end, name)
+    return float(np.sum((current[1:] + current[:-1]) * np.diff(time)) / 2)
