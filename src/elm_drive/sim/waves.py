@@ -163,16 +163,28 @@ def release(time, current, start: float, end: float, below: float = RELEASED) ->
     """From start to the first time abs(current) falls below the given level within the window (s).
 
     The first fall is taken, because a pad let go against its package rings: 5 nH against PAD's own
-    capacitance carries a few mA back and forth for ns after the driver has stopped conducting."""
+    capacitance carries a few mA back and forth for ns after the driver has stopped conducting. The
+    current is read as a straight line between samples, so a sign change between two samples
+    counts as passing below the level."""
     time, current = checked(time, current, "I(PAD)")
-    time, size = windowed(time, np.abs(current), start, end, "I(PAD)")
-    if size[0] < below:
-        raise WaveError(f"I(PAD): {size[0]:.4g} A at the window's start, already below {below:g} A: "
+    time, current = windowed(time, current, start, end, "I(PAD)")
+    if abs(current[0]) < below:
+        raise WaveError(f"I(PAD): {abs(current[0]):.4g} A at the window's start, already below {below:g} A: "
                         "nothing was driven")
-    falls, _ = crossings(time, size, below)
-    if falls.size == 0:
+
+    # Enter the band from above (through +below) or from beneath (through -below)
+    left, right = current[:-1], current[1:]
+    down = np.flatnonzero((left >= below) & (right < below))
+    up = np.flatnonzero((left <= -below) & (right > -below))
+    entries = []
+    for steps, level in ((down, below), (up, -below)):
+        if steps.size:
+            k = steps[0]
+            share = (current[k] - level) / (current[k] - current[k + 1])
+            entries.append(time[k] + share * (time[k + 1] - time[k]))
+    if not entries:
         raise WaveError(f"I(PAD): never falls below {below:g} A within the window")
-    return float(falls[0] - start)
+    return float(min(entries) - start)
 
 
 def largest(time, values, start: float, end: float, name: str = "waveform") -> float:
