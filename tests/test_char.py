@@ -8,13 +8,14 @@ import pytest
 
 from elm_drive import char, paths
 from elm_drive.cli import main
+from elm_drive.corners import CORNERS_FILE, Corner, read_corners
 from elm_drive.sim import ngspice
 
 from conftest import SENTINEL, one_line, seeded_out, snapshot
 
 CASES = Path(__file__).parent / "cases" / "char"
 ROOT = Path(__file__).resolve().parents[1]
-TT = char.Corner("tt", "tt", 1.2, 25.0, {"vddio": 3.3})
+TT = Corner("tt", "tt", 1.2, 25.0, {"vddio": 3.3})
 
 
 # ---- side states ----------------------------------------------------------------------------------
@@ -116,16 +117,6 @@ def test_capacitance_is_charge_over_the_input_swing():
     assert capacitance["fall"] == pytest.approx(14e-15 / 1.2 * 1e12)
 
 
-def test_models_follow_the_corner():
-    corners = char.read_corners(ROOT / char.CORNERS_FILE)
-    ss = char.model_lines(corners["ss"])
-    assert any(line.endswith("cornerMOShv.lib mos_ss") for line in ss)
-    assert any(line.endswith("cornerDIO.lib dio_ss") for line in ss)
-    sf = char.model_lines(corners["ls_worst"])
-    assert any(line.endswith("cornerMOSlv.lib mos_sf") for line in sf)
-    assert any(line.endswith("cornerDIO.lib dio_tt") for line in sf)
-
-
 # ---- measure windows ------------------------------------------------------------------------------
 
 DELAY_LINE = char.Recipe(inputs={"A": ("VDD", "VSS")}, outputs={"Y": ("A", "VDD", "VSS")},
@@ -134,7 +125,7 @@ DELAY_LINE = char.Recipe(inputs={"A": ("VDD", "VSS")}, outputs={"Y": ("A", "VDD"
 
 def run_delay_line(monkeypatch, tmp_path, delay_ns: float) -> dict:
     monkeypatch.setitem(char.RECIPES, "delay_line", DELAY_LINE)
-    corner = char.Corner("tt", "tt", 1.2, 25.0, {"td": delay_ns * 1e-9})
+    corner = Corner("tt", "tt", 1.2, 25.0, {"td": delay_ns * 1e-9})
     job = char.Job("edge", "delay_line", corner, str(CASES / "delay_line.spice"), ("A", "Y", "VDD", "VSS"),
                    str(tmp_path / "run"), pin="A", followers=(("Y", "positive_unate"),),
                    slew_ns=char.LOGIC_GRID.slews_ns[0], load_pf=char.LOGIC_GRID.loads_pf[0])
@@ -346,7 +337,7 @@ PULLDOWN_PORTS = ("DN", "PAD", "VDDIO", "VSSIO")
 def pulldown_job(monkeypatch, tmp_path, kind: str, delay_ns: float, slew_ns: float = 0.05,
                  load_pf: float = 0.1, state: tuple = ()) -> char.Job:
     monkeypatch.setitem(char.RECIPES, "pulldown_line", PULLDOWN)
-    corner = char.Corner("tt", "tt", 1.2, 25.0, {"vddio": 3.3, "td": delay_ns * 1e-9, "gon": 10, "csup": 1e-12})
+    corner = Corner("tt", "tt", 1.2, 25.0, {"vddio": 3.3, "td": delay_ns * 1e-9, "gon": 10, "csup": 1e-12})
     return char.Job(kind, "pulldown_line", corner, str(CASES / "pulldown_line.spice"), PULLDOWN_PORTS,
                     str(tmp_path / kind), pin="DN", slew_ns=slew_ns, load_pf=load_pf, output="PAD", state=state)
 
@@ -404,7 +395,7 @@ def test_a_precharge_that_is_not_let_go_fails(monkeypatch, tmp_path):
 
 
 def test_the_pull_down_window_holds_200_pf_at_ss_hot(tmp_path):
-    corners = char.read_corners(ROOT / char.CORNERS_FILE)
+    corners = read_corners(ROOT / CORNERS_FILE)
     job = char.Job("enable", "elm_pd2dio_x8", corners["ss_hot"], str(ROOT / "cells" / "elm_pd2dio_x8.spice"),
                    ("DN", "PAD", "NWB", "VDDIO", "VSSIO"), str(tmp_path / "enable"), pin="DN",
                    slew_ns=max(PD.grid.slews_ns), load_pf=max(PD.grid.loads_pf), output="PAD")
@@ -439,7 +430,7 @@ def fake_root(tmp_path: Path) -> Path:
     """A project with the corner file and no extracted netlist."""
     top = tmp_path / "project"
     (top / "signoff").mkdir(parents=True)
-    (top / char.CORNERS_FILE).write_text((ROOT / char.CORNERS_FILE).read_text())
+    (top / CORNERS_FILE).write_text((ROOT / CORNERS_FILE).read_text())
     return top
 
 
@@ -464,7 +455,7 @@ def test_missing_kit_exits_2(out, capsys, monkeypatch, tmp_path):
 
 def test_a_whole_run_writes_every_view_at_once(monkeypatch, tmp_path):
     monkeypatch.setitem(char.RECIPES, "delay_line", DELAY_LINE)
-    corner = char.Corner("tt", "tt", 1.2, 25.0, {"td": 0.25e-9})
+    corner = Corner("tt", "tt", 1.2, 25.0, {"td": 0.25e-9})
     out = seeded_out(tmp_path, "lib/elm_drive__ss.lib")
     request = char.Request(["delay_line"], [corner], out, {"delay_line": CASES / "delay_line.spice"},
                            {"delay_line": ["A", "Y", "VDD", "VSS"]}, {"delay_line": 2.5})
@@ -483,7 +474,7 @@ def test_a_whole_run_writes_every_view_at_once(monkeypatch, tmp_path):
 
 def test_a_whole_three_state_run_writes_its_liberty_and_verilog(monkeypatch, tmp_path):
     monkeypatch.setitem(char.RECIPES, "pulldown_line", PULLDOWN)
-    corner = char.Corner("tt", "tt", 1.2, 25.0, {"vddio": 3.3, "td": 0.4e-9, "gon": 10, "csup": 1e-12})
+    corner = Corner("tt", "tt", 1.2, 25.0, {"vddio": 3.3, "td": 0.4e-9, "gon": 10, "csup": 1e-12})
     out = tmp_path / "out"
     request = char.Request(["pulldown_line"], [corner], out, {"pulldown_line": CASES / "pulldown_line.spice"},
                            {"pulldown_line": list(PULLDOWN_PORTS)}, {"pulldown_line": 2.5})

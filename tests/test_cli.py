@@ -206,8 +206,8 @@ def test_sim_cell_not_in_the_bench(sim_out, capsys):
 
 
 def test_sim_missing_netlist(sim_out, capsys, monkeypatch, tmp_path):
-    from elm_drive import char
-    monkeypatch.setattr(char, "extracted_netlist", lambda root, cell: root / "build" / "missing" / f"{cell}.spice")
+    from elm_drive import paths
+    monkeypatch.setattr(paths, "extracted_netlist", lambda root, cell: root / "build" / "missing" / f"{cell}.spice")
     argv = [word for word in SIM if word != "--schematic"]
     assert "no extracted netlist build/missing/elm_pd2dio_x8.spice" in refused(argv, sim_out, capsys)
 

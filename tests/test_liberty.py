@@ -6,10 +6,11 @@ from liberty.parser import parse_liberty
 from liberty.types import select_cell, select_pin, select_timing_table
 
 from elm_drive import char
+from elm_drive.corners import Corner
 from elm_drive.views.liberty import liberty_text
 from elm_drive.views.verilog import verilog_text
 
-TT = char.Corner("tt", "tt", 1.2, 25.0, {"vddio": 3.3})
+TT = Corner("tt", "tt", 1.2, 25.0, {"vddio": 3.3})
 LS = char.RECIPES["elm_ls12_33"]
 
 

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from elm_drive import char
 from elm_drive.cli import main
+from elm_drive.corners import CORNERS_FILE, read_corners
 from elm_drive.sim import bench
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -30,7 +30,7 @@ def standin_run(tmp_path: Path, load: str, farads: float) -> tuple[dict[str, flo
     assert count == 1
     deck = tmp_path / "pulldown.sp"
     deck.write_text(text)
-    corner = char.read_corners(ROOT / char.CORNERS_FILE)["tt"]
+    corner = read_corners(ROOT / CORNERS_FILE)["tt"]
     request = bench.Request("pulldown", deck, "pd_current_sink", STANDINS, True, corner, 25.0, 3.3, load,
                             tmp_path / "out", PORTS, PORTS)
     figures, _ = bench.run(request)

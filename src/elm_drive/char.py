@@ -5,12 +5,13 @@ import itertools
 import os
 import shutil
 import time
-import tomllib
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kit
+from .corners import CORNERS_FILE, Corner, CornerError, model_lines, read_corners
+from .paths import extracted_netlist
 from .sim import ngspice
 
 # Thresholds, as shares of the pin's own supply
@@ -52,34 +53,9 @@ LOGIC_GRID = Grid(slews_ns=(0.05, 0.3, 1.2), loads_pf=(0.002, 0.01, 0.02, 0.05, 
 PAD_GRID = Grid(slews_ns=(0.05, 0.3, 1.2), loads_pf=(5.0, 15.0, 50.0, 100.0, 200.0),
                 reference_slew_ns=0.3, reference_load_pf=50.0, settle_ns=60.0, max_step_ns=0.1, name="pad")
 
-CORNERS_FILE = "signoff/corners-full.toml"
-MODELS = "libs.tech/ngspice/models"
-
 
 class CharError(Exception):
     """Characterisation that could not finish; nothing is written."""
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    params: dict = field(default_factory=dict)
-    res: str = "typ"
-    cap: str = "typ"
-    hbt: str = "typ"
-
-    def level(self, name: str) -> float:
-        """A supply level by name: vdd, 0, or one of the corner's parameters."""
-        if name == "vdd":
-            return self.vdd
-        if name == "0":
-            return 0.0
-        if name not in self.params:
-            raise CharError(f"corner {self.name} has no parameter {name}")
-        return float(self.params[name])
 
 
 @dataclass(frozen=True)
@@ -121,43 +97,6 @@ NO_LOGIC = {
     "elm_nwbias": "it biases the pull-up's floating n-well and has no logic",
     "elm_rterm": "it is a series termination and has no logic",
 }
-
-
-# ---- corners ------------------------------------------------------------------------------------
-
-def read_corners(path: Path) -> dict[str, Corner]:
-    if not path.is_file():
-        raise CharError(f"no corner file {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as e:
-        raise CharError(f"{path}: {e}") from None
-    corners = {}
-    for entry in data.get("corner", []):
-        try:
-            corners[entry["name"]] = Corner(
-                name=entry["name"], process=entry["process"], vdd=float(entry["vdd"]),
-                temp=float(entry["temp"]), params=dict(entry.get("params", {})),
-                res=entry.get("res", "typ"), cap=entry.get("cap", "typ"), hbt=entry.get("hbt", "typ"))
-        except (KeyError, TypeError, ValueError) as e:
-            raise CharError(f"{path}: a [[corner]] without a usable {e}") from None
-    return corners
-
-
-def model_lines(corner: Corner) -> list[str]:
-    """The kit's corner libraries, as signoff's own decks include them."""
-    models = kit.kit_dir() / MODELS
-    diode = corner.process if corner.process in ("ss", "ff") else "tt"
-    sections = [("cornerMOSlv.lib", f"mos_{corner.process}"), ("cornerMOShv.lib", f"mos_{corner.process}"),
-                ("cornerRES.lib", f"res_{corner.res}"), ("cornerCAP.lib", f"cap_{corner.cap}"),
-                ("cornerHBT.lib", f"hbt_{corner.hbt}"), ("cornerDIO.lib", f"dio_{diode}")]
-    lines = []
-    for name, section in sections:
-        path = models / name
-        if not path.is_file():
-            raise kit.KitError(f"the kit's model file is missing: {path}")
-        lines.append(f".lib {path} {section}")
-    return lines
 
 
 # ---- side states --------------------------------------------------------------------------------
@@ -834,10 +773,6 @@ class Request:
     areas: dict
 
 
-def extracted_netlist(root: Path, cell: str) -> Path:
-    return root / "build" / "extracted" / f"{cell}.spice"
-
-
 def check_request(cells: list[str], corner_names: list[str], out: Path, root: Path) -> Request:
     """Everything that can be wrong before a run, each as one CharError line."""
     from .catalogue import CELLS
@@ -858,7 +793,10 @@ def check_request(cells: list[str], corner_names: list[str], out: Path, root: Pa
 
     if not corner_names:
         raise CharError("name the corners with --corners, for example tt,ss")
-    known = read_corners(root / CORNERS_FILE)
+    try:
+        known = read_corners(root / CORNERS_FILE)
+    except CornerError as e:
+        raise CharError(str(e)) from None
     unknown = [c for c in corner_names if c not in known]
     if unknown:
         raise CharError(f"unknown corner {', '.join(map(repr, unknown))} (corners: {', '.join(known)})")
@@ -870,7 +808,10 @@ def check_request(cells: list[str], corner_names: list[str], out: Path, root: Pa
         model_lines(corner)
         for cell in cells:
             for level in RECIPES[cell].supplies.values():
-                corner.level(level)
+                try:
+                    corner.level(level)
+                except CornerError as e:
+                    raise CharError(str(e)) from None
     if shutil.which("ngspice") is None:
         raise CharError("ngspice is not on PATH")
 

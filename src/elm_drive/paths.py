@@ -28,3 +28,8 @@ def root() -> Path:
 def schematic(cell: str) -> Path:
     """cells/CELL.spice, the hand-written schematic of a cell."""
     return root() / "cells" / f"{cell}.spice"
+
+
+def extracted_netlist(top: Path, cell: str) -> Path:
+    """build/extracted/CELL.spice under the project's root, as signoff extract writes it."""
+    return top / "build" / "extracted" / f"{cell}.spice"

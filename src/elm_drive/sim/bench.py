@@ -6,8 +6,8 @@ import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import char, kit
-from ..char import Corner
+from .. import kit, paths
+from ..corners import CORNERS_FILE, Corner, CornerError, model_lines, read_corners
 from ..schematic import SchematicError, ports
 from . import ngspice, post
 from .waves import WaveError
@@ -114,8 +114,8 @@ def check_request(bench: str, cell: str, load: str | None, corner: str, temp: fl
 
     # Check the corner and its supplies
     try:
-        corners = char.read_corners(root / char.CORNERS_FILE)
-    except char.CharError as e:
+        corners = read_corners(root / CORNERS_FILE)
+    except CornerError as e:
         raise BenchError(str(e)) from None
     name = CORNER_NAMES.get(corner, corner)
     if name not in corners:
@@ -130,7 +130,7 @@ def check_request(bench: str, cell: str, load: str | None, corner: str, temp: fl
         raise BenchError(f"--vddio {vddio:g} lies outside 0 to 3.6 V")
     try:
         kit.pdk_root()
-        char.model_lines(chosen)
+        model_lines(chosen)
         ngspice.spiceinit()
     except kit.KitError as e:
         raise BenchError(str(e)) from None
@@ -143,7 +143,7 @@ def check_request(bench: str, cell: str, load: str | None, corner: str, temp: fl
         if not netlist.is_file():
             raise BenchError(f"no schematic {netlist.relative_to(root)}")
     else:
-        netlist = char.extracted_netlist(root, cell)
+        netlist = paths.extracted_netlist(root, cell)
         if not netlist.is_file():
             raise BenchError(f"no extracted netlist {netlist.relative_to(root)}: "
                              "run signoff extract signoff/elm.toml first, or give --schematic")
@@ -182,7 +182,7 @@ def deck_text(request: Request) -> str:
         body = body[:found.start()] + line + body[found.end():]
 
     params = {**request.corner.params, "vddio": request.vddio}
-    header = [*char.model_lines(request.corner), f".temp {request.temp:g}",
+    header = [*model_lines(request.corner), f".temp {request.temp:g}",
               f".param vdd={request.corner.vdd:g}"]
     header += [f".param {key}={float(value):g}" for key, value in params.items()]
     if request.load:
