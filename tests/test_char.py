@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from elm_drive import char, paths
+from elm_drive.characterised import LOGIC_GRID, Arc, CellResult, Drive, Grid, Recipe
 from elm_drive.cli import main
 from elm_drive.corners import CORNERS_FILE, Corner, read_corners
 from elm_drive.sim import ngspice
@@ -43,7 +44,7 @@ def test_side_states_and_senses():
     assert [state for state, _ in found] == [{"B": 0, "C": 1}, {"B": 1, "C": 0}, {"B": 1, "C": 1}]
 
 
-AO = char.Recipe(inputs={"A": ("VDD", "VSS"), "B": ("VDD", "VSS"), "C": ("VDD", "VSS")},
+AO = Recipe(inputs={"A": ("VDD", "VSS"), "B": ("VDD", "VSS"), "C": ("VDD", "VSS")},
                  outputs={"Y": ("(A & B) | (A & C)", "VDD", "VSS")},
                  supplies={"VDD": "vdd", "VSS": "0"})
 
@@ -56,15 +57,15 @@ def edge_figures(delay: float, slew: float) -> dict:
 
 @pytest.mark.parametrize("order", ["slow first", "slow last"])
 def test_tables_take_the_slowest_side_state(order):
-    result = char.CellResult("ao", TT, AO, 1.0, [])
+    result = CellResult("ao", TT, AO, 1.0, [])
     states = [(("B", 0), ("C", 1)), (("B", 1), ("C", 0)), (("B", 1), ("C", 1))]
-    arc = char.Arc("A", "Y", "positive_unate", states if order == "slow first" else states[::-1])
+    arc = Arc("A", "Y", "positive_unate", states if order == "slow first" else states[::-1])
     result.arcs.append(arc)
     slow = (("B", 1), ("C", 0))
     for state in arc.states:
         delay, slew = (3e-10, 9e-11) if state == slow else (2e-10, 5e-11)
         result.edges[("A", state)] = {(i, j): edge_figures(delay, slew)
-                                      for i in range(len(char.LOGIC_GRID.slews_ns)) for j in range(len(char.LOGIC_GRID.loads_pf))}
+                                      for i in range(len(LOGIC_GRID.slews_ns)) for j in range(len(LOGIC_GRID.loads_pf))}
     tables = char.tables(result, arc)
     print(f"{order}: cell_rise {tables.delay['rise'][0][0]} ns, rise_transition {tables.transition['rise'][0][0]} ns")
     assert tables.delay["rise"][0][0] == pytest.approx(0.3)
@@ -72,7 +73,7 @@ def test_tables_take_the_slowest_side_state(order):
 
 
 def test_an_arc_that_is_not_unate_is_refused(monkeypatch, tmp_path):
-    xor = char.Recipe(inputs={"A": ("VDD", "VSS"), "B": ("VDD", "VSS")}, outputs={"Y": ("A ^ B", "VDD", "VSS")},
+    xor = Recipe(inputs={"A": ("VDD", "VSS"), "B": ("VDD", "VSS")}, outputs={"Y": ("A ^ B", "VDD", "VSS")},
                       supplies={"VDD": "vdd", "VSS": "0"})
     monkeypatch.setitem(char.RECIPES, "xor", xor)
     with pytest.raises(char.CharError, match="not unate"):
@@ -84,15 +85,15 @@ def test_an_arc_that_is_not_unate_is_refused(monkeypatch, tmp_path):
 LS = char.RECIPES["elm_ls12_33"]
 
 
-def ls_result(energy_rise: float, energy_fall: float) -> char.CellResult:
-    result = char.CellResult("elm_ls12_33", TT, LS, 1.0, [
-        char.Arc("A", "Y", "positive_unate", [()]), char.Arc("A", "YB", "negative_unate", [()])])
+def ls_result(energy_rise: float, energy_fall: float) -> CellResult:
+    result = CellResult("elm_ls12_33", TT, LS, 1.0, [
+        Arc("A", "Y", "positive_unate", [()]), Arc("A", "YB", "negative_unate", [()])])
     figures = {"delay_y_rise": 4e-10, "slew_y_rise": 1e-10, "delay_y_fall": 7e-10, "slew_y_fall": 1e-10,
                "delay_yb_rise": 7e-10, "slew_yb_rise": 1e-10, "delay_yb_fall": 4e-10, "slew_yb_fall": 1e-10,
                "energy_rise": energy_rise, "energy_fall": energy_fall,
                "charge_rise": 15e-15, "charge_fall": -14e-15, "window_rise": 2e-8, "window_fall": 2e-8}
-    result.edges[("A", ())] = {(i, j): dict(figures) for i in range(len(char.LOGIC_GRID.slews_ns))
-                               for j in range(len(char.LOGIC_GRID.loads_pf))}
+    result.edges[("A", ())] = {(i, j): dict(figures) for i in range(len(LOGIC_GRID.slews_ns))
+                               for j in range(len(LOGIC_GRID.loads_pf))}
     result.leakage = {(("A", 0),): 1e-6, (("A", 1),): 2e-6}
     return result
 
@@ -101,7 +102,7 @@ def test_energy_takes_out_leakage_and_the_rising_load():
     result = ls_result(energy_rise=600e-15, energy_fall=500e-15)
     assert char.energy_carrier(result, "A") == "Y"
     energy = char.arc_energy(result, result.arcs[0])
-    j = char.LOGIC_GRID.loads_pf.index(0.02)
+    j = LOGIC_GRID.loads_pf.index(0.02)
     # A rises: Y rises and YB falls, so one 20 fF load charges to 3.3 V; leakage of A high for 20 ns
     rise = 600e-15 - 2e-6 * 2e-8 - 20e-15 * 3.3 ** 2
     # A falls: YB rises
@@ -119,7 +120,7 @@ def test_capacitance_is_charge_over_the_input_swing():
 
 # ---- measure windows ------------------------------------------------------------------------------
 
-DELAY_LINE = char.Recipe(inputs={"A": ("VDD", "VSS")}, outputs={"Y": ("A", "VDD", "VSS")},
+DELAY_LINE = Recipe(inputs={"A": ("VDD", "VSS")}, outputs={"Y": ("A", "VDD", "VSS")},
                          supplies={"VDD": "vdd", "VSS": "0"})
 
 
@@ -128,14 +129,14 @@ def run_delay_line(monkeypatch, tmp_path, delay_ns: float) -> dict:
     corner = Corner("tt", "tt", 1.2, 25.0, {"td": delay_ns * 1e-9})
     job = char.Job("edge", "delay_line", corner, str(CASES / "delay_line.spice"), ("A", "Y", "VDD", "VSS"),
                    str(tmp_path / "run"), pin="A", followers=(("Y", "positive_unate"),),
-                   slew_ns=char.LOGIC_GRID.slews_ns[0], load_pf=char.LOGIC_GRID.loads_pf[0])
+                   slew_ns=LOGIC_GRID.slews_ns[0], load_pf=LOGIC_GRID.loads_pf[0])
     return char.run_job(job)
 
 
 def window_end_after_input() -> float:
     """From the start of the input's ramp to the end of its window, in ns."""
-    ramp = char.LOGIC_GRID.slews_ns[0] / (char.SLEW_UPPER - char.SLEW_LOWER)
-    return ramp + char.LOGIC_GRID.settle_ns, ramp
+    ramp = LOGIC_GRID.slews_ns[0] / (char.SLEW_UPPER - char.SLEW_LOWER)
+    return ramp + LOGIC_GRID.settle_ns, ramp
 
 
 def test_a_crossing_just_inside_the_window_is_measured(monkeypatch, tmp_path):
@@ -176,15 +177,15 @@ def test_the_pull_down_recipe_matches_its_schematic_and_pins():
     assert PD.grid.loads_pf == (5.0, 15.0, 50.0, 100.0, 200.0)
     assert PD.grid.max_step_ns == 0.1
     assert PD.supplies["NWB"] == "vddio" and PD.wells == {"NWB": "nwell"}
-    assert char.drive(PD, "PAD") == char.Drive("DN", 1, 0)
+    assert char.drive(PD, "PAD") == Drive("DN", 1, 0)
 
 
 @pytest.mark.parametrize("function, condition, expected", [
-    ("0", "!DN", char.Drive("DN", 1, 0)),
-    ("1", "DN", char.Drive("DN", 0, 1)),
+    ("0", "!DN", Drive("DN", 1, 0)),
+    ("1", "DN", Drive("DN", 0, 1)),
 ])
 def test_drive_reads_the_enable_level_and_the_value(function, condition, expected):
-    recipe = char.Recipe(inputs={"DN": ("VDDIO", "VSSIO")}, outputs={"PAD": (function, "VDDIO", "VSSIO")},
+    recipe = Recipe(inputs={"DN": ("VDDIO", "VSSIO")}, outputs={"PAD": (function, "VDDIO", "VSSIO")},
                          supplies={"VDDIO": "vddio", "VSSIO": "0"}, three_state={"PAD": condition})
     found = char.drive(recipe, "PAD")
     print(f"function {function}, three_state {condition}: {found}, enabled on its {found.enable_edge}")
@@ -198,17 +199,17 @@ def test_drive_reads_the_enable_level_and_the_value(function, condition, expecte
     ({"DN": ("VDDIO", "VSSIO")}, "0", "!DN &", "does not parse"),
 ])
 def test_drive_refuses_what_it_cannot_characterise(inputs, function, condition, message):
-    recipe = char.Recipe(inputs=inputs, outputs={"PAD": (function, "VDDIO", "VSSIO")},
+    recipe = Recipe(inputs=inputs, outputs={"PAD": (function, "VDDIO", "VSSIO")},
                          supplies={"VDDIO": "vddio", "VSSIO": "0"}, three_state={"PAD": condition})
     with pytest.raises(char.CharError, match=message) as failure:
         char.drive(recipe, "PAD")
     print(f"{function!r} with three_state {condition!r}: {failure.value}")
 
 
-def pd_result(enable: dict, releases: dict) -> char.CellResult:
-    result = char.CellResult("elm_pd2dio_x8", TT, PD, 1.0, [
-        char.Arc("DN", "PAD", "positive_unate", [()], "three_state_enable"),
-        char.Arc("DN", "PAD", "negative_unate", [()], "three_state_disable")])
+def pd_result(enable: dict, releases: dict) -> CellResult:
+    result = CellResult("elm_pd2dio_x8", TT, PD, 1.0, [
+        Arc("DN", "PAD", "positive_unate", [()], "three_state_enable"),
+        Arc("DN", "PAD", "negative_unate", [()], "three_state_disable")])
     result.edges[("DN", ())] = enable
     result.releases["PAD"] = releases
     result.leakage = {(("DN", 0),): 1e-6, (("DN", 1),): 2e-6}
@@ -275,9 +276,9 @@ def test_input_energy_is_the_greatest_over_loads_less_leakage(column):
 
 
 def test_input_energy_takes_out_the_load_an_enabled_pull_up_charges():
-    recipe = char.Recipe(inputs={"UPB": ("VDDIO", "VSSIO")}, outputs={"PAD": ("1", "VDDIO", "VSSIO")},
+    recipe = Recipe(inputs={"UPB": ("VDDIO", "VSSIO")}, outputs={"PAD": ("1", "VDDIO", "VSSIO")},
                          supplies={"VDDIO": "vddio", "VSSIO": "0"}, grid=PD.grid, three_state={"PAD": "UPB"})
-    result = char.CellResult("pullup", TT, recipe, 1.0, [])
+    result = CellResult("pullup", TT, recipe, 1.0, [])
     result.edges[("UPB", ())] = {key: {**value, "energy_fall": 1e-9, "energy_rise": 1e-12}
                                  for key, value in pd_points().items()}
     result.leakage = {(("UPB", 0),): 0.0, (("UPB", 1),): 0.0}
@@ -326,9 +327,9 @@ def test_an_enabled_output_must_settle_in_its_window(share, fails):
 
 # ---- three-state decks on a stand-in ---------------------------------------------------------------
 
-TEST_GRID = char.Grid(slews_ns=(0.05, 0.3), loads_pf=(0.1, 0.2), reference_slew_ns=0.3, reference_load_pf=0.2,
+TEST_GRID = Grid(slews_ns=(0.05, 0.3), loads_pf=(0.1, 0.2), reference_slew_ns=0.3, reference_load_pf=0.2,
                       settle_ns=5.0, max_step_ns=0.01, name="test")
-PULLDOWN = char.Recipe(inputs={"DN": ("VDDIO", "VSSIO")}, outputs={"PAD": ("0", "VDDIO", "VSSIO")},
+PULLDOWN = Recipe(inputs={"DN": ("VDDIO", "VSSIO")}, outputs={"PAD": ("0", "VDDIO", "VSSIO")},
                        supplies={"VDDIO": "vddio", "VSSIO": "0"}, grid=TEST_GRID, three_state={"PAD": "!DN"},
                        inout=("PAD",), method="gear")
 PULLDOWN_PORTS = ("DN", "PAD", "VDDIO", "VSSIO")

@@ -6,18 +6,23 @@ import os
 import shutil
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit
+from .characterised import (PAD_GRID, Arc, CellResult, CharError, Drive, FinishedCell, Recipe, Tables, Thresholds,
+                            load_text)
 from .corners import CORNERS_FILE, Corner, CornerError, model_lines, read_corners
 from .paths import extracted_netlist
 from .sim import ngspice
+from .views.liberty import liberty_text
+from .views.verilog import verilog_text
 
 # Thresholds, as shares of the pin's own supply
 DELAY_THRESHOLD = 0.5
 SLEW_LOWER = 0.2
 SLEW_UPPER = 0.8
+THRESHOLDS = Thresholds(DELAY_THRESHOLD, SLEW_LOWER, SLEW_UPPER)
 
 # Transient timing (ns): quiet start, then a window for each input edge
 START_NS = 1.0
@@ -29,46 +34,6 @@ PRECHARGE_RELEASE_NS = (0.5, 0.25)
 
 # An enabled output must be this close to its rail, as a share of its swing, when its window ends
 SETTLED_SHARE = 0.01
-
-
-@dataclass(frozen=True)
-class Grid:
-    """A cell's table indices, the point its pin capacitance and Verilog delays are read at, and its run timing."""
-    slews_ns: tuple  # input slew, 20 to 80 %
-    loads_pf: tuple
-    reference_slew_ns: float
-    reference_load_pf: float
-    settle_ns: float  # window after each input edge
-    max_step_ns: float
-    name: str = ""  # tells the Liberty templates of one grid from another's
-
-    def point(self) -> tuple[int, int]:
-        return self.slews_ns.index(self.reference_slew_ns), self.loads_pf.index(self.reference_load_pf)
-
-
-LOGIC_GRID = Grid(slews_ns=(0.05, 0.3, 1.2), loads_pf=(0.002, 0.01, 0.02, 0.05, 0.1),
-                  reference_slew_ns=0.3, reference_load_pf=0.02, settle_ns=20.0, max_step_ns=0.01)
-
-# Board loads for pad drivers, with windows long enough for a 200 pF fall at ss_hot
-PAD_GRID = Grid(slews_ns=(0.05, 0.3, 1.2), loads_pf=(5.0, 15.0, 50.0, 100.0, 200.0),
-                reference_slew_ns=0.3, reference_load_pf=50.0, settle_ns=60.0, max_step_ns=0.1, name="pad")
-
-
-class CharError(Exception):
-    """Characterisation that could not finish; nothing is written."""
-
-
-@dataclass(frozen=True)
-class Recipe:
-    """What characterisation needs of a cell beyond its netlist."""
-    inputs: dict  # pin -> (power pin, ground pin)
-    outputs: dict  # pin -> (Liberty function, power pin, ground pin)
-    supplies: dict  # supply pin -> level name for Corner.level
-    grid: Grid = LOGIC_GRID
-    three_state: dict = field(default_factory=dict)  # output -> Liberty three_state condition
-    inout: tuple = ()  # outputs that are pads, read back as inputs too
-    wells: dict = field(default_factory=dict)  # supply pin -> Liberty pg_type of a well bias
-    method: str = ""  # ngspice integration method, when not the kit's default
 
 
 RECIPES: dict[str, Recipe] = {
@@ -272,28 +237,7 @@ def leakage_deck(job: Job, recipe: Recipe) -> tuple[str, list[str]]:
     return "\n".join(lines + control) + "\n", ["leakage"]
 
 
-def load_text(load_pf: float) -> str:
-    return f"{load_pf:g} pF" if load_pf >= 1 else f"{load_pf * 1000:g} fF"
-
-
 # ---- three-state outputs ------------------------------------------------------------------------
-
-@dataclass(frozen=True)
-class Drive:
-    """How a three-state output is driven: the input that enables it, at which level, and its value."""
-    pin: str
-    enabled: int
-    value: int
-
-    @property
-    def enable_edge(self) -> str:
-        return "rise" if self.enabled else "fall"
-
-    @property
-    def output_edge(self) -> str:
-        """The output's edge when enabled; when released, the table of the other edge holds it."""
-        return "rise" if self.value else "fall"
-
 
 def drive(recipe: Recipe, output: str) -> Drive:
     condition = recipe.three_state[output]
@@ -457,29 +401,6 @@ def run_job(job: Job) -> dict[str, float]:
 
 # ---- the run ------------------------------------------------------------------------------------
 
-@dataclass
-class Arc:
-    pin: str
-    output: str
-    sense: str
-    states: list  # side states, each a tuple of (pin, level)
-    kind: str = "combinational"  # Liberty timing_type
-
-
-@dataclass
-class CellResult:
-    cell: str
-    corner: Corner
-    recipe: Recipe
-    area: float
-    arcs: list
-    # figures of each edge run: (pin, side state) -> (slew index, load index) -> figures
-    edges: dict = field(default_factory=dict)
-    leakage: dict = field(default_factory=dict)  # input vector, as (pin, level) pairs -> W
-    releases: dict = field(default_factory=dict)  # three-state output -> slew index -> figures
-    offstate: dict = field(default_factory=dict)  # three-state output -> figures of its charge
-
-
 def _logic_arcs(cell: str, recipe: Recipe, result: CellResult) -> dict[tuple, list]:
     """Find the arcs, and which outputs follow each input in each side state."""
     inputs = list(recipe.inputs)
@@ -597,17 +518,6 @@ def simulate(results: list[CellResult], jobs: list[Job], workers: int, say=print
 
 
 # ---- tables -------------------------------------------------------------------------------------
-
-@dataclass
-class Tables:
-    """One arc's Liberty tables by output edge; rows are slews, columns loads; in ns."""
-    pin: str
-    output: str
-    sense: str
-    delay: dict
-    transition: dict
-    kind: str = "combinational"
-
 
 def _leakage_at(result: CellResult, vector: dict) -> float:
     return result.leakage[tuple((p, vector[p]) for p in result.recipe.inputs)]
@@ -761,6 +671,32 @@ def offstate_capacitance(result: CellResult, output: str) -> dict[str, float]:
     return {"rise": rise, "fall": fall, "mean": (rise + fall) / 2}
 
 
+def finish(result: CellResult) -> FinishedCell:
+    """Every figure of the cell's Liberty, from its runs."""
+    recipe = result.recipe
+    drives = {output: drive(recipe, output) for output in recipe.three_state}
+    signal_rails = {pin: rails(recipe, result.corner, pin) for pin in [*recipe.inputs, *recipe.outputs]}
+
+    # Give a three-state output's enable energy to the input that moves it
+    enable_energy = {drives[output].pin: input_energy(result, output) for output in recipe.three_state}
+    capacitance = {pin: pin_capacitance(result, pin) for pin in recipe.inputs}
+    released = {output: offstate_capacitance(result, output) for output in recipe.three_state}
+
+    # Tables of every arc; the energy of an input's edges goes on the first output that follows it
+    arc_tables, energy = [], {}
+    for arc in result.arcs:
+        arc_tables.append(tables(result, arc))
+        if arc.kind == "combinational" and energy_carrier(result, arc.pin) == arc.output:
+            energy[(arc.pin, arc.output)] = arc_energy(result, arc)
+
+    return FinishedCell(
+        cell=result.cell, corner=result.corner, recipe=recipe, area=result.area, leakage=dict(result.leakage),
+        supplies={pin: result.corner.level(level) for pin, level in recipe.supplies.items()},
+        rails=signal_rails, pin_capacitance=capacitance, offstate_capacitance=released, tables=arc_tables,
+        energy=energy, input_energy=enable_energy, drives=drives, precharge_s=PRECHARGE_S,
+        precharge_release_ns=PRECHARGE_RELEASE_NS[1])
+
+
 # ---- checks before the run ----------------------------------------------------------------------
 
 @dataclass
@@ -851,9 +787,6 @@ TYPICAL = "tt"
 
 def characterise(request: Request, workers: int, say=print) -> list[Path]:
     """Simulate, then write every view under temporary names and rename them all at the end."""
-    from .views.liberty import liberty_text
-    from .views.verilog import verilog_text
-
     out = request.out
     out.mkdir(parents=True, exist_ok=True)
     scratch = out / f".char.tmp{os.getpid()}"
@@ -877,7 +810,7 @@ def characterise(request: Request, workers: int, say=print) -> list[Path]:
     views: dict[Path, str] = {}
     liberties = {}
     for corner in request.corners:
-        text = liberty_text(corner, [r for r in results if r.corner.name == corner.name])
+        text = liberty_text(corner, THRESHOLDS, [finish(r) for r in results if r.corner.name == corner.name])
         liberties[corner.name] = text
         views[out / "lib" / f"elm_drive__{corner.name}.lib"] = text
     if TYPICAL in liberties:
