@@ -8,6 +8,7 @@ import klayout.db as db
 from elm_drive import catalogue
 from elm_drive.pcells.circuits import CIRCUIT_CELLS
 from elm_drive.pcells.devcells import DEVICE_CELLS
+from elm_drive.pcells.library import LIBRARY, register_library
 from elm_drive.schematic import ports
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -45,14 +46,15 @@ def test_drawn_pins_are_the_schematics_ports():
 
 
 def test_library_draws_mos():
-    lib = catalogue.register_library()
-    assert catalogue.register_library() is lib or lib.name() == catalogue.LIBRARY
+    lib = register_library()
+    assert register_library() is lib or lib.name() == LIBRARY
+    assert (catalogue.LIBRARY, catalogue.register_library) == (LIBRARY, register_library)
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = layout.create_cell("Mos", catalogue.LIBRARY,
+    cell = layout.create_cell("Mos", LIBRARY,
                               {"kind": "hv", "mtype": "nmos", "w": 2.0, "l": 0.45, "nf": 2})
     assert cell is not None
     assert not cell.bbox_per_layer(layout.layer(1, 0)).empty()  # Activ
     for name in ("Tap", "GuardRing", "ViaStack"):
-        other = layout.create_cell(name, catalogue.LIBRARY, {})
+        other = layout.create_cell(name, LIBRARY, {})
         assert other is not None and not other.bbox().empty(), name

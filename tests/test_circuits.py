@@ -17,6 +17,7 @@ from elm_drive.pcells.circuits import (CIRCUIT_CELLS, COLUMN_M1, COLUMN_M2, COLU
                                        pulldown_sizes, pulldown_width)
 from elm_drive.pcells.devices import RES_LAYERS
 from elm_drive.pcells.geometry import ParamError, layer
+from elm_drive.pcells.library import LIBRARY, register_library
 from elm_drive.schematic import device_sizes, ports, spice_number
 from elm_drive.views.lef import lef_text
 
@@ -128,11 +129,11 @@ def test_sizes_follow_the_schematic():
 
 
 def test_pcell_equals_the_drawing():
-    catalogue.register_library()
-    library = db.Library.library_by_name(catalogue.LIBRARY)
+    register_library()
+    library = db.Library.library_by_name(LIBRARY)
     assert "LevelShifter" in library.layout().pcell_names()
     layout = new_layout()
-    variant = layout.create_cell("LevelShifter", catalogue.LIBRARY, {})
+    variant = layout.create_cell("LevelShifter", LIBRARY, {})
     assert variant is not None
     top = layout.create_cell("top")
     top.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
@@ -330,11 +331,11 @@ def test_output_finger_over_the_kits_10_um():
 
 
 def test_pulldown2_pcell_equals_the_drawing():
-    catalogue.register_library()
-    library = db.Library.library_by_name(catalogue.LIBRARY)
+    register_library()
+    library = db.Library.library_by_name(LIBRARY)
     assert "PullDown2" in library.layout().pcell_names()
     layout = new_layout()
-    variant = layout.create_cell("PullDown2", catalogue.LIBRARY, {"w_cs": "300u", "w_dio": "40u", "stages": "2"})
+    variant = layout.create_cell("PullDown2", LIBRARY, {"w_cs": "300u", "w_dio": "40u", "stages": "2"})
     compared = same_drawing(pulldown2(new_layout(), w_cs="300u", w_dio="40u"), variant)
     print(f"PullDown2 equals pulldown2() on {compared} layers")
     assert compared >= 10

@@ -8,11 +8,11 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from elm_drive import catalogue
 from elm_drive import rules as R
 from elm_drive.pcells.devcells import DEVICE_CELLS
 from elm_drive.pcells.devices import RES_LAYERS, draw_mos, draw_rppd, draw_series, draw_stack, draw_tap
 from elm_drive.pcells.geometry import ParamError
+from elm_drive.pcells.library import LIBRARY, register_library
 from elm_drive.schematic import ports
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -251,10 +251,10 @@ def test_res_layers_are_the_kits():
 
 
 def test_library_draws_rppd():
-    catalogue.register_library()
+    register_library()
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = layout.create_cell("Rppd", catalogue.LIBRARY, {"w": 1.0, "l": 5.0, "b": 0})
+    cell = layout.create_cell("Rppd", LIBRARY, {"w": 1.0, "l": 5.0, "b": 0})
     assert cell is not None
     body = cell.bbox_per_layer(layout.layer(*RES_LAYERS["PolyRes"]))
     assert (body.width(), body.height()) == (1000, 5000)

@@ -13,9 +13,9 @@ from typing import Callable
 
 import klayout.db as db
 
-from .pcells.circuits import CIRCUIT_CELLS, LevelShifter, PullDown2
+from .pcells.circuits import CIRCUIT_CELLS
 from .pcells.devcells import DEVICE_CELLS
-from .pcells.devices import GuardRing, Mos, Rppd, Series, Tap, ViaStack
+from .pcells.library import LIBRARY, PCELLS, register_library  # noqa: F401 (kept for catalogue's users)
 
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
 USES = ("SIGNAL", "POWER", "GROUND")
@@ -109,26 +109,3 @@ SETS: dict[str, list[str]] = {
 central = SETS["central"]
 core = SETS["core"]
 devices = SETS["devices"]
-
-
-# ---- the KLayout library ------------------------------------------------------------------------
-
-LIBRARY = "elm_drive"
-PCELLS = {"Mos": Mos, "Series": Series, "Tap": Tap, "GuardRing": GuardRing, "ViaStack": ViaStack,
-          "Rppd": Rppd, "LevelShifter": LevelShifter, "PullDown2": PullDown2}
-
-
-class _Library(db.Library):
-    def __init__(self):
-        super().__init__()
-        self.description = "elm-drive device and circuit PCells for IHP SG13G2"
-        self.layout().dbu = 0.001
-        for name, pcell in PCELLS.items():
-            self.layout().register_pcell(name, pcell())
-        self.register(LIBRARY)
-
-
-def register_library() -> db.Library:
-    """The KLayout library 'elm_drive' with the device and circuit PCells; registered once per process."""
-    lib = db.Library.library_by_name(LIBRARY)
-    return lib if lib is not None else _Library()

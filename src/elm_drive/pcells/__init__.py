@@ -4,14 +4,13 @@ from __future__ import annotations
 import klayout.db as db
 
 from .circuits import WidthError, draw_pulldown2, pulldown_sizes, pulldown_stages, pulldown_width
+from .library import LIBRARY, register_library
 
 
 def PullDown2(layout: db.Layout, w_cs, w_dio, stages="2") -> db.Cell:  # noqa: N802 (the PCell's name)
     """elm_pd2dio_x8 with QN1 (w_cs) and QN2 (w_dio) at the widths given, as a variant of the
     PullDown2 PCell of the elm_drive library. A width is a SPICE string in metres ("200u") or a
     number in um (200); every other size comes from the cell's schematic."""
-    from ..catalogue import LIBRARY, register_library
-
     widths = {"w_cs": pulldown_width("w_cs", w_cs), "w_dio": pulldown_width("w_dio", w_dio)}
     sizes = pulldown_sizes(stages=pulldown_stages(stages), **widths)
     register_library()

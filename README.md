@@ -70,9 +70,10 @@ comes.
 
 | path | what |
 |---|---|
-| src/elm_drive/ | the package: kit.py (kit paths, layers, IO LEF), rules.py (rule values by kit rule name), pcells/ (device and circuit PCells), klayout_library.py (the KLayout library), catalogue.py (cells, sets, pins, the KLayout library), schematic.py (sizes from cells/), char.py (`elm char`), sim/ngspice.py (one ngspice run), sim/waves.py (waveform measures), sim/post.py (the pulldown bench's post), sim/bench.py (`elm sim`), views/lef.py, liberty.py and verilog.py, cli.py (`elm`), study/levelup.py (`make levelup`) |
+| src/elm_drive/ | the package: kit.py (kit paths, layers, IO LEF), rules.py (rule values by kit rule name), pcells/ (device and circuit PCells), klayout_library.py (the KLayout library), catalogue.py (cells, sets, pins), schematic.py (sizes from cells/), char.py (`elm char`), sim/ngspice.py (one ngspice run), sim/waves.py (waveform measures), sim/post.py (the pulldown bench's post), sim/bench.py (`elm sim`), views/lef.py, liberty.py and verilog.py, cli.py (`elm`), study/levelup.py (`make levelup`) |
 | src/elm_drive/characterised.py | what `elm char` finds: the grids, each cell's recipe, its runs' figures and the finished cell that the Liberty writer formats |
 | src/elm_drive/corners.py | the corner file and the kit's model sections of each corner, for `elm char`, `elm sim` and `make levelup` |
+| src/elm_drive/pcells/library.py | the KLayout library elm_drive and its PCells, which klayout_library.py and PullDown2 register |
 | cells/ | hand-written schematics, CELL.spice: each cell's specification |
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | signoff's configurations (elm.toml, devices.toml), the specification (elm.limits.toml), corners, and pending |
