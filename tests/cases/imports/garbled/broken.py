@@ -1,0 +1,2 @@
+"""Cut short"""
+from . import (

@@ -1,0 +1,1 @@
+"""A package whose catalogue and parts import each other through parts/__init__.py"""

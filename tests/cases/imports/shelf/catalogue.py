@@ -1,0 +1,4 @@
+"""Names of the parts"""
+from .parts.leaf import LEAF
+
+NAMES = (LEAF,)

@@ -1,0 +1,2 @@
+"""One part"""
+LEAF = "leaf"

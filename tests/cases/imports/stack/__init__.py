@@ -1,0 +1,2 @@
+"""A package in layers: top over middle over bottom, and inner beside them"""
+from .top import run

@@ -1,0 +1,2 @@
+"""The bottom layer"""
+VALUE = 1

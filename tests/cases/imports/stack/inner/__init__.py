@@ -1,0 +1,2 @@
+"""A subpackage that imports its own module"""
+from .leaf import VALUE

@@ -1,0 +1,2 @@
+"""The leaf's sibling"""
+VALUE = 2

@@ -1,0 +1,2 @@
+"""The middle layer"""
+from .bottom import VALUE

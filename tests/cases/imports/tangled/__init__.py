@@ -1,0 +1,1 @@
+"""A package whose two modules import each other"""

@@ -1,0 +1,6 @@
+"""Sizes from b's table"""
+
+
+def size() -> int:
+    from .b import TABLE
+    return len(TABLE)
