@@ -682,7 +682,7 @@ def finish(result: CellResult) -> FinishedCell:
     capacitance = {pin: pin_capacitance(result, pin) for pin in recipe.inputs}
     released = {output: offstate_capacitance(result, output) for output in recipe.three_state}
 
-    # Tables of every arc; the energy of an input's edges goes on the first output that follows it
+    # Tabulate every arc, and put the energy of an input's edges on the first output that follows it
     arc_tables, energy = [], {}
     for arc in result.arcs:
         arc_tables.append(tables(result, arc))

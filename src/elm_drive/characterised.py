@@ -121,8 +121,8 @@ class FinishedCell:
     energy: dict  # (input, output that carries the energy of its edges) -> output edge -> rows of pJ
     input_energy: dict  # enable input of a three-state output -> edge -> pJ for each slew
     drives: dict  # three-state output -> Drive
-    precharge_s: float  # the enable's precharge pull
-    precharge_release_ns: float  # before the edge, when the pull has let go
+    precharge_s: float  # the pull that precharges a three-state output before its enable, in S
+    precharge_release_ns: float  # how long before the enable's edge the pull has let go
 
 
 def load_text(load_pf: float) -> str:
