@@ -293,9 +293,10 @@ def test_r1_in_a_vssio_ring_out_of_every_nwell():
 
 
 @pytest.mark.parametrize("change, says", [
-    ({"model": "rhigh"}, "XR1 is rhigh in the schematic; the layout draws rppd"),
+    ({"model": "rsil"}, "XR1 must be one of rppd, rhigh; the schematic has rsil"),
     ({"nodes": ["gate1r", "gate1", "VDDIO"]}, "XR1's substrate is VDDIO; the layout puts it on VSSIO"),
-    ({"l": 0.495}, "XR1: Rppd l=0.495 um is under the minimum of 0.5 um"),
+    ({"l": 0.495}, "XR1: Rhigh l=0.495 um is under the minimum of 0.5 um (Rhi.f)"),
+    ({"model": "rppd", "l": 0.495}, "XR1: Rppd l=0.495 um is under the minimum of 0.5 um (Rppd.e)"),
 ])
 def test_r1_refused(change, says):
     sizes = device_sizes(PD_SCHEMATIC, "elm_pd2dio_x8")

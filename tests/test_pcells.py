@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import os
+import re
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
@@ -10,8 +11,8 @@ import pytest
 
 from elm_drive import rules as R
 from elm_drive.pcells.devcells import DEVICE_CELLS
-from elm_drive.pcells.devices import RES_LAYERS, draw_mos, draw_rppd, draw_series, draw_stack, draw_tap
-from elm_drive.pcells.geometry import ParamError
+from elm_drive.pcells.devices import RES_LAYERS, draw_mos, draw_rhigh, draw_rppd, draw_series, draw_stack, draw_tap
+from elm_drive.pcells.geometry import ParamError, layer
 from elm_drive.pcells.library import LIBRARY, register_library
 from elm_drive.schematic import ports
 
@@ -258,6 +259,27 @@ def test_library_draws_rppd():
     assert cell is not None
     body = cell.bbox_per_layer(layout.layer(*RES_LAYERS["PolyRes"]))
     assert (body.width(), body.height()) == (1000, 5000)
+
+
+def test_library_draws_rhigh_with_nsd_identical_to_psd():
+    register_library()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("Rhigh", LIBRARY, {"w": 0.5, "l": 3.1, "b": 0})
+    assert cell is not None
+    body = cell.bbox_per_layer(layout.layer(*RES_LAYERS["PolyRes"]))
+    assert (body.width(), body.height()) == (500, 3100)
+    psd = db.Region(cell.shapes(layer(layout, "pSD")))
+    nsd = db.Region(cell.shapes(layer(layout, "nSD")))
+    print("pSD:", psd.bbox().to_dtype(layout.dbu), "nSD:", nsd.bbox().to_dtype(layout.dbu))
+    assert not nsd.is_empty() and (psd ^ nsd).is_empty()
+
+
+def test_rhigh_refuses_a_short_body():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    with pytest.raises(ParamError, match=re.escape("Rhigh l=0.45 um is under the minimum of 0.5 um (Rhi.f)")):
+        draw_rhigh(layout, layout.create_cell("r"), 0.5, 0.45)
 
 
 def test_dev_rppd_labels_are_the_schematics_ports():

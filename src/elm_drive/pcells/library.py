@@ -4,11 +4,11 @@ from __future__ import annotations
 import klayout.db as db
 
 from .circuits import LevelShifter, PullDown2
-from .devices import GuardRing, Mos, Rppd, Series, Tap, ViaStack
+from .devices import GuardRing, Mos, Rhigh, Rppd, Series, Tap, ViaStack
 
 LIBRARY = "elm_drive"
 PCELLS = {"Mos": Mos, "Series": Series, "Tap": Tap, "GuardRing": GuardRing, "ViaStack": ViaStack,
-          "Rppd": Rppd, "LevelShifter": LevelShifter, "PullDown2": PullDown2}
+          "Rppd": Rppd, "Rhigh": Rhigh, "LevelShifter": LevelShifter, "PullDown2": PullDown2}
 
 
 class _Library(db.Library):

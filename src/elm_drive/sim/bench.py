@@ -215,23 +215,41 @@ def run(request: Request) -> tuple[dict[str, float], dict | None]:
 
 
 def plot(request: Request, records: dict, path: Path) -> None:
-    """The load, PAD, on-chip VSSIO and node 4 against time."""
+    """The pulldown run's load, PAD, on-chip VSSIO and node 4, or each bus edge's PAD, node 4 and I(PAD)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    time_ns = 1e9 * records["time"]
-    figure, axes = plt.subplots(figsize=(9, 5))
-    for key, label in (("load", "load"), ("pad", "PAD"), ("vssio", "on-chip VSSIO"), ("node4", "node 4")):
-        axes.plot(time_ns, records[key], label=label, linewidth=1)
-    axes.axhline(0.4, color="grey", linestyle=":", linewidth=0.8)
     where = "schematic" if request.schematic else "extracted"
-    axes.set_title(f"{request.bench}: {request.cell} ({where}), {request.corner.name}, {request.temp:g} C, "
-                   f"VDDIO {request.vddio:g} V, load {request.load}")
-    axes.set_xlabel("time (ns)")
-    axes.set_ylabel("V")
-    axes.grid(True, linewidth=0.3)
-    axes.legend(loc="upper right")
+    if request.bench == "hiz_edge":
+        figure, (volts, amps) = plt.subplots(2, 1, figsize=(9, 7), sharex=True)
+        for leg, vddio in post.HIZ_EDGE_LEGS.items():
+            time_ns = 1e9 * records[f"edge_{leg}_time"]
+            volts.plot(time_ns, records[f"edge_{leg}_pad"], label=f"PAD, VDDIO {vddio:g} V", linewidth=1)
+            volts.plot(time_ns, records[f"edge_{leg}_node4"], label=f"node 4, VDDIO {vddio:g} V", linewidth=1)
+            amps.plot(time_ns, -1e6 * records[f"edge_{leg}_ipad"], label=f"I(PAD), VDDIO {vddio:g} V", linewidth=1)
+        start = 1e9 * (post.EDGE_START + post.EDGE_QUIET)
+        amps.axvline(start, color="grey", linestyle=":", linewidth=0.8)
+        amps.set_ylim(-2, 2)
+        amps.set_ylabel("uA (the row counts from the dotted line)")
+        amps.set_xlabel("time (ns)")
+        volts.set_ylabel("V")
+        volts.set_title(f"{request.bench}: {request.cell} ({where}), {request.corner.name}, {request.temp:g} C")
+        for axes in (volts, amps):
+            axes.grid(True, linewidth=0.3)
+            axes.legend(loc="upper right")
+    else:
+        time_ns = 1e9 * records["time"]
+        figure, axes = plt.subplots(figsize=(9, 5))
+        for key, label in (("load", "load"), ("pad", "PAD"), ("vssio", "on-chip VSSIO"), ("node4", "node 4")):
+            axes.plot(time_ns, records[key], label=label, linewidth=1)
+        axes.axhline(0.4, color="grey", linestyle=":", linewidth=0.8)
+        axes.set_title(f"{request.bench}: {request.cell} ({where}), {request.corner.name}, {request.temp:g} C, "
+                       f"VDDIO {request.vddio:g} V, load {request.load}")
+        axes.set_xlabel("time (ns)")
+        axes.set_ylabel("V")
+        axes.grid(True, linewidth=0.3)
+        axes.legend(loc="upper right")
     figure.tight_layout()
     figure.savefig(path, dpi=120)
     plt.close(figure)

@@ -33,7 +33,7 @@ The PCells are also a KLayout library, elm_drive, for layout by hand. Start KLay
 
     klayout -e -rm src/elm_drive/klayout_library.py
 
-and PullDown2, LevelShifter and the device PCells (Mos, Series, Tap, GuardRing, ViaStack, Rppd) appear in
+and PullDown2, LevelShifter and the device PCells (Mos, Series, Tap, GuardRing, ViaStack, Rppd, Rhigh) appear in
 the library browser. PullDown2 draws elm_pd2dio_x8 with the widths of QN1 (w_cs) and QN2 (w_dio) that
 you give, as SPICE values such as 200u, and every other size from cells/elm_pd2dio_x8.spice. In Python,
 `PullDown2(layout, w_cs="200u", w_dio="120u", stages="2")` from `elm_drive.pcells` places the same
