@@ -26,20 +26,21 @@ bnwb nwb 0 v = max(v(vddio_chip), v(pad))
 set wr_singlescale
 set wr_vecnames
 
-* Run each VDDIO leg twice: the 2 ns edge, then a 1 us ramp whose charge is PAD's own capacitance
+* Run each VDDIO leg twice: the 2 ns edge, then a 200 ns ramp whose charge is PAD's own capacitance.
+* Both runs end at 201 ns, so that PAD's leakage adds about as much to each.
 alter vvddio dc = 0
 tran 20p 201n 0 100p
 wrdata hiz_edge_0v.dat v(pad) v(xdut.node4) i(lpad)
-alter @vbus[pwl] = [ 0 0 1n 0 1.001u 3.6 1.101u 3.6 ]
-tran 1n 1.101u 0 2n
+alter @vbus[pwl] = [ 0 0 1n 0 201n 3.6 ]
+tran 20p 201n 0 1n
 wrdata hiz_ramp_0v.dat v(pad) i(lpad)
 
 alter @vbus[pwl] = [ 0 0 1n 0 3n 3.6 ]
 alter vvddio dc = 2.8
 tran 20p 201n 0 100p
 wrdata hiz_edge_2v8.dat v(pad) v(xdut.node4) i(lpad)
-alter @vbus[pwl] = [ 0 0 1n 0 1.001u 3.6 1.101u 3.6 ]
-tran 1n 1.101u 0 2n
+alter @vbus[pwl] = [ 0 0 1n 0 201n 3.6 ]
+tran 20p 201n 0 1n
 wrdata hiz_ramp_2v8.dat v(pad) i(lpad)
 .endc
 .end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of elm-drive ("elm-drive: architecture") has been read for faults in three rounds, and
+The plan of elm-drive ("elm-drive: architecture") has been read for faults in four rounds, and
 every case raised is listed below with its severity, its fix, and the test or run that covers it.
 The cases come from these sources:
 
@@ -11,15 +11,18 @@ The cases come from these sources:
   below.
 - "Design review of the plan", round 3, a reading of the amended plan (sections 3, 6, 7 and 9):
   findings R1 to R5.
+- "Design review of the plan", round 4, a reading of the built cells and the slice ahead (sections
+  2, 3, 6 and 9): findings S1 to S8.
 
-Round 3 gives each finding a severity. Round 1 and the second review give none, so their
+Rounds 3 and 4 give each finding a severity. Round 1 and the second review give none, so their
 severities are rated here from what each case risks. High means that a cell could fail in use or
 that a check could pass a broken cell. Medium means that a figure, a view or a budget would miss
 its limit. Low means that only the bookkeeping or the schedule is at stake.
 
 "Step N" is step N of the order of work ("elm-drive: architecture", section 9). A case that is
-not covered yet names the step that will cover it. The runs named below are those that closed
-step 3 (elm_pd2dio_x8, its benches and ``elm sim``).
+not covered yet names the step that will cover it. The runs named below for S4 to S8 and D4 are
+those that closed the repairs of round 4: ``make corners`` (ten corners, each with its resistor
+corner) and ``.ci/run`` on a clean clone. The other rows name the runs that closed step 3.
 
 The cases
 ---------
@@ -66,11 +69,11 @@ The cases
      - Medium
      - The entry stays, and its miss is listed with the measured counts if it is not caught.
        The row node4 and the fault cut_qp2_node4 see QP2 directly.
-     - ``signoff run signoff/elm.toml``: cut_qp2_node4 is caught by node4 (3.93 ns at ss, limit
-       1 ns). cut_qp2 is not caught. The pull-down rings 0 times at 15 to 200 pF at tt and ss
-       with QP2 and without it on the RC extraction, and 0 times in all 80 points of the ten
-       corners on the schematic (``signoff sim ... --schematic -D corners=full``). Its entry
-       stays and the miss stands in signoff/pending as elm:faults:cut_qp2. node4_ocd: step 7.
+     - ``make corners``: cut_qp2_node4 is caught by node4 (4.24 ns at ss_hot, limit 1 ns), and
+       cut_qp2 is not. The pull-down rings 0 times at 15 to 200 pF at every corner with QP2 and
+       without it on the RC extraction, and at step 3 it rang 0 times in all 80 points of the ten
+       corners on the schematic (``signoff sim ... --schematic -D corners=full``). Its entry stays
+       and the miss stands in signoff/pending as elm:faults:cut_qp2. node4_ocd: step 7.
    * - D5
      - A height that can be negative fails a lone max when it is met only by being negative.
      - Low
@@ -201,6 +204,82 @@ The cases
      - A second fault, nwbias_no_pad_switch, removes the PAD-to-NWB device from copies of the
        schematic and layout. Its 2.8 V leg reads about 0.8 V.
      - Not yet: step 4.
+   * - S1
+     - Pull-up and pull-down overlap on every edge, because the two shifters' edges differ by 2x.
+       The crowbar lifts on-chip VSSIO by 0.61 to 0.66 V at ff on a rise.
+     - Medium
+     - Break before make in the VDDIO domain, proved on the slice's schematic at ss and ff
+       before it is drawn.
+     - Not yet: step 5. The row release on elm_pd2dio_x8 (S6) times the pull-down's part.
+   * - S2
+     - Measured from A, the slice cannot meet the pull-down's limits: the decode and shifter add
+       0.65 ns and more.
+     - Medium
+     - The slice's pulldown rows take activation at DN, labelled in the top cell, and A to DN is
+       its own figure.
+     - Not yet: step 5. The rows of the slice stand in signoff/pending.
+   * - S3
+     - VPG cannot both supply the pull-up's turn-off charge and follow PAD.
+     - High
+     - While driving, VPG is tied to VDDIO by an enable-gated switch. The rows release_pu and
+       hiz_edge watch both failures.
+     - Not yet: step 4. release_pu, release_pu_ocd, hiz_edge_pu and hiz_edge_ocd are written in
+       the specification and stand in signoff/pending.
+   * - S4
+     - A bus edge in high-Z at VDDIO 0 V turned QN2 on: node 8 starts at 0 V, so QP2 lifted node 4
+       to 3.4 V, and QN9 needed over 100 ns to pull it back. The DC sweep of hiz could not see it.
+     - High
+     - The bench hiz_edge and its row (at most 1 uA from 20 to 200 ns after the edge). QP9 is now
+       2/0.45 um (was 0.3/5) and QN9 1/0.45 um, so that node 8 follows PAD through the edge. A new
+       QN10 (1/0.45 um, gate on node 8) drains the charge that the edge couples into QN1's gate
+       while I3N is off. On the schematic before the change, hiz_edge read 3 to 124 uA at the ten
+       corners.
+     - ``make corners``: hiz_edge is met at every corner, worst 0.082 uA at ff_hot, with at most
+       0.024 pC beyond PAD's own charge. Node 4 still peaks at 0.55 to 0.64 V for about 1 ns,
+       above QN2's threshold, so that part of the fix stands in signoff/pending
+       (plan:design:node4_edge). tests/test_post.py and tests/test_waves.py cover the measure; a
+       stand-in of known capacitance covers the charge.
+   * - S5
+     - No corner set the resistor corner, so R1 was typical in every run. With the kit's res_bcs,
+       ff missed undershoot (0.508 V), and with res_wcs, ss_hot came within 1 % of t_fall at
+       100 pF.
+     - High
+     - Every corner of signoff/corners-ci.toml and corners-full.toml names res (wcs at ss and
+       ss_hot, bcs at ff and ff_hot, typ elsewhere), and ``elm char`` and ``elm sim`` read it
+       from the same files (src/elm_drive/corners.py). The pull-down was re-sized: R1 is now
+       rhigh, whose resistance falls with temperature, and I3P is 10 um wide.
+     - ``make corners``: undershoot 0.465 V at ff and 0.369 V at ff_hot, t_fall 7.32 and
+       10.07 ns at 50 and 100 pF at ss_hot, every row met. With rppd and the resistor corners,
+       the same layout read 0.515 V and 10.61 ns, both over. tests/test_corners.py holds the
+       model lines of each res value.
+   * - S6
+     - No row timed the pull-down's release: I3N at 0.3 um in place of 4 um turned QN1 off in
+       8.3 ns and passed every row.
+     - Medium
+     - The figure pulldown.release_ns and the row release (at most 2 ns). The fault weak_i3n
+       sets I3N to 0.3 um in copies of the schematic and layout.
+     - ``make corners``: release is met at every corner, worst 1.13 ns at ss_hot. The fault
+       weak_i3n is caught in ``signoff run signoff/elm.toml`` (WEAKI3N). tests/test_waves.py
+       covers the measure, and tests/test_release_hand.py compares it with QN1's gate charge
+       over I3N's current.
+   * - S7
+     - A random mutant, QP9's gate on VSSIO, passed every row and may be equivalent.
+     - Low
+     - The case is written (tests/cases/review4/) and run on the schematic at tt, ss, ff and
+       ss_hot.
+     - No row tells it from the real cell. Node 4's lag grows by 0.05 to 0.07 ns and bounce and
+       release shrink a little, every figure within its limit, so the case is not equivalent
+       and stands in signoff/pending (plan:case:qp9_gate_vssio).
+   * - S8
+     - The characteriser and its views imported each other, and the KLayout library's
+       registration imported upwards.
+     - Low
+     - corners.py sits below char and sim, characterised.py below the views, and the library's
+       registration in pcells/library.py. char finishes every figure, and the Liberty writer
+       only formats it.
+     - tests/test_imports.py fails on any import cycle in src/elm_drive (and on two made-up
+       packages with one). Before the corners changed, ``elm char`` at all ten corners wrote
+       Liberty and Verilog byte for byte as before the change, on one extraction.
 
 The second review's decks
 -------------------------

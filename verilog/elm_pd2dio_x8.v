@@ -8,7 +8,7 @@ module elm_pd2dio_x8 (PAD, DN);
   assign PAD = (~DN) ? 1'bz : 1'b0;
 
   specify
-    (DN => PAD) = (0.5325, 3.8787);
+    (DN => PAD) = (0.5667, 4.1895);
   endspecify
 endmodule
 `endcelldefine

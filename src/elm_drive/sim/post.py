@@ -148,8 +148,7 @@ def measure_hiz_edge(records: dict[str, np.ndarray], end: float) -> dict[str, fl
         # The current into PAD is the inductor's current with its sign turned
         edge = -waves.charge(time, ipad, float(time[0]), end, "I(PAD)")
         ramp_time = records[f"ramp_{leg}_time"]
-        own = -waves.charge(ramp_time, records[f"ramp_{leg}_ipad"], float(ramp_time[0]), float(ramp_time[-1]),
-                            "I(PAD) of the ramp")
+        own = -waves.charge(ramp_time, records[f"ramp_{leg}_ipad"], float(ramp_time[0]), end, "I(PAD) of the ramp")
         figures[f"charge_{leg}_pc"] = max(0.0, 1e12 * (edge - own))
         _, node4 = waves.windowed(time, records[f"edge_{leg}_node4"], float(time[0]), end, "node 4")
         figures[f"node4_{leg}_v"] = float(np.max(node4))

@@ -11,6 +11,8 @@ circuit" (IBM J. Res. Develop., 1995), re-sized for this process and measured af
 
 `make test` characterises elm_ls12_33 and elm_pd2dio_x8 at all ten corners of
 signoff/corners-full.toml, and signoff judges the Liberty of tt and ss. `make check` runs `elm check build` (signoff's drawn checks only).
+Every corner of signoff/corners-ci.toml and corners-full.toml names the kit's MOS corner and its resistor
+corner (res: wcs with slow MOS, bcs with fast, typ elsewhere), and `elm char` and `elm sim` read the same files.
 `make views` copies build/lef/*.lef into lef/, build/lib/*.lib into lib/ and build/verilog/*.v into
 verilog/ for commit. `make corners` runs signoff at every corner of signoff/corners-full.toml.
 `make test JOBS=3` limits elm char to three ngspice runs at once.
@@ -44,12 +46,16 @@ with `--schematic`), and prints its figures:
 
     .venv/bin/elm sim pulldown --cell elm_pd2dio_x8 --load 100p --corner slow --temp 125 --out build
     .venv/bin/elm sim dc --cell elm_pd2dio_x8 --corner typical --vddio 2.8 --schematic
+    .venv/bin/elm sim hiz_edge --cell elm_pd2dio_x8 --corner ff_hot --out build
 
 The corner is slow, typical or fast (ss, tt, ff) or any corner of signoff/corners-full.toml, which
-gives VDD, VDDIO and the temperature; `--temp` and `--vddio` override them. The load needs its unit
-(100p). Each run has its own folder under OUT/sim/, and the pulldown bench also writes
-OUT/sim/NAME.png, with the load, PAD, on-chip VSSIO and node 4 against time. The pulldown figures
-come from the same measures (elm_drive.sim.post) that signoff runs as the bench's post.
+gives VDD, VDDIO, the temperature and the resistor corner; `--temp` and `--vddio` override the first
+three. The load needs its unit (100p). Each run has its own folder under OUT/sim/. The pulldown bench
+also writes OUT/sim/NAME.png, with the load, PAD, on-chip VSSIO and node 4 against time, and then
+lets go of PAD held at VDDIO/2 for the release figure. The hiz_edge bench drives PAD 0 to 3.6 V in
+2 ns through 25 ohm with DN low, at VDDIO 0 V and 2.8 V, and its plot shows PAD, node 4 and I(PAD)
+of both legs. The figures of both come from the same measures (elm_drive.sim.post) that signoff runs
+as the benches' post.
 
 `elm compare` and `elm datasheet` are named but not built yet; each says at which step of the plan it
 comes.
@@ -70,7 +76,7 @@ comes.
 
 | path | what |
 |---|---|
-| src/elm_drive/ | the package: kit.py (kit paths, layers, IO LEF), rules.py (rule values by kit rule name), pcells/ (device and circuit PCells), klayout_library.py (the KLayout library), catalogue.py (cells, sets, pins), schematic.py (sizes from cells/), char.py (`elm char`), sim/ngspice.py (one ngspice run), sim/waves.py (waveform measures), sim/post.py (the pulldown bench's post), sim/bench.py (`elm sim`), views/lef.py, liberty.py and verilog.py, cli.py (`elm`), study/levelup.py (`make levelup`) |
+| src/elm_drive/ | the package: kit.py (kit paths, layers, IO LEF), rules.py (rule values by kit rule name), pcells/ (device and circuit PCells), klayout_library.py (the KLayout library), catalogue.py (cells, sets, pins), schematic.py (sizes from cells/), char.py (`elm char`), sim/ngspice.py (one ngspice run), sim/waves.py (waveform measures), sim/post.py (the posts of the pulldown and hiz_edge benches), sim/bench.py (`elm sim`), views/lef.py, liberty.py and verilog.py, cli.py (`elm`), study/levelup.py (`make levelup`) |
 | src/elm_drive/characterised.py | what `elm char` finds: the grids, each cell's recipe, its runs' figures and the finished cell that the Liberty writer formats |
 | src/elm_drive/corners.py | the corner file and the kit's model sections of each corner, for `elm char`, `elm sim` and `make levelup` |
 | src/elm_drive/pcells/library.py | the KLayout library elm_drive and its PCells, which klayout_library.py and PullDown2 register |

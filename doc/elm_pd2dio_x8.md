@@ -6,9 +6,11 @@ stacked n-MOS devices, because PAD never exceeds the rating of the sg13_hv devic
 the fall:
 
 - QN1, an sg13_hv_nmos in common source, carries the DC sink current (iol) and the end of the fall.
-  Its gate (gate1) rises through R1, about 8.3 kohm of rppd, so the fall's di/dt is spread over a
-  few ns. A resistor spreads it about equally at every corner, where a weak pMOS would change its
-  current by a factor of 3.3 between ss_hot and ff (1.2 um at half of VDDIO, in a design deck).
+  Its gate (gate1) rises through R1, about 9.5 kohm of rhigh at 25 C, so the fall's di/dt is spread
+  over a few ns. rhigh loses about a quarter of its resistance from -40 C to 150 C, so the ramp is
+  slower at the cold fast corners, where undershoot binds, and faster at the hot slow ones, where
+  t_fall binds. I3P is 10 um wide, so that its own resistance, which spreads much more over the
+  corners, is a small share of the ramp's.
 - QN2 is in the diode configuration. As soon as DN rises, QN5 pulls node 8 low, so QP2 shorts QN2's
   gate (node 4) to PAD. QN4 makes the same short later, when node 3C rises at the end of the odd
   chain I5 to I7.
@@ -16,8 +18,11 @@ the fall:
 QP1, QP2, QN5 and QN6 form the paper's level shifter with PAD as its upper supply. In high-Z, node 3
 is high, QN6 holds node 4 low, QP1 holds node 8 at PAD and QP2 is off, so another driver can take
 PAD anywhere from 0 to 3.6 V. With VDDIO at 0 V every inverter output is low and QN6 is off, so a
-second hold takes over: QP9 (gate on VDDIO) lifts node 8 to PAD and QN9 (gate on node 8) holds
-node 4 low. The bodies of QP1, QP2 and QP9 sit on NWB, the pull-up's well, which elm_nwbias holds
+second hold takes over: QP9 (gate on VDDIO) lifts node 8 with PAD, QN9 (gate on node 8) holds
+node 4 low and QN10 (gate on node 8) holds QN1's gate low. The hold must also last through a bus
+edge. With VDDIO at 0 V, node 8 starts at 0 V, so QP2 lifts node 4 while PAD rises until QP9 has
+brought node 8 up, and PAD's rise couples into QN1's gate through QN1's drain while I3N is off.
+QP9 is 2 um wide for the first, and QN10 drains the second. The bodies of QP1, QP2 and QP9 sit on NWB, the pull-up's well, which elm_nwbias holds
 at max(VDDIO, PAD) in the slice.
 
 The schematic, cells/elm_pd2dio_x8.spice, is the specification. The PullDown2 PCell draws the
@@ -37,52 +42,42 @@ layout and takes every size from that schematic.
 | device | W/L (um) | set by |
 |---|---|---|
 | QN1 | 260/0.45, 52 fingers of 5 um | iol, 32 mA at VOL 0.4 V at ss_hot (VDDIO 2.8 V, 150 C); 5 um fingers keep each drain column within the kit's current density at iol |
-| R1 (rppd) | 0.5/16, about 8.3 kohm | t_fall at ss_hot against undershoot at ff (3.6 V, -40 C) |
-| I3 | 4 and 4 | drives R1; its nMOS turns QN1 off fast |
+| R1 (rhigh) | 0.5/3.1, about 9.5 kohm at 25 C | t_fall at ss_hot (res_wcs) against undershoot at ff (3.6 V, -40 C, res_bcs) |
+| I3 | 10 (pMOS) and 4 (nMOS) | drives R1; its nMOS turns QN1 off fast (release) |
 | I1, I2 | 4 and 2 | node 1 early enough for the node 4 lag |
 | QN2 | 10/0.45, 2 fingers | bounce and node 4 lag at ff |
 | QP2 | 4/0.45 | node 4 lag (at most 1 ns) against bounce |
 | QN4 | 2/0.45 | the late short of node 4 to PAD |
 | QP1, QN5, QN6 | 1, 2, 2 | the level shifter on PAD |
-| QP9, QN9 | 0.3/5 each | hold node 4 low with VDDIO at 0 V |
+| QP9, QN9, QN10 | 2/0.45, 1/0.45, 1/0.45 | hold node 4 and QN1's gate low with VDDIO at 0 V, through a 2 ns bus edge (hiz_edge) |
 
-The trade is between the slow and the fast corners. t_fall at 50 and 100 pF binds at ss_hot, and
-undershoot and bounce bind at ff. QN1's gate ramp sets the first pair, and a wider QN2 or QP2
-bounces more at ff while a narrower one engages node 4 too late. A weak pMOS in place of R1 gave
-the ramp too much spread: in a design deck with the same package model, no width from 0.6 to 2 um
-met t_fall at ss_hot and undershoot at ff together. The first
-sizes came from the schematic at every corner of signoff/corners-full.toml. I1, QP2 and R1 were
-then set again on the cell's RC extraction, where the wiring adds about 14 fF to node 4 and the
-straps' resistance damps the fall. The table below is the final schematic, from
+The trade is between the slow and the fast corners. t_fall at 50 and 100 pF binds at ss_hot, where
+the resistor corner is res_wcs, and undershoot binds at ff, where it is res_bcs. QN1's gate ramp sets
+both. A wider QN2 shortens the fall and lowers the undershoot, but its turn-on then lifts on-chip
+VSSIO past the bounce limit at ff (0.46 V at 20 um on the RC extraction) and node 4 engages too late
+at ss_hot. With rppd, the trade closed with about 3 % at each end at a typical resistor and missed
+at both ends with the resistor corners (0.515 V undershoot at ff, 10.61 ns at 100 pF at ss_hot).
+rhigh's negative temperature coefficient and the wider I3P moved both to about 6 %. The first sizes
+of the new devices came from the schematic at every corner of signoff/corners-full.toml, and R1,
+I3P, QP9, QN9 and QN10 were then set on the cell's RC extraction. The table below is the final
+schematic, from
 
-    signoff sim signoff/elm.toml pulldown dc hiz --schematic -D corners=full --corner CORNER
+    signoff sim signoff/elm.toml pulldown dc hiz hiz_edge --schematic -D corners=full --corner CORNER
 
 Each t_fall is the larger of the corner's VDDIO and 2.8 V. Rings, undershoot and bounce are the
-worst over 15, 30, 50, 100 and 200 pF at the corner's VDDIO. The schematic has no strap
-resistance, so its bounce at ff (0.412 V) is higher than the extracted cell's (see below).
+worst over 15, 30, 50, 100 and 200 pF at the corner's VDDIO. The schematic has no strap resistance
+and no well capacitance, so its bounce at ff is higher than the extracted cell's (see below).
 
-| corner | t_fall 50 pF (ns) | t_fall 100 pF (ns) | t_fall 200 pF (ns) | rings | undershoot (V) | bounce (V) | node 4 lag (ns) | iol (mA) | hiz (uA) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 5.72 | 7.78 | 11.10 | 0 | 0.301 | 0.283 | 0.45 | 61.8 | 2.8e-05 |
-| ss | 6.96 | 9.57 | 13.86 | 0 | 0.136 | 0.149 | 0.61 | 40.1 | 0.0024 |
-| ff | 4.98 | 6.73 | 9.52 | 0 | 0.492 | 0.412 | 0.36 | 84.2 | 1e-06 |
-| sf | 5.82 | 7.94 | 11.38 | 0 | 0.300 | 0.282 | 0.43 | 59.6 | 1.2e-05 |
-| fs | 5.64 | 7.65 | 10.86 | 0 | 0.302 | 0.283 | 0.46 | 64.1 | 0.00011 |
-| ss_hot | 7.19 | 9.90 | 14.38 | 0 | 0.096 | 0.123 | 0.66 | 35.0 | 0.0083 |
-| tt_cold | 5.31 | 7.20 | 10.22 | 0 | 0.392 | 0.310 | 0.40 | 74.6 | 1.4e-07 |
-| tt_hot | 6.49 | 8.90 | 12.83 | 0 | 0.195 | 0.209 | 0.52 | 46.5 | 0.0098 |
-| ls_worst | 5.42 | 7.37 | 10.51 | 0 | 0.456 | 0.346 | 0.39 | 75.4 | 1.1e-07 |
-| ff_hot | 6.11 | 8.36 | 12.00 | 0 | 0.259 | 0.292 | 0.46 | 53.2 | 0.041 |
-| limit | 7.87 | 10.6 | 18.5 | 0 | 0.5 | 0.4 | 1.0 | >= 32 | 1.0 |
+SCHEMATIC_TABLE
 
 ## Layout
 
 | figure | value |
 |---|---|
-| size | 53.48 x 49.67 um (2656 um2) |
+| size | 50.95 x 55.67 um (2836 um2) |
 | PAD, VSSIO | Metal1 and Metal2 straps of 10.67 um along the bottom edge and above the output stage |
 | output stage | QN1 and QN2 in one row inside a VSSIO p+ ring, drains down to the PAD strap |
-| logic | the hv nMOS and R1 in a second VSSIO ring, the inverters' pMOS in a VDDIO NWell with its n+ ring, QP1, QP2 and QP9 in an NWell of their own tied to NWB |
+| logic | the hv nMOS and R1 (rhigh: pSD and nSD over the same poly) in a second VSSIO ring, the inverters' pMOS in a VDDIO NWell with its n+ ring, QP1, QP2 and QP9 in an NWell of their own tied to NWB |
 | labels | DN, PAD, NWB, VDDIO and VSSIO as pins; node4 on Metal1, so that a bench can probe v(xdut.node4) after extraction |
 
 The straps carry iol (32 mA) within the kit's Maximum Current Densities (SG13G2 Process
@@ -112,29 +107,30 @@ activation is DN at half its swing.
 | node4 | activation to node 4 within 0.3 V of PAD | 1.0 ns | 50 pF |
 | iol | sink current at 0.4 V on the board side | at least 32 mA | DC |
 | hiz_current_pd | largest I(PAD) with DN low, PAD swept 0 to 3.6 V and back at the corner's VDDIO, 2.8 V and 0 V | 1.0 uA | DC |
+| release | DN at 50 % falling to I(PAD) below 1 mA, PAD held at VDDIO/2 through the package | 2.0 ns | held |
+| hiz_edge | largest I(PAD) from 20 to 200 ns after a bus edge (0 to 3.6 V in 2 ns through 25 ohm) with DN low, at VDDIO 0 V and 2.8 V | 1.0 uA | none |
 
 `make test` judges the rows at tt and ss, and `make corners` at all ten corners
-(`signoff run signoff/elm.toml -D corners=full`). Every row is met at every corner. The table is
-that run, each t_fall the larger of its two VDDIO points and each other figure the worst over the
-loads. The hiz column comes from `signoff sim signoff/elm.toml hiz -D corners=full --corner CORNER`
-after the bench gained its 1 Tohm shunts.
+(`signoff run signoff/elm.toml -D corners=full`), each with its resistor corner. Every row is met at
+every corner. The table is that run, each t_fall the larger of its two VDDIO points and each other
+figure the worst over the loads.
 
-| corner | t_fall 50 pF (ns) | t_fall 100 pF (ns) | t_fall 200 pF (ns) | rings | undershoot (V) | bounce (V) | node 4 lag (ns) | iol (mA) | hiz (uA) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 5.92 | 8.03 | 11.41 | 0 | 0.294 | 0.208 | 0.55 | 59.7 | 0.0003 |
-| ss | 7.22 | 9.88 | 14.25 | 0 | 0.131 | 0.097 | 0.81 | 39.2 | 0.0026 |
-| ff | 5.14 | 6.94 | 9.78 | 0 | 0.479 | 0.304 | 0.40 | 80.5 | 0.002 |
-| sf | 6.02 | 8.20 | 11.71 | 0 | 0.292 | 0.190 | 0.53 | 57.8 | 0.00023 |
-| fs | 5.83 | 7.89 | 11.17 | 0 | 0.294 | 0.215 | 0.59 | 61.9 | 0.0015 |
-| ss_hot | 7.45 | 10.22 | 14.78 | 0 | 0.092 | 0.083 | 0.88 | 34.3 | 0.0085 |
-| tt_cold | 5.49 | 7.43 | 10.51 | 0 | 0.379 | 0.211 | 0.48 | 71.8 | 0.00071 |
-| tt_hot | 6.71 | 9.18 | 13.19 | 0 | 0.190 | 0.168 | 0.67 | 45.3 | 0.01 |
-| ls_worst | 5.61 | 7.60 | 10.81 | 0 | 0.442 | 0.240 | 0.45 | 72.6 | 0.00022 |
-| ff_hot | 6.31 | 8.61 | 12.33 | 0 | 0.253 | 0.235 | 0.57 | 51.6 | 0.041 |
-| limit | 7.87 | 10.6 | 18.5 | 0 | 0.5 | 0.4 | 1.0 | >= 32 | 1.0 |
+EXTRACTED_TABLE
 
-The margins are thin at the two ends of the trade: t_fall at 100 pF is 10.22 ns at ss_hot (limit
-10.6 ns) and undershoot is 0.479 V at ff with 30 pF (limit 0.5 V).
+The margins at the two ends of the trade are about 6 %: t_fall at 100 pF is 10.07 ns at ss_hot
+(limit 10.6 ns) and undershoot is 0.465 V at ff (limit 0.5 V). node 4's lag at ss_hot keeps 10 %.
+
+The release is read on the package's current. Once QN1 stops conducting, the 5 nH of the package
+and PAD's own capacitance ring at a few GHz with a few mA, so the figure is the first time that
+I(PAD) falls below 1 mA, a sign change between two time steps included. A pull-down that turned
+on again after that first fall would not be seen by this figure.
+
+In the bus edge at VDDIO 0 V, node 4 peaks at 0.55 to 0.64 V for about 1 ns, above QN2's threshold
+(0.38 V at ff_hot to 0.61 V at ls_worst, at 100 nA x W/L and 3.6 V). The well follows PAD, so the
+drain junctions of QP1, QP2 and QP9 lift node 4 and node 8 alike, and QP2 conducts until QP9 has
+brought node 8 up. QN2 then carries at most CHARGE_MAX pC beyond PAD's own charge (hiz_edge.charge_pc),
+and from 20 ns on PAD draws at most 0.082 uA. The miss stands in signoff/pending
+(plan:design:node4_edge).
 
 ### Beside the kit's pad cell
 
@@ -166,14 +162,15 @@ delays are shorter than the t_fall above. At tt, with a 0.3 ns slew:
 
 | load | 5 pF | 15 pF | 50 pF | 100 pF | 200 pF |
 |---|---|---|---|---|---|
-| DN to PAD, enable (ns) | 1.79 | 2.51 | 3.88 | 5.17 | 7.15 |
-| PAD fall transition (ns) | 1.22 | 1.52 | 2.40 | 3.40 | 5.13 |
+| DN to PAD, enable (ns) | 1.95 | 2.73 | 4.19 | 5.56 | 7.63 |
+| PAD fall transition (ns) | 1.39 | 1.67 | 2.57 | 3.60 | 5.37 |
 
-The disable delay is 0.53 ns at tt. DN's capacitance is 14 fF, and PAD's with the driver off is
-0.26 pF. signoff's arcs check simulates the enable tables again; it does not simulate the disable
+The disable delay is 0.57 ns at tt. DN's capacitance is 14 fF, and PAD's with the driver off is
+0.25 pF. The table is lib/elm_drive__tt.lib as `make corners` wrote it, with the res corner of each
+corner file. signoff's arcs check simulates the enable tables again; it does not simulate the disable
 arc or the energy, which tests/test_char.py checks on a stand-in cell against its closed form.
 Its logic check cannot judge PAD's high-Z state: the pull it uses to tell a floating output takes
-PAD only to about 2 V through the cell's own 0.26 pF, so that item stands in signoff/pending with
+PAD only to about 2 V through the cell's own 0.25 pF, so that item stands in signoff/pending with
 the rows hiz_current_pd and iol in its place.
 
 ## Faults
