@@ -1,4 +1,4 @@
-"""The pulldown post: reads the deck's files, prints every figure or none"""
+"""The pulldown and hiz_edge posts: read the decks' files, print every figure or none"""
 from __future__ import annotations
 
 import shutil
@@ -12,6 +12,12 @@ from elm_drive.sim.waves import WaveError
 
 CASES = Path(__file__).parent / "cases" / "post"
 NS = 1e-9
+
+
+def write_wrdata(path: Path, columns: dict[str, np.ndarray]) -> None:
+    lines = [" ".join(columns)]
+    lines += [" ".join(f"{value:.10e}" for value in row) for row in zip(*columns.values())]
+    path.write_text("\n".join(lines) + "\n")
 
 
 def write_run(folder: Path, window: str = "window_s = 6E-08\n", drop: str | None = None,
@@ -32,12 +38,21 @@ def write_run(folder: Path, window: str = "window_s = 6E-08\n", drop: str | None
         "v(vddio_chip)": np.interp(time, [2 * NS, 2.5 * NS, 3 * NS], [3.3, 3.15, 3.3]),
         "v(vddio_board)": np.full_like(time, 3.3),
     }
-    if drop:
+    if drop in columns:
         del columns[drop]
-    lines = [" ".join(columns)]
-    lines += [" ".join(f"{value:.10e}" for value in row) for row in zip(*columns.values())]
-    (folder / post.PULLDOWN_DATA).write_text("\n".join(lines) + "\n")
+    write_wrdata(folder / post.PULLDOWN_DATA, columns)
     (folder / post.PULLDOWN_WINDOW).write_text(window)
+
+    # Write the release run: DN falls at 1.25 ns, I(PAD) passes -1 mA at 2.49 ns
+    time = np.linspace(0, 31.25 * NS, 1251)
+    release = {
+        "time": time,
+        "v(dn)": np.interp(time, [1 * NS, 1.5 * NS], [3.3, 0.0]),
+        "i(lpad)": np.interp(time, [1.5 * NS, 2.5 * NS], [-0.1, 0.0]),
+    }
+    if drop in release:
+        del release[drop]
+    write_wrdata(folder / post.RELEASE_DATA, release)
     return folder
 
 
@@ -49,6 +64,7 @@ def test_figures_of_a_synthetic_run(tmp_path):
     assert figures["undershoot_v"] == pytest.approx(0.1, rel=1e-6)
     assert figures["bounce_v"] == pytest.approx(0.2, rel=1e-6)
     assert 0 < figures["node4_lag_ns"] < 1.0
+    assert figures["release_ns"] == pytest.approx(1.24, rel=1e-6)
 
 
 def test_main_prints_every_figure(tmp_path, capsys, monkeypatch):
@@ -121,3 +137,142 @@ def test_main_without_a_folder(capsys, monkeypatch):
 def test_main_unknown_bench(capsys):
     assert post.main(["nosuch"]) == 2
     assert "usage" in capsys.readouterr().err
+
+
+# ---- release run --------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, message", [
+    (None, "release.dat: no such file"),
+    ("empty.dat", "release.dat: empty"),
+    ("release_garbled_number.dat", "line 3 is not a row of numbers"),
+])
+def test_bad_release_file_fails(tmp_path, capsys, case, message):
+    folder = write_run(tmp_path / "run")
+    (folder / post.RELEASE_DATA).unlink()
+    if case:
+        shutil.copy(CASES / case, folder / post.RELEASE_DATA)
+    with pytest.raises(WaveError, match=message):
+        post.measure("pulldown", folder)
+    assert post.main(["pulldown", str(folder)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_release_without_its_current_fails(tmp_path):
+    with pytest.raises(WaveError, match=r"no column i\(lpad\)"):
+        post.measure("pulldown", write_run(tmp_path / "run", drop="i(lpad)"))
+
+
+# ---- hiz_edge -----------------------------------------------------------------------------------
+
+EDGE_TIME = np.linspace(0, 201 * NS, 2011)
+RAMP_TIME = np.linspace(0, 1101 * NS, 2203)
+QUIET_NS = 1e9 * (post.EDGE_START + post.EDGE_QUIET)
+
+
+def into_pad(time: np.ndarray, *corners) -> np.ndarray:
+    # The current into PAD through (ns, A) corners, 0 outside them
+    times, amperes = zip(*corners)
+    return np.interp(time, np.array(times) * NS, amperes, left=0.0, right=0.0)
+
+
+def write_leg(folder: Path, leg: str, tail: tuple = (), extra_pc: float = 0.0, node4_v: float = 0.0) -> None:
+    # Write one VDDIO leg: 3.6 pC into 1 pF on the edge and on the ramp, then extra_pc in a pulse
+    # at 6 ns and the tail's corners
+    pad = np.interp(EDGE_TIME, [1 * NS, 3 * NS], [0.0, 3.6])
+    current = into_pad(EDGE_TIME, (1, 0.0), (2, 3.6e-3), (3, 0.0))
+    current += into_pad(EDGE_TIME, (5, 0.0), (6, extra_pc * 1e-3), (7, 0.0))
+    if tail:
+        current += into_pad(EDGE_TIME, *tail)
+    node4 = np.interp(EDGE_TIME, [1 * NS, 3 * NS, 30 * NS], [0.0, node4_v, 0.0])
+    write_wrdata(folder / f"hiz_edge_{leg}.dat",
+                 {"time": EDGE_TIME, "v(pad)": pad, "v(xdut.node4)": node4, "i(lpad)": -current})
+
+    ramp_pad = np.interp(RAMP_TIME, [1 * NS, 1001 * NS], [0.0, 3.6])
+    ramp_current = into_pad(RAMP_TIME, (0.5, 0.0), (1.5, 3.6e-6), (1000.5, 3.6e-6), (1001.5, 0.0))
+    write_wrdata(folder / f"hiz_ramp_{leg}.dat", {"time": RAMP_TIME, "v(pad)": ramp_pad, "i(lpad)": -ramp_current})
+
+
+def write_hiz_run(folder: Path, legs: dict[str, dict]) -> Path:
+    folder.mkdir(parents=True, exist_ok=True)
+    for leg in post.HIZ_EDGE_LEGS:
+        write_leg(folder, leg, **legs.get(leg, {}))
+    return folder
+
+
+def hiz_run(folder: Path, legs: dict[str, dict]) -> dict[str, float]:
+    figures = post.measure("hiz_edge", write_hiz_run(folder, legs))
+    print(figures)
+    return figures
+
+
+def test_hiz_edge_of_a_plain_capacitance(tmp_path):
+    figures = hiz_run(tmp_path / "run", {"0v": {"node4_v": 0.44}, "2v8": {"node4_v": 0.03}})
+    assert list(figures) == list(post.HIZ_EDGE_FIGURES)
+    assert figures["ipad_ua"] == 0.0
+    assert figures["charge_0v_pc"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["charge_2v8_pc"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["node4_0v_v"] == pytest.approx(0.44)
+    assert figures["node4_2v8_v"] == pytest.approx(0.03)
+
+
+def test_spike_settled_before_the_window(tmp_path):
+    # 10 uA at 20 ns, gone 0.1 ns before the window opens
+    tail = ((19, 0.0), (20, 10e-6), (QUIET_NS - 0.1, 0.0))
+    figures = hiz_run(tmp_path / "run", {"0v": {"tail": tail}})
+    assert figures["ipad_0v_ua"] == 0.0
+
+
+def test_spike_settled_inside_the_window(tmp_path):
+    # The same spike gone 0.1 ns after the window opens: 10 uA x 0.1 / 1.1 at its start
+    tail = ((19, 0.0), (20, 10e-6), (QUIET_NS + 0.1, 0.0))
+    figures = hiz_run(tmp_path / "run", {"0v": {"tail": tail}})
+    assert figures["ipad_0v_ua"] == pytest.approx(10 / 11, rel=1e-6)
+    assert figures["ipad_ua"] == figures["ipad_0v_ua"]
+
+
+@pytest.mark.parametrize("worse", ["0v", "2v8"])
+def test_hiz_edge_takes_the_worse_leg(tmp_path, worse):
+    # 2 uA and 0.5 pC on the worse leg, 1 uA and 0.2 pC on the other; each tail adds 1 fC per uA
+    legs = {leg: {"tail": ((99, 0.0), (100, 1e-6), (101, 0.0)), "extra_pc": 0.2} for leg in post.HIZ_EDGE_LEGS}
+    legs[worse] = {"tail": ((99, 0.0), (100, 2e-6), (101, 0.0)), "extra_pc": 0.5}
+    figures = hiz_run(tmp_path / "run", legs)
+    assert figures["ipad_ua"] == pytest.approx(2.0, rel=1e-6)
+    assert figures[f"ipad_{worse}_ua"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["charge_pc"] == pytest.approx(0.502, rel=1e-6)
+    assert figures[f"charge_{worse}_pc"] == pytest.approx(0.502, rel=1e-6)
+    assert min(figures["charge_0v_pc"], figures["charge_2v8_pc"]) == pytest.approx(0.201, rel=1e-6)
+
+
+def test_hiz_edge_charge_clamped_at_zero(tmp_path):
+    # PAD gives back 0.3 pC more than its own capacitance took on each leg
+    figures = hiz_run(tmp_path / "run", {leg: {"extra_pc": -0.3} for leg in post.HIZ_EDGE_LEGS})
+    assert figures["charge_pc"] == 0.0
+    assert figures["charge_0v_pc"] == 0.0 and figures["charge_2v8_pc"] == 0.0
+
+
+def test_hiz_edge_main_prints_every_figure(tmp_path, capsys):
+    folder = write_hiz_run(tmp_path / "run", {})
+    assert post.main(["hiz_edge", str(folder)]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in printed] == list(post.HIZ_EDGE_FIGURES)
+
+
+@pytest.mark.parametrize("name, case, message", [
+    ("hiz_edge_0v.dat", None, "hiz_edge_0v.dat: no such file"),
+    ("hiz_ramp_2v8.dat", None, "hiz_ramp_2v8.dat: no such file"),
+    ("hiz_edge_2v8.dat", "empty.dat", "hiz_edge_2v8.dat: empty"),
+    ("hiz_ramp_0v.dat", "empty.dat", "hiz_ramp_0v.dat: empty"),
+    ("hiz_edge_0v.dat", "hiz_edge_long_row.dat", "line 3 holds 5 values for 4 vectors"),
+    ("hiz_ramp_2v8.dat", "hiz_ramp_short_row.dat", "line 3 holds 2 values for 3 vectors"),
+])
+def test_bad_hiz_edge_file_fails(tmp_path, capsys, name, case, message):
+    folder = write_hiz_run(tmp_path / "run", {})
+    (folder / name).unlink()
+    if case:
+        shutil.copy(CASES / case, folder / name)
+    with pytest.raises(WaveError, match=message):
+        post.measure("hiz_edge", folder)
+    assert post.main(["hiz_edge", str(folder)]) == 1
+    captured = capsys.readouterr()
+    print(captured.err)
+    assert captured.out == ""

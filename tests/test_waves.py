@@ -194,3 +194,84 @@ def test_window_outside_the_record():
 def test_empty_window():
     with pytest.raises(WaveError, match="empty window"):
         waves.t_fall(TIME, falling(6.25), END, START)
+
+
+# ---- release and deactivation -------------------------------------------------------------------
+
+def held(*corners):
+    # I(PAD) in A through (ns, A) corners: -100 mA while driven, as the package inductor reads it
+    return piecewise((1.25, -0.1), *corners)
+
+
+def test_release_of_one_fall():
+    current = held((2.0, -0.1), (2.997, 0.0))
+    expected = 2.0 + 0.997 * 0.099 / 0.1
+    print(f"falls through 1 mA at {expected:.5f} ns, between two samples")
+    assert 1e9 * waves.release(TIME, current, START, END) == pytest.approx(expected - 1.25, rel=1e-9)
+
+
+def test_release_takes_the_first_fall():
+    current = held((2.0, -0.1), (3.0, 0.0), (3.5, 0.004), (4.0, -0.003), (4.5, 0.0))
+    assert 1e9 * waves.release(TIME, current, START, END) == pytest.approx(1.74, rel=1e-9)
+
+
+def test_release_through_zero_between_two_samples():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0]) * NS
+    current = np.array([-0.05, -0.05, -0.0104, 0.0027, 0.0027])
+    expected = 2.0 + (0.0104 - 0.001) / (0.0104 + 0.0027)
+    print(f"-10.4 mA to +2.7 mA between two samples: through -1 mA at {expected:.5f} ns")
+    assert 1e9 * waves.release(time, current, 1 * NS, 4 * NS) == pytest.approx(expected - 1.0, rel=1e-9)
+    assert 1e9 * waves.release(time, -current, 1 * NS, 4 * NS) == pytest.approx(expected - 1.0, rel=1e-9)
+
+
+def test_release_never_falls():
+    with pytest.raises(WaveError, match="never falls below 0.001 A"):
+        waves.release(TIME, held((2.0, -0.1), (3.0, -0.002)), START, END)
+
+
+def test_release_already_below():
+    with pytest.raises(WaveError, match="already below 0.001 A"):
+        waves.release(TIME, held((1.25, 0.0005)), START, END)
+
+
+def test_release_least_value_just_above():
+    with pytest.raises(WaveError, match="never falls below"):
+        waves.release(TIME, held((2.0, -0.1), (3.0, -0.00101), (4.0, -0.1)), START, END)
+
+
+def test_release_least_value_just_below():
+    current = held((2.0, -0.1), (3.0, -0.00099), (4.0, -0.1))
+    expected = 2.0 + 0.099 / (0.1 - 0.00099)
+    assert 1e9 * waves.release(TIME, current, START, END) == pytest.approx(expected - 1.25, rel=1e-9)
+
+
+def test_deactivation_at_half_swing():
+    drive = piecewise((1.0, 3.3), (1.5, 0.0))
+    assert 1e9 * waves.deactivation(TIME, drive) == pytest.approx(1.25, rel=1e-9)
+
+
+@pytest.mark.parametrize("drive", [piecewise((1.0, 3.3)), piecewise((1.0, 0.0), (1.5, 3.3))])
+def test_deactivation_without_a_fall(drive):
+    with pytest.raises(WaveError, match="does not fall"):
+        waves.deactivation(TIME, drive)
+
+
+# ---- largest and charge -------------------------------------------------------------------------
+
+def test_largest_takes_either_sign():
+    values = piecewise((2.0, 0.0), (3.0, -2e-6), (4.0, 1e-6), (5.0, 0.0))
+    assert 1e6 * waves.largest(TIME, values, START, END) == pytest.approx(2.0, rel=1e-9)
+    assert 1e6 * waves.largest(TIME, values, 3.5 * NS, END) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_charge_of_two_triangles():
+    # 2 mA for 2 ns out, then 1 mA for 1 ns back: 2 pC less 0.5 pC
+    current = piecewise((1.0, 0.0), (2.0, 2e-3), (3.0, 0.0), (3.5, -1e-3), (4.0, 0.0))
+    assert 1e12 * waves.charge(TIME, current, 0.0, END) == pytest.approx(1.5, rel=1e-9)
+
+
+def test_charge_with_interpolated_edges():
+    # From 1.505 ns to 2.005 ns, both between samples: the ramp from 1.01 mA to 2 mA, then 2 mA
+    current = piecewise((1.0, 0.0), (2.0, 2e-3), (3.0, 2e-3))
+    expected = 0.495 * (1.01 + 2) / 2 + 0.005 * 2
+    assert 1e12 * waves.charge(TIME, current, 1.505 * NS, 2.005 * NS) == pytest.approx(expected, rel=1e-9)

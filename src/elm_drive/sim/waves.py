@@ -164,15 +164,17 @@ def release(time, current, start: float, end: float, below: float = RELEASED) ->
 
     The first fall is taken, because a pad let go against its package rings: 5 nH against PAD's own
     capacitance carries a few mA back and forth for ns after the driver has stopped conducting."""
-    time, current = checked(time, current, "I(PAD)")
-    time, size = windowed(time, np.abs(current), start, end, "I(PAD)")
-    if size[0] < below:
-        raise WaveError(f"I(PAD): {size[0]:.4g} A at the window's start, already below {below:g} A: "
+    time, current = windowed(time, current, start, end, "I(PAD)")
+    if abs(current[0]) < below:
+        raise WaveError(f"I(PAD): {abs(current[0]):.4g} A at the window's start, already below {below:g} A: "
                         "nothing was driven")
-    falls, _ = crossings(time, size, below)
+
+    # Cross each sign on its own: the ring can take the current from -10 mA to +3 mA between two
+    # samples, and abs() of those samples would never come below the level
+    falls = np.concatenate([crossings(time, sign * current, below)[0] for sign in (1.0, -1.0)])
     if falls.size == 0:
         raise WaveError(f"I(PAD): never falls below {below:g} A within the window")
-    return float(falls[0] - start)
+    return float(falls.min() - start)
 
 
 def largest(time, values, start: float, end: float, name: str = "waveform") -> float:
