@@ -199,7 +199,7 @@ def test_empty_window():
 # ---- release and deactivation -------------------------------------------------------------------
 
 def held(*corners):
-    # I(PAD) in A through (ns, A) corners: -100 mA while driven, as the package inductor reads it
+    # Build I(PAD) through (ns, A) corners from -100 mA at activation, as the package inductor reads it
     return piecewise((1.25, -0.1), *corners)
 
 
@@ -231,7 +231,7 @@ def test_release_never_falls():
 
 def test_release_already_below():
     with pytest.raises(WaveError, match="already below 0.001 A"):
-        waves.release(TIME, held((1.25, 0.0005)), START, END)
+        waves.release(TIME, np.full_like(TIME, 0.0005), START, END)
 
 
 def test_release_least_value_just_above():
