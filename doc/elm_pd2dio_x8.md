@@ -180,12 +180,14 @@ the rows hiz_current_pd and iol in its place.
 
 Two faults of signoff/elm.toml remove QP2 from copies of the schematic and the layout
 (tests/faults/cut_qp2.patch and cut_qp2_node4.patch). Node 4 then reaches PAD only through QN4, at
-the end of the chain I5 to I7.
+the end of the chain I5 to I7. A third, weak_i3n, narrows I3N from 4 um to 0.3 um, so QN1's gate
+falls slowly once DN falls and the pull-down lets go of PAD late.
 
 | fault | row it must fail | result in `signoff run signoff/elm.toml` |
 |---|---|---|
 | cut_qp2_node4 | node4 | caught: 3.93 ns at ss (limit 1 ns) |
 | cut_qp2 | ring_count | not caught: 0 rings at every load at tt and ss, as with QP2 |
+| weak_i3n | release | caught: 8.88 ns at ss and 5.33 ns at tt (limit 2 ns) |
 
 cut_qp2's miss is listed in signoff/pending. QN1's gate ramp keeps the end of the fall from ringing
 whether QP2 is there or not, and QP2 is off by then anyway, so no count of rings can see QP2. On the
