@@ -163,28 +163,19 @@ def release(time, current, start: float, end: float, below: float = RELEASED) ->
     """From start to the first time abs(current) falls below the given level within the window (s).
 
     The first fall is taken, because a pad let go against its package rings: 5 nH against PAD's own
-    capacitance carries a few mA back and forth for ns after the driver has stopped conducting. The
-    current is read as a straight line between samples, so a sign change between two samples
-    counts as passing below the level."""
+    capacitance carries a few mA back and forth for ns after the driver has stopped conducting."""
     time, current = checked(time, current, "I(PAD)")
     time, current = windowed(time, current, start, end, "I(PAD)")
     if abs(current[0]) < below:
         raise WaveError(f"I(PAD): {abs(current[0]):.4g} A at the window's start, already below {below:g} A: "
                         "nothing was driven")
 
-    # Enter the band from above (through +below) or from beneath (through -below)
-    left, right = current[:-1], current[1:]
-    down = np.flatnonzero((left >= below) & (right < below))
-    up = np.flatnonzero((left <= -below) & (right > -below))
-    entries = []
-    for steps, level in ((down, below), (up, -below)):
-        if steps.size:
-            k = steps[0]
-            share = (current[k] - level) / (current[k] - current[k + 1])
-            entries.append(time[k] + share * (time[k + 1] - time[k]))
-    if not entries:
+    # Cross each sign on its own: the ring can take the current from -10 mA to +3 mA between two
+    # samples, and abs() of those samples would never come below the level
+    falls = np.concatenate([crossings(time, sign * current, below)[0] for sign in (1.0, -1.0)])
+    if falls.size == 0:
         raise WaveError(f"I(PAD): never falls below {below:g} A within the window")
-    return float(min(entries) - start)
+    return float(falls.min() - start)
 
 
 def largest(time, values, start: float, end: float, name: str = "waveform") -> float:
