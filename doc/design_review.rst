@@ -259,9 +259,10 @@ The cases
      - The figure pulldown.release_ns and the row release (at most 2 ns). The fault weak_i3n
        sets I3N to 0.3 um in copies of the schematic and layout.
      - ``make corners``: release is met at every corner, worst 1.13 ns at ss_hot. The fault
-       weak_i3n is caught in ``signoff run signoff/elm.toml`` (WEAKI3N). tests/test_waves.py
-       covers the measure, and tests/test_release_hand.py compares it with QN1's gate charge
-       over I3N's current.
+       weak_i3n is caught in ``signoff run signoff/elm.toml`` (8.88 ns at ss against 1.04 ns
+       for the real cell). tests/test_waves.py covers the measure, and
+       tests/test_post_simulation.py compares it with QN1's gate charge over I3N's current
+       (0.65 ns by hand, 0.84 ns simulated at tt).
    * - S7
      - A random mutant, QP9's gate on VSSIO, passed every row and may be equivalent.
      - Low

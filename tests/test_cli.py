@@ -218,9 +218,10 @@ def test_sim_pulldown_on_the_schematic(tmp_path, capsys):
     printed = capsys.readouterr().out
     print(printed)
     figures = dict(line.split(" = ") for line in printed.splitlines() if " = " in line)
-    assert list(figures) == ["t_fall_ns", "ring_count", "undershoot_v", "bounce_v", "node4_lag_ns"]
+    assert list(figures) == ["t_fall_ns", "ring_count", "undershoot_v", "bounce_v", "node4_lag_ns", "release_ns"]
     assert 1 < float(figures["t_fall_ns"]) < 20
     assert 0 < float(figures["node4_lag_ns"]) < 1.5
+    assert 0 < float(figures["release_ns"]) < 2
     plots = list((out / "sim").glob("*.png"))
     assert [p.name for p in plots] == ["pulldown_elm_pd2dio_x8_tt_25C_50p_3.3V_schematic.png"]
     assert plots[0].read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

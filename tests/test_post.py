@@ -165,7 +165,7 @@ def test_release_without_its_current_fails(tmp_path):
 # ---- hiz_edge -----------------------------------------------------------------------------------
 
 EDGE_TIME = np.linspace(0, 201 * NS, 2011)
-RAMP_TIME = np.linspace(0, 1101 * NS, 2203)
+RAMP_TIME = np.linspace(0, 201 * NS, 2011)
 QUIET_NS = 1e9 * (post.EDGE_START + post.EDGE_QUIET)
 
 
@@ -187,8 +187,8 @@ def write_leg(folder: Path, leg: str, tail: tuple = (), extra_pc: float = 0.0, n
     write_wrdata(folder / f"hiz_edge_{leg}.dat",
                  {"time": EDGE_TIME, "v(pad)": pad, "v(xdut.node4)": node4, "i(lpad)": -current})
 
-    ramp_pad = np.interp(RAMP_TIME, [1 * NS, 1001 * NS], [0.0, 3.6])
-    ramp_current = into_pad(RAMP_TIME, (0.5, 0.0), (1.5, 3.6e-6), (1000.5, 3.6e-6), (1001.5, 0.0))
+    ramp_pad = np.interp(RAMP_TIME, [1 * NS, 201 * NS], [0.0, 3.6])
+    ramp_current = into_pad(RAMP_TIME, (0.9, 0.0), (1.1, 18e-6), (201, 18e-6))
     write_wrdata(folder / f"hiz_ramp_{leg}.dat", {"time": RAMP_TIME, "v(pad)": ramp_pad, "i(lpad)": -ramp_current})
 
 
