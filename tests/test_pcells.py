@@ -251,24 +251,24 @@ def test_res_layers_are_the_kits():
         assert kit_layers.get(f"{name}.drawing") == numbers, name
 
 
-def test_library_draws_rppd():
+def library_resistor(name: str, w: float, l: float) -> tuple[db.Layout, db.Cell]:
+    # Place a resistor PCell of the library and check its body
     register_library()
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = layout.create_cell("Rppd", LIBRARY, {"w": 1.0, "l": 5.0, "b": 0})
+    cell = layout.create_cell(name, LIBRARY, {"w": w, "l": l, "b": 0})
     assert cell is not None
     body = cell.bbox_per_layer(layout.layer(*RES_LAYERS["PolyRes"]))
-    assert (body.width(), body.height()) == (1000, 5000)
+    assert (body.width(), body.height()) == (round(w * 1000), round(l * 1000))
+    return layout, cell
+
+
+def test_library_draws_rppd():
+    library_resistor("Rppd", 1.0, 5.0)
 
 
 def test_library_draws_rhigh_with_nsd_identical_to_psd():
-    register_library()
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("Rhigh", LIBRARY, {"w": 0.5, "l": 3.1, "b": 0})
-    assert cell is not None
-    body = cell.bbox_per_layer(layout.layer(*RES_LAYERS["PolyRes"]))
-    assert (body.width(), body.height()) == (500, 3100)
+    layout, cell = library_resistor("Rhigh", 0.5, 3.1)
     psd = db.Region(cell.shapes(layer(layout, "pSD")))
     nsd = db.Region(cell.shapes(layer(layout, "nSD")))
     print("pSD:", psd.bbox().to_dtype(layout.dbu), "nSD:", nsd.bbox().to_dtype(layout.dbu))

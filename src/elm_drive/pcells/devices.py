@@ -523,33 +523,31 @@ class ViaStack(db.PCellDeclarationHelper):
         draw_stack(self.layout, self.cell, self.bottom, self.top, self.w, self.h)
 
 
-class Rppd(db.PCellDeclarationHelper):
-    """rppd, the unsalicided p+ poly resistor: w and l um, b bends."""
+class _PolyResistor(db.PCellDeclarationHelper):
+    title = ""
+    length = 0.0
 
     def __init__(self):
         super().__init__()
         self.param("w", self.TypeDouble, "width (um)", default=0.5)
-        self.param("l", self.TypeDouble, "length (um)", default=17.0)
+        self.param("l", self.TypeDouble, "length (um)", default=self.length)
         self.param("b", self.TypeInt, "bends", default=0)
 
     def display_text_impl(self):
-        return f"Rppd w={self.w:g} l={self.l:g} b={self.b}"
+        return f"{self.title} w={self.w:g} l={self.l:g} b={self.b}"
+
+
+class Rppd(_PolyResistor):
+    """rppd, the unsalicided p+ poly resistor: w and l um, b bends."""
+    title, length = "Rppd", 17.0
 
     def produce_impl(self):
         draw_rppd(self.layout, self.cell, self.w, self.l, self.b)
 
 
-class Rhigh(db.PCellDeclarationHelper):
+class Rhigh(_PolyResistor):
     """rhigh, the unsalicided high-resistance poly resistor: w and l um, b bends."""
-
-    def __init__(self):
-        super().__init__()
-        self.param("w", self.TypeDouble, "width (um)", default=0.5)
-        self.param("l", self.TypeDouble, "length (um)", default=3.0)
-        self.param("b", self.TypeInt, "bends", default=0)
-
-    def display_text_impl(self):
-        return f"Rhigh w={self.w:g} l={self.l:g} b={self.b}"
+    title, length = "Rhigh", 3.0
 
     def produce_impl(self):
         draw_rhigh(self.layout, self.cell, self.w, self.l, self.b)

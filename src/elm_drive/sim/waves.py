@@ -69,28 +69,28 @@ def crossings(time: np.ndarray, values: np.ndarray, level: float) -> tuple[np.nd
     return at(falls), at(rises)
 
 
-def activation(time, drive, name: str = "DN") -> float:
-    """First time the drive rises through 50 % of its swing, from its first to its last value."""
+def _half_swing(time, drive, name: str, rising: bool) -> float:
+    """First time the drive passes 50 % of its swing, from its first to its last value."""
     time, drive = checked(time, drive, name)
-    low, high = drive[0], drive[-1]
-    if not high > low:
-        raise WaveError(f"{name}: does not rise ({low:.6g} V at the start, {high:.6g} V at the end)")
-    _, rises = crossings(time, drive, (low + high) / 2)
-    if rises.size == 0:
+    first, last = drive[0], drive[-1]
+    if not (last > first if rising else first > last):
+        raise WaveError(f"{name}: does not {'rise' if rising else 'fall'} ({first:.6g} V at the start, "
+                        f"{last:.6g} V at the end)")
+    falls, rises = crossings(time, drive, (first + last) / 2)
+    passes = rises if rising else falls
+    if passes.size == 0:
         raise WaveError(f"{name}: never crosses 50 % of its swing")
-    return float(rises[0])
+    return float(passes[0])
+
+
+def activation(time, drive, name: str = "DN") -> float:
+    """First time the drive rises through 50 % of its swing."""
+    return _half_swing(time, drive, name, rising=True)
 
 
 def deactivation(time, drive, name: str = "DN") -> float:
-    """First time the drive falls through 50 % of its swing, from its first to its last value."""
-    time, drive = checked(time, drive, name)
-    high, low = drive[0], drive[-1]
-    if not high > low:
-        raise WaveError(f"{name}: does not fall ({high:.6g} V at the start, {low:.6g} V at the end)")
-    falls, _ = crossings(time, drive, (low + high) / 2)
-    if falls.size == 0:
-        raise WaveError(f"{name}: never crosses 50 % of its swing")
-    return float(falls[0])
+    """First time the drive falls through 50 % of its swing."""
+    return _half_swing(time, drive, name, rising=False)
 
 
 def _fall(time, load, start: float, end: float, level: float):
