@@ -359,6 +359,46 @@ def test_the_released_output_takes_its_own_charge_only(monkeypatch, tmp_path):
     assert figures["charge_fall"] * 1e15 == pytest.approx(-100 * 3.3, rel=1e-3)
 
 
+def leaky_job(monkeypatch, tmp_path, state: tuple, rail) -> char.Job:
+    monkeypatch.setitem(char.RECIPES, "leaky_pad", PULLDOWN)
+    return char.Job("leakage", "leaky_pad", TT, str(CASES / "leaky_pad.spice"), PULLDOWN_PORTS,
+                    str(tmp_path / f"leakage_{rail}"), state=state, rail=rail)
+
+
+def test_a_released_pad_leaks_at_each_rail_as_by_hand(monkeypatch, tmp_path):
+    # Hand figures of the stand-in at 3.3 V: 1 nW / 10 Gohm of supply, 10 nW more with PAD at VDDIO
+    supply, pad = 3.3 ** 2 / 10e9, 3.3 ** 2 / 1e9
+    low = char.run_job(leaky_job(monkeypatch, tmp_path, (("DN", 0),), 0))["leakage"]
+    high = char.run_job(leaky_job(monkeypatch, tmp_path, (("DN", 0),), 1))["leakage"]
+    print(f"PAD held at VSSIO: {low * 1e9:.4f} nW (by hand {supply * 1e9:.4f}); "
+          f"at VDDIO: {high * 1e9:.4f} nW (by hand {(supply + pad) * 1e9:.4f})")
+    assert low == pytest.approx(supply, rel=1e-3)
+    assert high == pytest.approx(supply + pad, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_leakage_keeps_the_greater_rail_in_either_order(order):
+    result = CellResult("leaky_pad", TT, PULLDOWN, 1.0, [])
+    watts = {0: 1e-9, 1: 12e-9}
+    for rail in order:
+        job = char.Job("leakage", "leaky_pad", TT, "", PULLDOWN_PORTS, "", state=(("DN", 0),), rail=rail)
+        char.file_figures(result, job, {"leakage": watts[rail]})
+    assert result.leakage[(("DN", 0),)] == 12e-9
+
+
+def test_a_released_pad_held_at_no_rail_fails(monkeypatch, tmp_path):
+    with pytest.raises(char.CharError, match="releases PAD and holds it at no rail"):
+        char.leakage_deck(leaky_job(monkeypatch, tmp_path, (("DN", 0),), None), PULLDOWN)
+
+
+def test_only_the_released_state_is_held_at_both_rails(monkeypatch, tmp_path):
+    monkeypatch.setitem(char.RECIPES, "leaky_pad", PULLDOWN)
+    _, jobs = char.plan_jobs("leaky_pad", TT, CASES / "leaky_pad.spice", list(PULLDOWN_PORTS), 1.0, tmp_path)
+    leakage = sorted((job.state, job.rail) for job in jobs if job.kind == "leakage")
+    print(leakage)
+    assert leakage == [((("DN", 0),), 0), ((("DN", 0),), 1), ((("DN", 1),), None)]
+
+
 def test_an_enable_just_inside_the_window_is_measured(monkeypatch, tmp_path):
     ramp = 0.05 / (char.SLEW_UPPER - char.SLEW_LOWER)
     # the line's copy of DN starts to rise 30 ps before the window ends, and PAD falls within a few ps

@@ -50,21 +50,21 @@ def test_spreads_select_the_kit_sections(name, res, cap, hbt):
     assert sections(lines, "cornerHBT.lib") == [hbt]
 
 
-def test_elm_char_and_elm_sim_take_the_same_rppd_models(tmp_path):
+def test_elm_char_and_elm_sim_take_the_same_resistor_models(tmp_path):
     corner = read_corners(CASES / "spreads.toml")["tt_res_wcs"]
     recipe = char.RECIPES["elm_pd2dio_x8"]
     ports = ("DN", "PAD", "NWB", "VDDIO", "VSSIO")
     job = char.Job("leakage", "elm_pd2dio_x8", corner, str(ROOT / "cells" / "elm_pd2dio_x8.spice"), ports,
-                   str(tmp_path / "leakage"), state=(("DN", 0),))
+                   str(tmp_path / "leakage"), state=(("DN", 0),), rail=1)
     characterised, _ = char.leakage_deck(job, recipe)
     request = bench.Request("pulldown", ROOT / "benches" / "pulldown.sp", "elm_pd2dio_x8",
                             ROOT / "cells" / "elm_pd2dio_x8.spice", True, corner, corner.temp, 3.3, "100p",
                             tmp_path / "out", ports, ports)
     simulated = bench.deck_text(request)
     for deck in (characterised, simulated):
-        rppd = sections(deck.splitlines(), "cornerRES.lib")
-        print(f"rppd sections: {rppd}")
-        assert rppd == ["res_wcs"]
+        resistors = sections(deck.splitlines(), "cornerRES.lib")
+        print(f"resistor sections: {resistors}")
+        assert resistors == ["res_wcs"]
 
 
 @pytest.mark.parametrize("key, value", [("res", "'wc'"), ("cap", "'worst'"), ("hbt", "3")])

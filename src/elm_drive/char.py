@@ -119,6 +119,7 @@ class Job:
     slew_ns: float = 0.0
     load_pf: float = 0.0
     output: str = ""  # the three-state output of an enable, release or offstate run
+    rail: int | None = None  # the rail a leakage run holds its released outputs at, 0 or 1
 
 
 def _number(value: float) -> str:
@@ -228,12 +229,46 @@ def edge_deck(job: Job, recipe: Recipe) -> tuple[str, list[str]]:
     return "\n".join(lines + control) + "\n", names
 
 
+def released(recipe: Recipe, state: tuple) -> list[str]:
+    """The three-state outputs that an input state lets go of."""
+    levels = dict(state)
+    outputs = []
+    for output in recipe.three_state:
+        how = drive(recipe, output)
+        if levels[how.pin] != how.enabled:
+            outputs.append(output)
+    return outputs
+
+
+def leakage_expression(held: dict[str, float]) -> str:
+    """ngspice expression of the power that the held sources give, referred to the highest of them.
+
+    Every source's current sums to zero, so referring each level to the top rail changes nothing but
+    the rounding: the currents at the top rail drop out, and they close the sum only to a few pA."""
+    top = max(held.values())
+    terms = [f"{_number(top - volts)}*i(v{pin.lower()})" for pin, volts in held.items() if volts != top]
+    return "(" + " + ".join(terms) + ")" if terms else "0"
+
+
 def leakage_deck(job: Job, recipe: Recipe) -> tuple[str, list[str]]:
     corner = job.corner
     state = " ".join(f"{p}={v}" for p, v in job.state)
+    held = {pin: corner.level(level) for pin, level in recipe.supplies.items()}
+    for pin, level in job.state:
+        held[pin] = rails(recipe, corner, pin)[1 if level else 0]
+
+    # Hold a released output at a rail. Left floating, it settles where pA balance, which moved
+    # from one extraction of the same layout to the next and from run to run at ff.
+    outputs = released(recipe, job.state)
+    if outputs and job.rail not in (0, 1):
+        raise CharError(f"{job.cell}: the leakage run of {state} releases {', '.join(outputs)} and holds it at no rail")
+    for output in outputs:
+        held[output] = rails(recipe, corner, output)[job.rail]
+        state += f" {output}={job.rail}"
+
     lines = _common(job, recipe, f"elm char: {job.cell} leakage at {corner.name}, {state}")
-    control = [".control", "op", f"let leakage = {_supply_energy(recipe, corner, 'i(v{pin})')}",
-               "print leakage", ".endc", ".end"]
+    lines += [f"v{output.lower()} {output.lower()} 0 {_number(held[output])}" for output in outputs]
+    control = [".control", "op", f"let leakage = {leakage_expression(held)}", "print leakage", ".endc", ".end"]
     return "\n".join(lines + control) + "\n", ["leakage"]
 
 
@@ -459,7 +494,11 @@ def plan_jobs(cell: str, corner: Corner, netlist: Path, ports: list[str], area: 
     for bits in itertools.product((0, 1), repeat=len(inputs)):
         state = tuple(zip(inputs, bits))
         name = "leakage_" + "_".join(f"{p}{v}" for p, v in state)
-        jobs.append(Job("leakage", folder=str(here / name), state=state, **base))
+        if released(recipe, state):
+            for rail in (0, 1):
+                jobs.append(Job("leakage", folder=str(here / f"{name}_held{rail}"), state=state, rail=rail, **base))
+        else:
+            jobs.append(Job("leakage", folder=str(here / name), state=state, **base))
     return result, jobs
 
 
@@ -485,7 +524,8 @@ def file_figures(result: CellResult, job: Job, figures: dict) -> None:
     elif job.kind == "offstate":
         result.offstate[job.output] = figures
     else:
-        result.leakage[job.state] = figures["leakage"]
+        # A released output is held at each rail in turn; the greater leakage is kept
+        result.leakage[job.state] = max(result.leakage.get(job.state, figures["leakage"]), figures["leakage"])
 
 
 def simulate(results: list[CellResult], jobs: list[Job], workers: int, say=print) -> None:

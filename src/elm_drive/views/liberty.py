@@ -115,6 +115,7 @@ def _three_state_notes(result: FinishedCell, thresholds: Thresholds) -> list[str
             f"   by a ramp of slew {grid.reference_slew_ns:g} ns. {how.pin}'s capacitance is taken at slew "
             f"{grid.reference_slew_ns:g} ns and load {load_text(grid.reference_load_pf)}.",
             f"   The energy of {how.pin}'s edges is given on {how.pin} (internal_power), the greatest over loads.",
+            f"   With {output} released, its leakage runs hold it at {ground} and at {power}, and the greater is given.",
         ]
     for pin, kind in recipe.wells.items():
         lines.append(f"   {pin} ({kind}) is held at {recipe.supplies[pin].upper()}.")

@@ -22,8 +22,8 @@ second hold takes over: QP9 (gate on VDDIO) lifts node 8 with PAD, QN9 (gate on 
 node 4 low and QN10 (gate on node 8) holds QN1's gate low. The hold must also last through a bus
 edge. With VDDIO at 0 V, node 8 starts at 0 V, so QP2 lifts node 4 while PAD rises until QP9 has
 brought node 8 up, and PAD's rise couples into QN1's gate through QN1's drain while I3N is off.
-QP9 is 2 um wide for the first, and QN10 drains the second. The bodies of QP1, QP2 and QP9 sit on NWB, the pull-up's well, which elm_nwbias holds
-at max(VDDIO, PAD) in the slice.
+QP9 is 2 um wide for the first, and QN10 drains the second. The bodies of QP1, QP2 and QP9 sit on
+NWB, the pull-up's well, which elm_nwbias holds at max(VDDIO, PAD) in the slice.
 
 The schematic, cells/elm_pd2dio_x8.spice, is the specification. The PullDown2 PCell draws the
 layout and takes every size from that schematic.
@@ -54,10 +54,12 @@ layout and takes every size from that schematic.
 The trade is between the slow and the fast corners. t_fall at 50 and 100 pF binds at ss_hot, where
 the resistor corner is res_wcs, and undershoot binds at ff, where it is res_bcs. QN1's gate ramp sets
 both. A wider QN2 shortens the fall and lowers the undershoot, but its turn-on then lifts on-chip
-VSSIO past the bounce limit at ff (0.46 V at 20 um on the RC extraction) and node 4 engages too late
-at ss_hot. With rppd, the trade closed with about 3 % at each end at a typical resistor and missed
-at both ends with the resistor corners (0.515 V undershoot at ff, 10.61 ns at 100 pF at ss_hot).
-rhigh's negative temperature coefficient and the wider I3P moved both to about 6 %. The first sizes
+VSSIO past the bounce limit at ff and node 4 engages too late at ss_hot. In the sizing runs on the
+RC extraction (the pulldown deck at ff and ss_hot, assembled as signoff assembles it), QN2 at 20 um
+bounced 0.46 V at ff, and the cell with R1 in rppd (0.5/16 um) and the new hold devices read
+0.515 V undershoot at ff and 10.61 ns at 100 pF at ss_hot, both over their limits once each corner
+had its resistor corner. rhigh's negative temperature coefficient and the wider I3P moved both
+margins to about 6 %. The first sizes
 of the new devices came from the schematic at every corner of signoff/corners-full.toml, and R1,
 I3P, QP9, QN9 and QN10 were then set on the cell's RC extraction. The table below is the final
 schematic, from
@@ -68,7 +70,19 @@ Each t_fall is the larger of the corner's VDDIO and 2.8 V. Rings, undershoot and
 worst over 15, 30, 50, 100 and 200 pF at the corner's VDDIO. The schematic has no strap resistance
 and no well capacitance, so its bounce at ff is higher than the extracted cell's (see below).
 
-SCHEMATIC_TABLE
+| corner | t_fall 50 pF (ns) | t_fall 100 pF (ns) | t_fall 200 pF (ns) | rings | undershoot (V) | bounce (V) | node 4 lag (ns) | release (ns) | iol (mA) | hiz (uA) | hiz_edge (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 6.10 | 8.25 | 11.67 | 0 | 0.266 | 0.268 | 0.48 | 0.84 | 61.8 | 5.3e-05 | 0.0056 |
+| ss | 7.10 | 9.74 | 14.07 | 0 | 0.130 | 0.154 | 0.65 | 1.00 | 40.1 | 0.0024 | 0.0084 |
+| ff | 5.07 | 6.85 | 9.66 | 0 | 0.476 | 0.394 | 0.38 | 0.79 | 84.2 | 2.6e-05 | 0.0057 |
+| sf | 6.24 | 8.46 | 12.02 | 0 | 0.261 | 0.254 | 0.46 | 0.84 | 59.6 | 3.6e-05 | 0.0063 |
+| fs | 5.98 | 8.06 | 11.38 | 0 | 0.271 | 0.278 | 0.48 | 0.86 | 64.1 | 9.7e-05 | 0.016 |
+| ss_hot | 7.08 | 9.77 | 14.23 | 0 | 0.100 | 0.120 | 0.69 | 1.07 | 35.0 | 0.0083 | 0.016 |
+| tt_cold | 6.19 | 8.27 | 11.55 | 0 | 0.305 | 0.301 | 0.43 | 0.81 | 74.6 | 2.5e-05 | 0.0063 |
+| tt_hot | 6.05 | 8.36 | 12.17 | 0 | 0.225 | 0.217 | 0.55 | 0.93 | 46.5 | 0.0098 | 0.02 |
+| ls_worst | 6.35 | 8.50 | 11.91 | 0 | 0.355 | 0.336 | 0.39 | 0.81 | 75.4 | 2.5e-05 | 0.006 |
+| ff_hot | 5.07 | 7.06 | 10.38 | 0 | 0.377 | 0.266 | 0.48 | 0.87 | 53.2 | 0.041 | 0.058 |
+| limit | 7.87 | 10.6 | 18.5 | 0 | 0.5 | 0.4 | 1.0 | 2.0 | >= 32 | 1.0 | 1.0 |
 
 ## Layout
 
@@ -107,7 +121,7 @@ activation is DN at half its swing.
 | node4 | activation to node 4 within 0.3 V of PAD | 1.0 ns | 50 pF |
 | iol | sink current at 0.4 V on the board side | at least 32 mA | DC |
 | hiz_current_pd | largest I(PAD) with DN low, PAD swept 0 to 3.6 V and back at the corner's VDDIO, 2.8 V and 0 V | 1.0 uA | DC |
-| release | DN at 50 % falling to I(PAD) below 1 mA, PAD held at VDDIO/2 through the package | 2.0 ns | held |
+| release | DN at 50 % falling to I(PAD) below 1 mA, PAD held at VDDIO/2 through the package | 2.0 ns | none (run with the 50 pF point) |
 | hiz_edge | largest I(PAD) from 20 to 200 ns after a bus edge (0 to 3.6 V in 2 ns through 25 ohm) with DN low, at VDDIO 0 V and 2.8 V | 1.0 uA | none |
 
 `make test` judges the rows at tt and ss, and `make corners` at all ten corners
@@ -189,3 +203,10 @@ falls slowly once DN falls and the pull-down lets go of PAD late.
 cut_qp2's miss is listed in signoff/pending. QN1's gate ramp keeps the end of the fall from ringing
 whether QP2 is there or not, and QP2 is off by then anyway, so no count of rings can see QP2. On the
 schematic the pull-down rings 0 times in all 80 points of the ten corners, with QP2 and without it.
+
+A random mutant of the schematic, QP9's gate on VSSIO in place of VDDIO, is written as a case in
+tests/cases/review4/ and was run on the schematic at tt, ss, ff and ss_hot. No row tells it from the
+real cell. Node 4's lag grows by 0.05 to 0.07 ns and bounce and release shrink a little, so the two
+cells are not equivalent, but every figure stays within its limit. At VDDIO 0 V both gates sit at
+0 V, and in high-Z QP1 already joins node 8 to PAD, so neither high-Z row can see the change. The
+miss stands in signoff/pending (plan:case:qp9_gate_vssio).
