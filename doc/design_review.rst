@@ -232,8 +232,8 @@ The cases
      - The bench hiz_edge and its row (at most 1 uA from 20 to 200 ns after the edge). QP9 is now
        2/0.45 um (was 0.3/5) and QN9 1/0.45 um, so that node 8 follows PAD through the edge. A new
        QN10 (1/0.45 um, gate on node 8) drains the charge that the edge couples into QN1's gate
-       while I3N is off. On the schematic before the change, hiz_edge read 3 to 124 uA at the ten
-       corners.
+       while I3N is off. In the sizing runs, the bench on the schematic of step 3 read 3 to
+       124 uA at the ten corners.
      - ``make corners``: hiz_edge is met at every corner, worst 0.082 uA at ff_hot, with at most
        0.024 pC beyond PAD's own charge. Node 4 still peaks at 0.55 to 0.64 V for about 1 ns,
        above QN2's threshold, so that part of the fix stands in signoff/pending
@@ -249,8 +249,9 @@ The cases
        from the same files (src/elm_drive/corners.py). The pull-down was re-sized: R1 is now
        rhigh, whose resistance falls with temperature, and I3P is 10 um wide.
      - ``make corners``: undershoot 0.465 V at ff and 0.369 V at ff_hot, t_fall 7.32 and
-       10.07 ns at 50 and 100 pF at ss_hot, every row met. With rppd and the resistor corners,
-       the same layout read 0.515 V and 10.61 ns, both over. tests/test_corners.py holds the
+       10.07 ns at 50 and 100 pF at ss_hot, every row met. In the sizing runs on the RC
+       extraction, R1 in rppd (0.5/16 um) with the new hold devices read 0.515 V and 10.61 ns
+       with the resistor corners, both over. tests/test_corners.py holds the
        model lines of each res value.
    * - S6
      - No row timed the pull-down's release: I3N at 0.3 um in place of 4 um turned QN1 off in

@@ -129,7 +129,19 @@ activation is DN at half its swing.
 every corner. The table is that run, each t_fall the larger of its two VDDIO points and each other
 figure the worst over the loads.
 
-EXTRACTED_TABLE
+| corner | t_fall 50 pF (ns) | t_fall 100 pF (ns) | t_fall 200 pF (ns) | rings | undershoot (V) | bounce (V) | node 4 lag (ns) | release (ns) | iol (mA) | hiz (uA) | hiz_edge (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 6.30 | 8.49 | 11.99 | 0 | 0.259 | 0.222 | 0.57 | 0.83 | 59.7 | 0.00025 | 0.013 |
+| ss | 7.34 | 10.04 | 14.45 | 0 | 0.126 | 0.100 | 0.83 | 1.04 | 39.2 | 0.0026 | 0.015 |
+| ff | 5.23 | 7.04 | 9.91 | 0 | 0.465 | 0.315 | 0.42 | 0.78 | 80.5 | 0.00022 | 0.027 |
+| sf | 6.45 | 8.71 | 12.35 | 0 | 0.255 | 0.210 | 0.55 | 0.82 | 57.8 | 0.00023 | 0.0047 |
+| fs | 6.17 | 8.30 | 11.69 | 0 | 0.263 | 0.224 | 0.61 | 0.84 | 61.9 | 0.00029 | 0.056 |
+| ss_hot | 7.32 | 10.07 | 14.61 | 0 | 0.096 | 0.077 | 0.90 | 1.13 | 34.3 | 0.0085 | 0.023 |
+| tt_cold | 6.39 | 8.52 | 11.87 | 0 | 0.298 | 0.241 | 0.49 | 0.79 | 71.9 | 0.00022 | 0.0082 |
+| tt_hot | 6.25 | 8.61 | 12.49 | 0 | 0.219 | 0.153 | 0.69 | 0.93 | 45.3 | 0.01 | 0.033 |
+| ls_worst | 6.56 | 8.76 | 12.24 | 0 | 0.347 | 0.255 | 0.47 | 0.79 | 72.6 | 0.00022 | 0.0047 |
+| ff_hot | 5.23 | 7.27 | 10.65 | 0 | 0.369 | 0.246 | 0.57 | 0.87 | 51.6 | 0.041 | 0.082 |
+| limit | 7.87 | 10.6 | 18.5 | 0 | 0.5 | 0.4 | 1.0 | 2.0 | >= 32 | 1.0 | 1.0 |
 
 The margins at the two ends of the trade are about 6 %: t_fall at 100 pF is 10.07 ns at ss_hot
 (limit 10.6 ns) and undershoot is 0.465 V at ff (limit 0.5 V). node 4's lag at ss_hot keeps 10 %.
@@ -142,7 +154,7 @@ on again after that first fall would not be seen by this figure.
 In the bus edge at VDDIO 0 V, node 4 peaks at 0.55 to 0.64 V for about 1 ns, above QN2's threshold
 (0.38 V at ff_hot to 0.61 V at ls_worst, at 100 nA x W/L and 3.6 V). The well follows PAD, so the
 drain junctions of QP1, QP2 and QP9 lift node 4 and node 8 alike, and QP2 conducts until QP9 has
-brought node 8 up. QN2 then carries at most CHARGE_MAX pC beyond PAD's own charge (hiz_edge.charge_pc),
+brought node 8 up. QN2 then carries at most 0.024 pC beyond PAD's own charge (hiz_edge.charge_pc, at ff_hot),
 and from 20 ns on PAD draws at most 0.082 uA. The miss stands in signoff/pending
 (plan:design:node4_edge).
 
@@ -156,7 +168,7 @@ limits.
 
 | at ss, 125 C, VDDIO 2.8 V | 50 pF | 100 pF | 200 pF |
 |---|---|---|---|
-| elm_pd2dio_x8 (RC extraction) | 7.22 ns | 9.88 ns | 14.25 ns |
+| elm_pd2dio_x8 (RC extraction) | 7.34 ns | 10.04 ns | 14.45 ns |
 | sg13g2_IOPadTriOut30mA | 11.8 ns | 21.0 ns | 39.3 ns |
 | Table 1, Figure 2 row | 7.87 ns | 10.6 ns | 18.5 ns |
 
@@ -194,11 +206,11 @@ Two faults of signoff/elm.toml remove QP2 from copies of the schematic and the l
 the end of the chain I5 to I7. A third, weak_i3n, narrows I3N from 4 um to 0.3 um, so QN1's gate
 falls slowly once DN falls and the pull-down lets go of PAD late.
 
-| fault | row it must fail | result in `signoff run signoff/elm.toml` |
+| fault | row it must fail | result in `make corners` (every corner, RC extraction) |
 |---|---|---|
-| cut_qp2_node4 | node4 | caught: 3.93 ns at ss (limit 1 ns) |
-| cut_qp2 | ring_count | not caught: 0 rings at every load at tt and ss, as with QP2 |
-| weak_i3n | release | caught: 8.88 ns at ss and 5.33 ns at tt (limit 2 ns) |
+| cut_qp2_node4 | node4 | caught: 2.21 to 4.24 ns, the worst at ss_hot (limit 1 ns) |
+| cut_qp2 | ring_count | not caught: 0 rings at every load and corner, as with QP2 |
+| weak_i3n | release | caught: 3.50 to 10.16 ns, the worst at ss_hot (limit 2 ns) |
 
 cut_qp2's miss is listed in signoff/pending. QN1's gate ramp keeps the end of the fall from ringing
 whether QP2 is there or not, and QP2 is off by then anyway, so no count of rings can see QP2. On the
