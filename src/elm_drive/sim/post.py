@@ -129,7 +129,7 @@ def release_time(records: dict[str, np.ndarray]) -> float:
 
 
 def hiz_edge_waves(folder: Path) -> tuple[dict[str, np.ndarray], float]:
-    """Each leg's edge and ramp records, keyed LEG_NAME, and the end of the current's window (s)."""
+    """Each leg's edge and ramp records, keyed RUN_LEG_NAME, and the end of the current's window (s)."""
     records = {}
     for leg in HIZ_EDGE_LEGS:
         for run, names in (("edge", HIZ_EDGE_COLUMNS), ("ramp", HIZ_RAMP_COLUMNS)):
