@@ -675,10 +675,10 @@ def draw_pulldown2(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict]) -> 
         body = "NWB" if n in NWB_PMOS else "VDDIO" if n.endswith("P") else "VSSIO"
         if size["nodes"][3] != body:
             raise ValueError(f"{PULLDOWN}: {n}'s body is {size['nodes'][3]}; the layout puts it on {body}")
-    if "XR1" in sizes and sizes["XR1"]["model"] not in RESISTORS:
-        raise ValueError(f"{PULLDOWN}: XR1 must be one of {', '.join(RESISTORS)}; the schematic has "
-                         f"{sizes['XR1']['model']}")
-    resistor = _device(sizes, "XR1", sizes.get("XR1", {}).get("model", "rhigh"), PULLDOWN)
+    model = sizes["XR1"]["model"] if "XR1" in sizes else "rhigh"
+    if model not in RESISTORS:
+        raise ValueError(f"{PULLDOWN}: XR1 must be one of {', '.join(RESISTORS)}; the schematic has {model}")
+    resistor = _device(sizes, "XR1", model, PULLDOWN)
     if resistor["nodes"][2] != "VSSIO":
         raise ValueError(f"{PULLDOWN}: XR1's substrate is {resistor['nodes'][2]}; the layout puts it on VSSIO")
 
