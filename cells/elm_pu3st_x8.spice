@@ -1,0 +1,107 @@
+* elm_pu3st_x8: three-stage stacked-pMOS pull-up with swing-limit mode
+* After Figures 7 and 8 of Dhong et al., "Low-noise pull-up circuitry": each stage is two stacked
+* pMOS in the floating well NWB; the top devices QP1X to QP3X share node A and node 11, the bottom
+* devices QP1 to QP3 turn on in sequence. In swing-limit mode (SL high) QP1Y shorts node A to node 11,
+* so the top devices form a diode and PAD stops near VDDIO - abs(Vtp).
+* Hand-written: this is the circuit's specification; the layout is proved equal to it by LVS.
+* Device order: drain gate source body.
+.subckt elm_pu3st_x8 UPB SL PAD NWB VDDIO VSSIO
+.param w_top1=220u w_top2=440u w_top3=1100u w_st1=110u w_st2=220u w_st3=550u l_ramp1=5u l_ramp2=2.5u l_ramp3=1.5u
+
+* VDDIO logic: drive enable, its buffer, SL's inverse and the swing-limit keeper's enable
+XI1P drive_io UPB VDDIO VDDIO sg13_hv_pmos w=2u l=0.45u ng=1
+XI1N drive_io UPB VSSIO VSSIO sg13_hv_nmos w=1u l=0.45u ng=1
+XI2P off_io drive_io VDDIO VDDIO sg13_hv_pmos w=2u l=0.45u ng=1
+XI2N off_io drive_io VSSIO VSSIO sg13_hv_nmos w=1u l=0.45u ng=1
+XI3P slb SL VDDIO VDDIO sg13_hv_pmos w=1u l=0.45u ng=1
+XI3N slb SL VSSIO VSSIO sg13_hv_nmos w=0.5u l=0.45u ng=1
+XK1P keep1 UPB VDDIO VDDIO sg13_hv_pmos w=1u l=0.45u ng=1
+XK2P keep slb keep1 VDDIO sg13_hv_pmos w=1u l=0.45u ng=1
+XK1N keep UPB VSSIO VSSIO sg13_hv_nmos w=0.5u l=0.45u ng=1
+XK2N keep slb VSSIO VSSIO sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* VPG: max(VDDIO, PAD) in high-Z, tied to VDDIO by QPV while the stage drives and until it has let go
+XQPD VPG PAD VDDIO VPG sg13_hv_pmos w=4u l=0.45u ng=1
+XQPS VPG VDDIO PAD VPG sg13_hv_pmos w=4u l=0.45u ng=1
+XQPV VPG tieb VDDIO VPG sg13_hv_pmos w=40u l=0.45u ng=4
+
+* level shifter onto VPG: gateoff at VPG in high-Z, 0 while driving
+XQN5 gateoff drive_io VSSIO VSSIO sg13_hv_nmos w=4u l=0.45u ng=1
+XQN6 gateon off_io VSSIO VSSIO sg13_hv_nmos w=4u l=0.45u ng=1
+XQP5 gateoff gateon VPG VPG sg13_hv_pmos w=1u l=0.45u ng=1
+XQP6 gateon gateoff VPG VPG sg13_hv_pmos w=1u l=0.45u ng=1
+
+* hold without VDDIO: QP9 lifts gateoff to VPG and QN9 holds gateon low
+XQP9 gateoff VDDIO VPG VPG sg13_hv_pmos w=1u l=0.45u ng=1
+XQN9 gateon gateoff VSSIO VSSIO sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* drive: VPG while driving
+XI4P drive gateoff VPG VPG sg13_hv_pmos w=8u l=0.45u ng=1
+XI4N drive gateoff VSSIO VSSIO sg13_hv_nmos w=4u l=0.45u ng=1
+
+* staging chain on VPG: long-channel inverters set the delay, wide ones drive the NAND inputs
+XD1P delay1 drive VPG VPG sg13_hv_pmos w=1u l=1.5u ng=1
+XD1N delay1 drive VSSIO VSSIO sg13_hv_nmos w=0.5u l=1.5u ng=1
+XD2P delay2 delay1 VPG VPG sg13_hv_pmos w=4u l=0.45u ng=1
+XD2N delay2 delay1 VSSIO VSSIO sg13_hv_nmos w=2u l=0.45u ng=1
+XD3P delay3 delay2 VPG VPG sg13_hv_pmos w=1u l=1.5u ng=1
+XD3N delay3 delay2 VSSIO VSSIO sg13_hv_nmos w=0.5u l=1.5u ng=1
+XD4P delay4 delay3 VPG VPG sg13_hv_pmos w=8u l=0.45u ng=1
+XD4N delay4 delay3 VSSIO VSSIO sg13_hv_nmos w=4u l=0.45u ng=1
+XD5P delay5 delay4 VPG VPG sg13_hv_pmos w=1u l=1.5u ng=1
+XD5N delay5 delay4 VSSIO VSSIO sg13_hv_nmos w=0.5u l=1.5u ng=1
+XD6P delay6 delay5 VPG VPG sg13_hv_pmos w=1u l=1.5u ng=1
+XD6N delay6 delay5 VSSIO VSSIO sg13_hv_nmos w=0.5u l=1.5u ng=1
+
+* tieb: QPV turns on with drive and off only once delay6 has fallen after a release
+XT1P tiebm drive VPG VPG sg13_hv_pmos w=4u l=0.45u ng=1
+XT2P tieb delay6 tiebm VPG sg13_hv_pmos w=4u l=0.45u ng=1
+XT1N tieb drive VSSIO VSSIO sg13_hv_nmos w=2u l=0.45u ng=1
+XT2N tieb delay6 VSSIO VSSIO sg13_hv_nmos w=2u l=0.45u ng=1
+
+* node A: low while driving, VPG in high-Z; left to QP1Y in swing-limit mode
+XIAP nodeA drive VPG VPG sg13_hv_pmos w=40u l=0.45u ng=4
+XIAN nodeA drive nodeAn VSSIO sg13_hv_nmos w=20u l=0.45u ng=2
+XIASN nodeAn slb VSSIO VSSIO sg13_hv_nmos w=20u l=0.45u ng=2
+
+* bottom gates: all rise at once on release; each falls in its turn through its rhigh ramp, so that
+* PAD's slew is set by the ramp and the bottom device's Miller charge
+XG1P gate1 drive VPG VPG sg13_hv_pmos w=20u l=0.45u ng=2
+XRG1 gate1 gate1r VSSIO rhigh w=0.5u l={l_ramp1} b=0
+XG1N gate1r drive VSSIO VSSIO sg13_hv_nmos w=4u l=0.45u ng=1
+XG2PA gate2 drive VPG VPG sg13_hv_pmos w=20u l=0.45u ng=2
+XG2PB gate2 delay2 VPG VPG sg13_hv_pmos w=20u l=0.45u ng=2
+XRG2 gate2 gate2r VSSIO rhigh w=0.5u l={l_ramp2} b=0
+XG2NA gate2r drive gate2n VSSIO sg13_hv_nmos w=8u l=0.45u ng=1
+XG2NB gate2n delay2 VSSIO VSSIO sg13_hv_nmos w=8u l=0.45u ng=1
+XG3PA gate3 drive VPG VPG sg13_hv_pmos w=40u l=0.45u ng=4
+XG3PB gate3 delay4 VPG VPG sg13_hv_pmos w=40u l=0.45u ng=4
+XRG3 gate3 gate3r VSSIO rhigh w=0.5u l={l_ramp3} b=0
+XG3NA gate3r drive gate3n VSSIO sg13_hv_nmos w=8u l=0.45u ng=1
+XG3NB gate3n delay4 VSSIO VSSIO sg13_hv_nmos w=8u l=0.45u ng=1
+
+* swing-limit mode: the bottom gates fall at once and without their ramps, because PAD stops a
+* threshold below VDDIO and cannot overshoot
+XG1F gate1 keep VSSIO VSSIO sg13_hv_nmos w=4u l=0.45u ng=1
+XG2F gate2 keep VSSIO VSSIO sg13_hv_nmos w=8u l=0.45u ng=1
+XG3F gate3 keep VSSIO VSSIO sg13_hv_nmos w=16u l=0.45u ng=2
+
+* swing-limit mode: slon is 0 with SL high, VPG with SL low
+XQN7 slon SL VSSIO VSSIO sg13_hv_nmos w=1u l=0.45u ng=1
+XQN8 slonb slb VSSIO VSSIO sg13_hv_nmos w=1u l=0.45u ng=1
+XQP7 slon slonb VPG VPG sg13_hv_pmos w=0.5u l=0.45u ng=1
+XQP8 slonb slon VPG VPG sg13_hv_pmos w=0.5u l=0.45u ng=1
+XQP1Y nodeA slon node11 NWB sg13_hv_pmos w=80u l=0.45u ng=8
+
+* keeper: holds node 11 at a current where the diode sits a threshold below VDDIO
+XQNK node11 keep VSSIO VSSIO sg13_hv_nmos w=1u l=4u ng=1
+
+* output stacks: top devices on node A, wide for the swing-limit diode; bottom devices staged;
+* 5 um fingers
+XQP1X node11 nodeA VDDIO NWB sg13_hv_pmos w={w_top1} l=0.45u ng=44
+XQP2X node11 nodeA VDDIO NWB sg13_hv_pmos w={w_top2} l=0.45u ng=88
+XQP3X node11 nodeA VDDIO NWB sg13_hv_pmos w={w_top3} l=0.45u ng=220
+XQP1 PAD gate1 node11 NWB sg13_hv_pmos w={w_st1} l=0.45u ng=22
+XQP2 PAD gate2 node11 NWB sg13_hv_pmos w={w_st2} l=0.45u ng=44
+XQP3 PAD gate3 node11 NWB sg13_hv_pmos w={w_st3} l=0.45u ng=110
+.ends elm_pu3st_x8
