@@ -275,3 +275,119 @@ def test_charge_with_interpolated_edges():
     current = piecewise((1.0, 0.0), (2.0, 2e-3), (3.0, 2e-3))
     expected = 0.495 * (1.01 + 2) / 2 + 0.005 * 2
     assert 1e12 * waves.charge(TIME, current, 1.505 * NS, 2.005 * NS) == pytest.approx(expected, rel=1e-9)
+
+
+# ---- t_rise and overshoot -----------------------------------------------------------------------
+
+def rising(at_ns, *after, level=2.4, top=3.3):
+    # Hold 0 V to activation, rise linearly through level at at_ns up to top, then follow after
+    slope = level / (at_ns - 1.25)
+    top_ns = at_ns + (top - level) / slope
+    assert all(ns > top_ns for ns, _ in after), f"corners after the top at {top_ns:.4g} ns only"
+    return piecewise((1.25, 0.0), (at_ns, level), (top_ns, top), *after)
+
+
+def test_t_rise_of_a_clean_rise():
+    assert waves.t_rise(TIME, rising(6.25), START, END) == pytest.approx(5 * NS, rel=1e-6)
+
+
+def test_t_rise_takes_the_last_rise():
+    load = rising(6.25, (8.5, 3.3), (9, 2.2), (10, 2.6), (11, 3.3))
+    expected = 9 + (2.4 - 2.2) / (2.6 - 2.2)
+    print(f"rises through 2.4 V at 6.25 ns and again at {expected} ns")
+    assert waves.t_rise(TIME, load, START, END) == pytest.approx((expected - 1.25) * NS, rel=1e-6)
+
+
+def test_t_rise_dip_short_of_the_level():
+    load = rising(6.25, (8.5, 3.3), (9, 2.41), (10, 3.3))
+    assert waves.t_rise(TIME, load, START, END) == pytest.approx(5 * NS, rel=1e-6)
+
+
+def test_t_rise_just_inside_the_window():
+    assert waves.t_rise(TIME, rising(61.0), START, END) == pytest.approx(59.75 * NS, rel=1e-6)
+
+
+def test_t_rise_just_past_the_window():
+    with pytest.raises(WaveError, match="never rises above 2.4 V"):
+        waves.t_rise(TIME, rising(61.0), START, 60.5 * NS)
+
+
+def test_t_rise_never_above():
+    with pytest.raises(WaveError, match="never rises above 2.4 V"):
+        waves.t_rise(TIME, piecewise((1.25, 0.0), (20, 2.39)), START, END)
+
+
+def test_t_rise_back_down_at_the_end():
+    with pytest.raises(WaveError, match="back below 2.4 V"):
+        waves.t_rise(TIME, rising(6.25, (50, 3.3), (60, 2.0)), START, END)
+
+
+def test_t_rise_already_high():
+    with pytest.raises(WaveError, match="already above"):
+        waves.t_rise(TIME, np.full_like(TIME, 3.3), START, END)
+
+
+def test_t_rise_to_another_level():
+    load = rising(9.25, level=2.3, top=2.5)
+    assert waves.t_rise(TIME, load, START, END, level=2.3) == pytest.approx(8 * NS, rel=1e-6)
+
+
+def test_overshoot():
+    assert waves.overshoot(TIME, rising(6.25, (9, 3.61), (10, 3.3)), START, END, 3.3) == pytest.approx(0.31)
+
+
+def test_overshoot_clamped_at_zero():
+    assert waves.overshoot(TIME, rising(6.25), START, END, 3.3) == 0.0
+    assert waves.overshoot(TIME, rising(6.25, top=3.0), START, END, 3.3) == 0.0
+
+
+def test_overshoot_against_a_board_record():
+    board = np.interp(TIME, [0, 8 * NS, 10 * NS], [3.3, 3.3, 3.5])
+    load = rising(6.25, (9, 3.61), (10, 3.3))
+    print("the board rail is at 3.4 V when the load peaks at 3.61 V at 9 ns")
+    assert waves.overshoot(TIME, load, START, END, board) == pytest.approx(0.21)
+
+
+def test_overshoot_before_the_window_left_out():
+    load = piecewise((0.5, 0.0), (0.6, 3.8), (0.7, 0.0), (6.25, 2.4), (7, 3.3))
+    assert waves.overshoot(TIME, load, START, END, 3.3) == 0.0
+
+
+def test_overshoot_of_a_garbled_rail():
+    board = np.full_like(TIME, 3.3)
+    board[100] = float("nan")
+    with pytest.raises(WaveError, match="rail: holds NaN"):
+        waves.overshoot(TIME, rising(6.25), START, END, board)
+    with pytest.raises(WaveError, match="rail: 3 values"):
+        waves.overshoot(TIME, rising(6.25), START, END, [3.3, 3.3, 3.3])
+
+
+def test_bounce_of_quiet_rails_is_zero():
+    rails = {"VSSIO": (np.zeros_like(TIME), 0.0), "VDDIO": (np.full_like(TIME, 3.3), 3.3)}
+    assert waves.bounce(TIME, rails, START, END) == 0.0
+
+
+def test_activation_of_an_active_low_drive():
+    drive = piecewise((1.0, 3.3), (1.5, 0.0))
+    assert waves.activation(TIME, drive, "UPB", active_low=True) == pytest.approx(START, rel=1e-6)
+    with pytest.raises(WaveError, match="UPB: does not fall"):
+        waves.activation(TIME, piecewise((1.0, 0.0), (1.5, 3.3)), "UPB", active_low=True)
+
+
+def test_deactivation_of_an_active_low_drive():
+    drive = piecewise((1.0, 0.0), (1.5, 3.3))
+    assert waves.deactivation(TIME, drive, "UPB", active_low=True) == pytest.approx(START, rel=1e-6)
+    with pytest.raises(WaveError, match="UPB: does not rise"):
+        waves.deactivation(TIME, piecewise((1.0, 3.3), (1.5, 0.0)), "UPB", active_low=True)
+
+
+@pytest.mark.parametrize("time, values, message", [
+    ([], [], "too few"),
+    ([0.0, 1.0, 2.0], [0.0, float("inf"), 3.3], "infinite"),
+    ([0.0, 2.0, 1.0], [0.0, 1.0, 3.3], "time does not rise"),
+])
+def test_bad_rises_fail(time, values, message):
+    with pytest.raises(WaveError, match=message):
+        waves.t_rise(time, values, 0.0, 1.0)
+    with pytest.raises(WaveError, match=message):
+        waves.overshoot(time, values, 0.0, 1.0, 3.3)

@@ -7,6 +7,10 @@ import numpy as np
 VOL = 0.4
 NODE4_NEAR = 0.3
 
+# Levels of the pull-up figures (V): VOH, and the swing-limit level's distance below board VDDIO
+VOH = 2.4
+SWING_LIMIT_DROP = 1.0
+
 # A released pad carries less than this (A)
 RELEASED = 1e-3
 
@@ -83,14 +87,14 @@ def _half_swing(time, drive, name: str, rising: bool) -> float:
     return float(passes[0])
 
 
-def activation(time, drive, name: str = "DN") -> float:
-    """First time the drive rises through 50 % of its swing."""
-    return _half_swing(time, drive, name, rising=True)
+def activation(time, drive, name: str = "DN", active_low: bool = False) -> float:
+    """First time the drive passes 50 % of its swing towards its active level."""
+    return _half_swing(time, drive, name, rising=not active_low)
 
 
-def deactivation(time, drive, name: str = "DN") -> float:
-    """First time the drive falls through 50 % of its swing."""
-    return _half_swing(time, drive, name, rising=False)
+def deactivation(time, drive, name: str = "DN", active_low: bool = False) -> float:
+    """First time the drive passes 50 % of its swing away from its active level."""
+    return _half_swing(time, drive, name, rising=active_low)
 
 
 def _fall(time, load, start: float, end: float, level: float):
@@ -114,6 +118,27 @@ def t_fall(time, load, start: float, end: float, level: float = VOL) -> float:
     return float(falls[-1] - start)
 
 
+def _rise(time, load, start: float, end: float, level: float):
+    """The windowed load with its rises above level, refusing one that never rises."""
+    time, load = windowed(time, load, start, end, "load")
+    if load[0] >= level:
+        raise WaveError(f"load: already above {level:.4g} V at the window's start")
+    _, rises = crossings(time, load, level)
+    if rises.size == 0:
+        raise WaveError(f"load: never rises above {level:.4g} V within the window")
+    return load, rises
+
+
+def t_rise(time, load, start: float, end: float, level: float = VOH) -> float:
+    """From start to the last rise of the load above level within the window (s)."""
+    load, rises = _rise(time, load, start, end, level)
+
+    # Refuse a load that ends below the level: its rise has not finished
+    if load[-1] < level:
+        raise WaveError(f"load: back below {level:.4g} V at the window's end ({load[-1]:.4g} V)")
+    return float(rises[-1] - start)
+
+
 def ring_count(time, load, start: float, end: float, level: float = VOL) -> int:
     """Rises of the load back through level after its first fall below it, within the window."""
     _, falls, rises = _fall(time, load, start, end, level)
@@ -124,6 +149,18 @@ def undershoot(time, load, start: float, end: float, ground: float = 0.0) -> flo
     """How far the load goes below ground within the window, 0 if never (V)."""
     _, load = windowed(time, load, start, end, "load")
     return max(0.0, float(ground - load.min()))
+
+
+def overshoot(time, load, start: float, end: float, rail) -> float:
+    """How far the load goes above the rail within the window, 0 if never (V).
+
+    rail: a record on the same time points, or a level"""
+    time, load = checked(time, load, "load")
+    if np.ndim(rail) == 0:
+        rail = np.full_like(time, rail)
+    _, rail = checked(time, rail, "rail")
+    _, above = windowed(time, load - rail, start, end, "load above its rail")
+    return max(0.0, float(above.max()))
 
 
 def bounce(time, rails: dict, start: float, end: float) -> float:
