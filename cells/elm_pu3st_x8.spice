@@ -2,42 +2,45 @@
 * After Figures 7 and 8 of Dhong et al., "Low-noise pull-up circuitry": each stage is two stacked
 * pMOS in the floating well NWB; the top devices QP1X to QP3X share node A and node 11, the bottom
 * devices QP1 to QP3 turn on in sequence. In swing-limit mode (SL high) QP1Y shorts node A to node 11,
-* so the top devices form a diode and PAD stops near VDDIO - abs(Vtp).
+* so the top devices form a diode and PAD stops near VDDIO - abs(Vtp). The gate drivers sit on VPG,
+* which follows max(VDDIO, PAD) in high-Z, so that a PAD driven above VDDIO turns no stack device on.
 * Hand-written: this is the circuit's specification; the layout is proved equal to it by LVS.
 * Device order: drain gate source body.
 .subckt elm_pu3st_x8 UPB SL PAD NWB VDDIO VSSIO
 .param w_top1=220u w_top2=440u w_top3=1100u w_st1=110u w_st2=220u w_st3=550u l_ramp1=5u l_ramp2=2.5u l_ramp3=1.5u
 
 * VDDIO logic: drive enable, its buffer, SL's inverse and the swing-limit keeper's enable
-XI1P drive_io UPB VDDIO VDDIO sg13_hv_pmos w=2u l=0.45u ng=1
-XI1N drive_io UPB VSSIO VSSIO sg13_hv_nmos w=1u l=0.45u ng=1
-XI2P off_io drive_io VDDIO VDDIO sg13_hv_pmos w=2u l=0.45u ng=1
-XI2N off_io drive_io VSSIO VSSIO sg13_hv_nmos w=1u l=0.45u ng=1
+XI1P drive_io UPB VDDIO VDDIO sg13_hv_pmos w=4u l=0.45u ng=1
+XI1N drive_io UPB VSSIO VSSIO sg13_hv_nmos w=4u l=0.45u ng=1
+XI2P off_io drive_io VDDIO VDDIO sg13_hv_pmos w=8u l=0.45u ng=1
+XI2N off_io drive_io VSSIO VSSIO sg13_hv_nmos w=4u l=0.45u ng=1
 XI3P slb SL VDDIO VDDIO sg13_hv_pmos w=1u l=0.45u ng=1
 XI3N slb SL VSSIO VSSIO sg13_hv_nmos w=0.5u l=0.45u ng=1
 XK1P keep1 UPB VDDIO VDDIO sg13_hv_pmos w=1u l=0.45u ng=1
 XK2P keep slb keep1 VDDIO sg13_hv_pmos w=1u l=0.45u ng=1
 XK1N keep UPB VSSIO VSSIO sg13_hv_nmos w=0.5u l=0.45u ng=1
 XK2N keep slb VSSIO VSSIO sg13_hv_nmos w=0.5u l=0.45u ng=1
+* keep is held low from VPG as well: with VDDIO at 0 V the NOR floats and a bus edge couples it up
+XK3N keep gateoff VSSIO VSSIO sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * VPG: max(VDDIO, PAD) in high-Z, tied to VDDIO by QPV while the stage drives and until it has let go
 XQPD VPG PAD VDDIO VPG sg13_hv_pmos w=4u l=0.45u ng=1
-XQPS VPG VDDIO PAD VPG sg13_hv_pmos w=4u l=0.45u ng=1
-XQPV VPG tieb VDDIO VPG sg13_hv_pmos w=40u l=0.45u ng=4
+XQPS VPG VDDIO PAD VPG sg13_hv_pmos w=40u l=0.45u ng=4
+XQPV VPG tieb VDDIO VPG sg13_hv_pmos w=160u l=0.45u ng=16
 
 * level shifter onto VPG: gateoff at VPG in high-Z, 0 while driving
-XQN5 gateoff drive_io VSSIO VSSIO sg13_hv_nmos w=4u l=0.45u ng=1
-XQN6 gateon off_io VSSIO VSSIO sg13_hv_nmos w=4u l=0.45u ng=1
-XQP5 gateoff gateon VPG VPG sg13_hv_pmos w=1u l=0.45u ng=1
-XQP6 gateon gateoff VPG VPG sg13_hv_pmos w=1u l=0.45u ng=1
+XQN5 gateoff drive_io VSSIO VSSIO sg13_hv_nmos w=8u l=0.45u ng=1
+XQN6 gateon off_io VSSIO VSSIO sg13_hv_nmos w=8u l=0.45u ng=1
+XQP5 gateoff gateon VPG VPG sg13_hv_pmos w=4u l=0.45u ng=1
+XQP6 gateon gateoff VPG VPG sg13_hv_pmos w=2u l=0.45u ng=1
 
 * hold without VDDIO: QP9 lifts gateoff to VPG and QN9 holds gateon low
-XQP9 gateoff VDDIO VPG VPG sg13_hv_pmos w=1u l=0.45u ng=1
+XQP9 gateoff VDDIO VPG VPG sg13_hv_pmos w=2u l=0.45u ng=1
 XQN9 gateon gateoff VSSIO VSSIO sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * drive: VPG while driving
-XI4P drive gateoff VPG VPG sg13_hv_pmos w=8u l=0.45u ng=1
-XI4N drive gateoff VSSIO VSSIO sg13_hv_nmos w=4u l=0.45u ng=1
+XI4P drive gateoff VPG VPG sg13_hv_pmos w=16u l=0.45u ng=1
+XI4N drive gateoff VSSIO VSSIO sg13_hv_nmos w=16u l=0.45u ng=1
 
 * staging chain on VPG: long-channel inverters set the delay, wide ones drive the NAND inputs
 XD1P delay1 drive VPG VPG sg13_hv_pmos w=1u l=1.5u ng=1
@@ -58,6 +61,12 @@ XT1P tiebm drive VPG VPG sg13_hv_pmos w=4u l=0.45u ng=1
 XT2P tieb delay6 tiebm VPG sg13_hv_pmos w=4u l=0.45u ng=1
 XT1N tieb drive VSSIO VSSIO sg13_hv_nmos w=2u l=0.45u ng=1
 XT2N tieb delay6 VSSIO VSSIO sg13_hv_nmos w=2u l=0.45u ng=1
+
+* node 11 follows PAD in high-Z: charge that a bus edge couples into it would otherwise leak out
+* through the bottom devices for 100 ns and more
+XT3P tie tieb VPG VPG sg13_hv_pmos w=1u l=0.45u ng=1
+XT3N tie tieb VSSIO VSSIO sg13_hv_nmos w=0.5u l=0.45u ng=1
+XQPN node11 tie PAD NWB sg13_hv_pmos w=10u l=0.45u ng=1
 
 * node A: low while driving, VPG in high-Z; left to QP1Y in swing-limit mode
 XIAP nodeA drive VPG VPG sg13_hv_pmos w=40u l=0.45u ng=4
@@ -86,15 +95,22 @@ XG1F gate1 keep VSSIO VSSIO sg13_hv_nmos w=4u l=0.45u ng=1
 XG2F gate2 keep VSSIO VSSIO sg13_hv_nmos w=8u l=0.45u ng=1
 XG3F gate3 keep VSSIO VSSIO sg13_hv_nmos w=16u l=0.45u ng=2
 
-* swing-limit mode: slon is 0 with SL high, VPG with SL low
+* swing-limit mode: slonb is VPG with SL high, 0 with SL low
 XQN7 slon SL VSSIO VSSIO sg13_hv_nmos w=1u l=0.45u ng=1
 XQN8 slonb slb VSSIO VSSIO sg13_hv_nmos w=1u l=0.45u ng=1
 XQP7 slon slonb VPG VPG sg13_hv_pmos w=0.5u l=0.45u ng=1
 XQP8 slonb slon VPG VPG sg13_hv_pmos w=0.5u l=0.45u ng=1
-XQP1Y nodeA slon node11 NWB sg13_hv_pmos w=80u l=0.45u ng=8
+
+* QP1Y forms the diode only while driving in swing-limit mode; in high-Z node 11 sits at PAD, and a
+* diode there would turn the top devices on
+XY1P diodeb slonb VPG VPG sg13_hv_pmos w=2u l=0.45u ng=1
+XY2P diodeb drive VPG VPG sg13_hv_pmos w=2u l=0.45u ng=1
+XY1N diodeb slonb diodebn VSSIO sg13_hv_nmos w=2u l=0.45u ng=1
+XY2N diodebn drive VSSIO VSSIO sg13_hv_nmos w=2u l=0.45u ng=1
+XQP1Y nodeA diodeb node11 NWB sg13_hv_pmos w=80u l=0.45u ng=8
 
 * keeper: holds node 11 at a current where the diode sits a threshold below VDDIO
-XQNK node11 keep VSSIO VSSIO sg13_hv_nmos w=1u l=4u ng=1
+XQNK node11 keep VSSIO VSSIO sg13_hv_nmos w=4u l=1u ng=1
 
 * output stacks: top devices on node A, wide for the swing-limit diode; bottom devices staged;
 * 5 um fingers
