@@ -22,11 +22,12 @@ def test_nwbias():
 
 def test_units():
     sizes = device_sizes(CASES / "units.spice", "units")
-    assert list(sizes) == ["XM1", "XM2", "XQ3", "XQ4"]
+    assert list(sizes) == ["XM1", "XM2", "XQ3", "XQ4", "XQ5"]
     assert (sizes["XM1"]["w"], sizes["XM1"]["l"], sizes["XM1"]["ng"]) == (1.0, 0.13, 1)
     assert (sizes["XM2"]["w"], sizes["XM2"]["l"], sizes["XM2"]["ng"], sizes["XM2"]["m"]) == (2.0, 0.13, 2, 3)
     assert (sizes["XQ3"]["w"], sizes["XQ3"]["l"], sizes["XQ3"]["ng"]) == (20.0, 0.45, 4)
     assert (sizes["XQ4"]["w"], sizes["XQ4"]["l"]) == (4.0, 0.5)
+    assert sizes["XQ5"]["w"] == pytest.approx(9900.0)
     assert isinstance(sizes["XQ3"]["ng"], int) and isinstance(sizes["XQ3"]["w"], float)
     assert list(device_sizes(CASES / "units.spice", "other")) == ["XM9"]
 
@@ -47,6 +48,7 @@ def test_spice_number_refused(text):
     ("garbled", "l=abc"),
     ("nolength", "has no l"),
     ("nounit", "give the unit"),
+    ("justover", "over 10 mm"),
     ("stray", "no device line"),
     ("order", "must follow the nodes"),
     ("fingers", "whole number"),

@@ -5,7 +5,7 @@ device_sizes() rather than from numbers of their own. Anything this reader does 
 raises SchematicError with the file and line: a size is never guessed and a line never skipped.
 
 Sizes come back in um. SPICE values are in metres: "20u", "0.45u", "450n" and "2e-05" all read;
-a bare number over a millimetre is taken for a missing unit and refused.
+a bare number over 10 mm is taken for a missing unit and refused; the widest output device is 1.1 mm.
 """
 from __future__ import annotations
 
@@ -196,8 +196,8 @@ def _is_cell(model: str, defined: set[str]) -> bool:
 def _um(value: float, key: str, where: str, name: str) -> float:
     if value <= 0:
         raise SchematicError(f"{where}: {name}: {key}={value:g} must be positive")
-    if value > 1e-3 + 1e-12:
-        raise SchematicError(f"{where}: {name}: {key}={value:g} m is over a millimetre: give the unit (u)")
+    if value > 1e-2 + 1e-12:
+        raise SchematicError(f"{where}: {name}: {key}={value:g} m is over 10 mm: give the unit (u)")
     return round(value * 1e6, 6)
 
 

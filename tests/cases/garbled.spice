@@ -8,6 +8,9 @@ XM1 B A 0 0 sg13_lv_nmos w=1u
 .subckt nounit A B
 XM1 B A 0 0 sg13_lv_nmos w=1 l=0.13u
 .ends
+.subckt justover A B
+XM1 B A 0 0 sg13_hv_pmos w=0.0101 l=0.45u
+.ends
 .subckt stray A B
 this line is no device
 .ends
