@@ -447,6 +447,126 @@ def test_the_pull_down_window_holds_200_pf_at_ss_hot(tmp_path):
     assert abs(figures["end_pad_enable"]) <= char.SETTLED_SHARE * corners["ss_hot"].level("vddio")
 
 
+# ---- the pull-up and its static pin -----------------------------------------------------------------
+
+PU = char.RECIPES["elm_pu3st_x8"]
+PU_PORTS = ("UPB", "SL", "PAD", "NWB", "VDDIO", "VSSIO")
+
+
+def test_the_pull_up_recipe_matches_its_schematic_and_pins():
+    from elm_drive.catalogue import CELLS
+    from elm_drive.schematic import ports
+
+    pins = set(PU.inputs) | set(PU.outputs) | set(PU.supplies) | set(PU.static)
+    print(f"elm_pu3st_x8: inputs {list(PU.inputs)}, static {list(PU.static)}, supplies {list(PU.supplies)}")
+    assert pins == set(ports(ROOT / "cells" / "elm_pu3st_x8.spice", "elm_pu3st_x8"))
+    facts = CELLS["elm_pu3st_x8"].pin_facts()
+    assert {pin for pin in PU.outputs if facts[pin][0] == "INOUT"} == set(PU.inout)
+    assert PU.grid == PD.grid
+    assert PU.static == {"SL": ("VDDIO", "VSSIO")}
+    assert PU.supplies["NWB"] == "vddio" and PU.wells == {"NWB": "nwell"}
+    assert char.drive(PU, "PAD") == Drive("UPB", 0, 1)
+
+
+def pu_jobs(tmp_path) -> tuple[CellResult, list]:
+    return char.plan_jobs("elm_pu3st_x8", TT, ROOT / "cells" / "elm_pu3st_x8.spice", list(PU_PORTS), 1.0, tmp_path)
+
+
+def test_the_pull_up_has_its_enable_and_release_and_no_arc_from_sl(tmp_path):
+    result, jobs = pu_jobs(tmp_path)
+    for arc in result.arcs:
+        print(f"{arc.pin} to {arc.output}: {arc.kind}, {arc.sense}")
+    assert result.arcs == [Arc("UPB", "PAD", "negative_unate", [()], "three_state_enable"),
+                           Arc("UPB", "PAD", "positive_unate", [()], "three_state_disable")]
+    kinds = {}
+    for job in jobs:
+        kinds[job.kind] = kinds.get(job.kind, 0) + 1
+    print(kinds)
+    assert kinds == {"enable": 15, "release": 3, "offstate": 1, "leakage": 3, "static": 2}
+    assert {job.pin for job in jobs if job.kind in ("enable", "release")} == {"UPB"}
+    assert sorted(job.state for job in jobs if job.kind == "static") == [(("UPB", 0),), (("UPB", 1),)]
+
+
+def test_every_pull_up_deck_holds_sl_at_vssio(tmp_path):
+    _, jobs = pu_jobs(tmp_path)
+    for job in jobs:
+        deck, _ = char.DECKS[job.kind](job, PU)
+        sources = [line for line in deck.splitlines() if line.startswith("vsl ")]
+        assert len(sources) == 1, (job.folder, sources)
+        if job.kind == "static":
+            # SL starts at VSSIO, goes to VDDIO and comes back
+            assert sources[0].startswith("vsl sl 0 pwl(0 0 ") and sources[0].endswith(" 0)"), sources[0]
+        else:
+            assert sources[0] == "vsl sl 0 0", (job.folder, sources[0])
+    print(f"{len(jobs)} decks, SL at VSSIO in each but the {sum(j.kind == 'static' for j in jobs)} that move it")
+
+
+def pu_result(statics: dict) -> CellResult:
+    result = CellResult("elm_pu3st_x8", TT, PU, 1.0, [
+        Arc("UPB", "PAD", "negative_unate", [()], "three_state_enable"),
+        Arc("UPB", "PAD", "positive_unate", [()], "three_state_disable")])
+    result.edges[("UPB", ())] = pd_points()
+    result.releases["PAD"] = RELEASES
+    result.statics = statics
+    return result
+
+
+def test_pull_up_enable_is_the_output_rise_and_release_the_fall():
+    result = pu_result({})
+    enable, release = (char.tables(result, arc) for arc in result.arcs)
+    print(f"enable: {list(enable.delay)}, release: {list(release.delay)}")
+    assert list(enable.delay) == ["rise"] and enable.delay["rise"][1][2] == pytest.approx(2.3)
+    assert list(release.delay) == ["fall"] and release.delay["fall"][0] == [pytest.approx(0.5)] * 5
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_static_capacitance_takes_the_greater_of_each_edge(order):
+    # UPB low gives the greater rise, UPB high the greater fall
+    runs = {0: {"charge_rise": 0.033e-12, "charge_fall": -0.030e-12},
+            1: {"charge_rise": 0.031e-12, "charge_fall": -0.0363e-12}}
+    found = char.static_capacitance(pu_result({"SL": {(("UPB", level),): runs[level] for level in order}}), "SL")
+    print(f"UPB in order {order}: SL {found['rise']:.4f} pF up, {found['fall']:.4f} pF down")
+    assert found["rise"] == pytest.approx(0.01) and found["fall"] == pytest.approx(0.011)
+    assert found["mean"] == pytest.approx(0.0105)
+
+
+def test_a_missing_static_run_fails():
+    with pytest.raises(char.CharError, match="static pin SL has no run"):
+        char.static_capacitance(pu_result({}), "SL")
+    with pytest.raises(char.CharError, match="static pin SL has no run"):
+        char.static_capacitance(pu_result({"SL": {}}), "SL")
+
+
+PULLUP = Recipe(inputs={"UPB": ("VDDIO", "VSSIO")}, outputs={"PAD": ("1", "VDDIO", "VSSIO")},
+                supplies={"VDDIO": "vddio", "VSSIO": "0"}, grid=TEST_GRID, three_state={"PAD": "UPB"},
+                inout=("PAD",), static={"SL": ("VDDIO", "VSSIO")}, method="gear")
+PULLUP_PORTS = ("UPB", "SL", "PAD", "VDDIO", "VSSIO")
+
+
+def pullup_job(monkeypatch, tmp_path, kind: str, state: tuple, rail=None) -> char.Job:
+    monkeypatch.setitem(char.RECIPES, "pullup_static", PULLUP)
+    pin = "SL" if kind == "static" else ""
+    return char.Job(kind, "pullup_static", TT, str(CASES / "pullup_static.spice"), PULLUP_PORTS,
+                    str(tmp_path / f"{kind}_{rail}"), pin=pin, state=state, rail=rail,
+                    slew_ns=TEST_GRID.reference_slew_ns, load_pf=TEST_GRID.reference_load_pf)
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_a_static_pin_takes_its_own_charge_in_each_state(monkeypatch, tmp_path, level):
+    figures = char.run_job(pullup_job(monkeypatch, tmp_path, "static", (("UPB", level),)))
+    print(f"UPB={level}: SL takes {figures['charge_rise'] * 1e15:.3f} fC up, "
+          f"{figures['charge_fall'] * 1e15:.3f} fC down")
+    assert figures["charge_rise"] * 1e15 == pytest.approx(10 * 3.3, rel=1e-3)
+    assert figures["charge_fall"] * 1e15 == pytest.approx(-10 * 3.3, rel=1e-3)
+
+
+def test_leakage_counts_the_current_of_a_held_static_pin(monkeypatch, tmp_path):
+    by_hand = 3.3 ** 2 / 10e9
+    leakage = char.run_job(pullup_job(monkeypatch, tmp_path, "leakage", (("UPB", 0),)))["leakage"]
+    print(f"SL held at VSSIO under 10 Gohm from VDDIO: {leakage * 1e9:.4f} nW (by hand {by_hand * 1e9:.4f})")
+    assert leakage == pytest.approx(by_hand, rel=1e-3)
+
+
 # ---- bad input ------------------------------------------------------------------------------------
 
 @pytest.fixture
@@ -458,7 +578,7 @@ def out(tmp_path):
     ("elm_ls12_33", "tt,nokit", "unknown corner 'nokit'"),
     ("elm_nosuch", "tt,ss", "unknown cell 'elm_nosuch'"),
     ("elm_nwbias", "tt", "elm_nwbias has no logic"),
-    ("elm_pu3st_x8", "tt", "not characterised yet"),
+    ("elm_ocd_x8", "tt", "not characterised yet"),
 ])
 def test_bad_input_exits_2_and_leaves_out_alone(out, capsys, cell, corners, message):
     before = snapshot(out)
@@ -480,6 +600,17 @@ def test_missing_netlist_exits_2(out, capsys, monkeypatch, tmp_path):
     before = snapshot(out)
     assert main(["char", "--cell", "elm_ls12_33", "--corners", "tt", "--out", str(out)]) == 2
     assert "no extracted netlist" in one_line(capsys)
+    assert snapshot(out) == before
+
+
+def test_a_netlist_without_the_static_pin_exits_2(out, capsys, monkeypatch, tmp_path):
+    top = fake_root(tmp_path)
+    (top / "build" / "extracted").mkdir(parents=True)
+    (top / "build" / "extracted" / "elm_pu3st_x8.spice").write_text((CASES / "pu3st_no_sl.spice").read_text())
+    monkeypatch.setattr(paths, "root", lambda: top)
+    before = snapshot(out)
+    assert main(["char", "--cell", "elm_pu3st_x8", "--corners", "tt", "--out", str(out)]) == 2
+    assert "has ports UPB PAD NWB VDDIO VSSIO, not NWB PAD SL UPB VDDIO VSSIO" in one_line(capsys)
     assert snapshot(out) == before
 
 

@@ -239,6 +239,114 @@ def test_verilog_off_the_grid_fails(both):
         verilog_text("elm_pd2dio_x8", both, "elm_drive__tt", 0.3, 20.0)
 
 
+# ---- the three-state pull-up and its static pin ----------------------------------------------------
+
+PU = char.RECIPES["elm_pu3st_x8"]
+
+
+def pu_enable_s(i: int, j: int) -> float:
+    return (3 + i) * 1e-9 + (1 + j) * 2e-10
+
+
+def pu_release_s(i: int) -> float:
+    return (12 + i) * 1e-10
+
+
+def pu_result() -> CellResult:
+    result = CellResult("elm_pu3st_x8", TT, PU, 3600.0, [
+        Arc("UPB", "PAD", "negative_unate", [()], "three_state_enable"),
+        Arc("UPB", "PAD", "positive_unate", [()], "three_state_disable")])
+    grid = PU.grid
+    result.edges[("UPB", ())] = {
+        (i, j): {"delay_pad_enable": pu_enable_s(i, j), "slew_pad_enable": 2 * pu_enable_s(i, j),
+                 "end_pad_enable": 3.3, "energy_rise": 15e-12, "energy_fall": (70 + i) * 1e-12 + grid.loads_pf[j]
+                 * 1e-12 * 3.3 ** 2, "charge_rise": 33e-15, "charge_fall": -33e-15, "window_rise": 6e-8,
+                 "window_fall": 6e-8}
+        for i in range(len(grid.slews_ns)) for j in range(len(grid.loads_pf))}
+    result.releases["PAD"] = {i: {"delay_pad_release": pu_release_s(i), "slew_pad_release": 4e-10, "held_pad": 0.1}
+                              for i in range(len(grid.slews_ns))}
+    result.offstate["PAD"] = {"charge_rise": 0.891e-12, "charge_fall": -0.888e-12}
+    # SL's greater rise comes with UPB low, its greater fall with UPB high
+    result.statics["SL"] = {(("UPB", 0),): {"charge_rise": 21e-15, "charge_fall": -19e-15},
+                            (("UPB", 1),): {"charge_rise": 20e-15, "charge_fall": -20e-15}}
+    result.leakage = {(("UPB", 0),): 2e-10, (("UPB", 1),): 6e-10}
+    return result
+
+
+@pytest.fixture(scope="module")
+def three():
+    return library(ls_result(), pd_result(), pu_result())
+
+
+def test_header_states_that_sl_is_held_with_no_arc(three):
+    head = three.split("library", 1)[0]
+    print(head.split("elm_pu3st_x8:", 1)[1])
+    assert "Enable (three_state_enable): UPB falls, and PAD starts at VSSIO" in head
+    assert "Release (three_state_disable): UPB rises, with PAD held at 50% of its swing" in head
+    assert "SL is held at VSSIO in every run, and has no arc." in head
+    assert "as a ramp of slew 0.3 ns takes it to VDDIO and back, every output on 50 pF," in head
+    assert head.count("*/") == 1
+
+
+def test_sl_is_an_input_with_its_capacitance_and_no_timing(three):
+    cell = select_cell(parse_liberty(three), "elm_pu3st_x8")
+    assert sorted(p.args[0] for p in cell.get_groups("pin")) == ["PAD", "SL", "UPB"]
+    sl = select_pin(cell, "SL")
+    print(f"SL: {sl['capacitance']} pF, rise {sl['rise_capacitance']}, fall {sl['fall_capacitance']}")
+    assert sl["direction"] == "input"
+    assert (sl["related_power_pin"], sl["related_ground_pin"]) == ("VDDIO", "VSSIO")
+    assert sl["rise_capacitance"] == pytest.approx(0.021 / 3.3, rel=1e-5)
+    assert sl["fall_capacitance"] == pytest.approx(0.020 / 3.3, rel=1e-5)
+    assert sl["capacitance"] == pytest.approx(0.0205 / 3.3, rel=1e-5)
+    assert not sl.groups
+    related = [t["related_pin"].value for p in cell.get_groups("pin") for t in p.get_groups("timing")]
+    assert related == ["UPB", "UPB"]
+
+
+def test_three_state_pull_up_reads_back(three):
+    cell = select_cell(parse_liberty(three), "elm_pu3st_x8")
+    leakage = {g["when"].value: g["value"] for g in cell.get_groups("leakage_power")}
+    assert leakage == {"!UPB": pytest.approx(0.2), "UPB": pytest.approx(0.6)}
+
+    pad = select_pin(cell, "PAD")
+    assert pad["direction"] == "inout" and pad["function"].value == "1" and pad["three_state"].value == "UPB"
+    assert pad["rise_capacitance"] == pytest.approx(0.27)
+
+    timings = {t["timing_type"]: t for t in pad.get_groups("timing")}
+    enable, disable = timings["three_state_enable"], timings["three_state_disable"]
+    assert enable["timing_sense"] == "negative_unate" and disable["timing_sense"] == "positive_unate"
+    assert [g.group_name for g in enable.groups] == ["cell_rise", "rise_transition"]
+    assert [g.group_name for g in disable.groups] == ["cell_fall", "fall_transition"]
+    grid = PU.grid
+    values = enable.get_group("cell_rise").get_array("values")
+    print(f"enable cell_rise, first row: {values[0].tolist()}")
+    assert values.flatten().tolist() == pytest.approx(
+        [pu_enable_s(i, j) * 1e9 for i in range(len(grid.slews_ns)) for j in range(len(grid.loads_pf))])
+    values = disable.get_group("cell_fall").get_array("values")
+    assert values.tolist() == [[pytest.approx(pu_release_s(i) * 1e9)] * 5 for i in range(3)]
+
+    # UPB's fall enables PAD: each load's C V^2 comes out, leaving the cell's own energy
+    fall = select_pin(cell, "UPB").get_groups("internal_power")[0].get_group("fall_power")
+    assert fall.get_array("values")[0].tolist() == pytest.approx([(70 + i) - 2e-10 * 6e-8 * 1e12 for i in range(3)])
+
+
+def test_pull_up_verilog_is_1_or_z_with_sl_as_an_unused_input(three):
+    grid = PU.grid
+    model = verilog_text("elm_pu3st_x8", three, "elm_drive__tt", grid.reference_slew_ns, grid.reference_load_pf)
+    print(model)
+    assert "module elm_pu3st_x8 (PAD, UPB, SL);" in model
+    assert "  input SL;" in model and "  input UPB;" in model and "  inout PAD;" in model
+    assert "  assign PAD = (UPB) ? 1'bz : 1'b1;" in model
+    assert model.count("SL") == 2
+    i, j = grid.point()
+    assert f"(UPB => PAD) = ({pu_enable_s(i, j) * 1e9:.4f}, {pu_release_s(i) * 1e9:.4f});" in model
+
+
+def test_the_other_cells_read_the_same_beside_the_pull_up(both, three):
+    for cell in ("elm_ls12_33", "elm_pd2dio_x8"):
+        assert str(select_cell(parse_liberty(both), cell)) == str(select_cell(parse_liberty(three), cell))
+
+
 # ---- the writer alone -------------------------------------------------------------------------------
 
 def test_a_finished_result_gives_the_pinned_text():

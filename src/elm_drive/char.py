@@ -55,6 +55,19 @@ RECIPES: dict[str, Recipe] = {
         wells={"NWB": "nwell"},
         method="gear",
     ),
+    # SL selects swing-limit mode and is held at VSSIO, so the arcs are those of the full swing. NWB is
+    # the stack's floating well, at VDDIO here as for the pull-down.
+    "elm_pu3st_x8": Recipe(
+        inputs={"UPB": ("VDDIO", "VSSIO")},
+        outputs={"PAD": ("1", "VDDIO", "VSSIO")},
+        supplies={"VDDIO": "vddio", "VSSIO": "0", "NWB": "vddio"},
+        grid=PAD_GRID,
+        three_state={"PAD": "UPB"},
+        inout=("PAD",),
+        wells={"NWB": "nwell"},
+        static={"SL": ("VDDIO", "VSSIO")},
+        method="gear",
+    ),
 }
 
 # Cells with no logic to characterise carry a bench of their own instead
@@ -107,13 +120,13 @@ def slowest(results: dict) -> object:
 
 @dataclass(frozen=True)
 class Job:
-    kind: str  # "edge", "enable", "release", "offstate" or "leakage"
+    kind: str  # "edge", "enable", "release", "offstate", "static" or "leakage"
     cell: str
     corner: Corner
     netlist: str
     ports: tuple
     folder: str
-    pin: str = ""  # the input that moves
+    pin: str = ""  # the input or static pin that moves
     state: tuple = ()  # (pin, level) pairs of the inputs that stay
     followers: tuple = ()  # (output, sense) pairs that follow pin in this state
     slew_ns: float = 0.0
@@ -135,8 +148,9 @@ def _common(job: Job, recipe: Recipe, title: str) -> list[str]:
     for key, value in corner.params.items():
         lines.append(f".param {key}={_number(float(value))}")
     lines += [f".include {job.netlist}", f"xdut {' '.join(p.lower() for p in job.ports)} {job.cell}"]
-    for pin, level in recipe.supplies.items():
-        lines.append(f"v{pin.lower()} {pin.lower()} 0 {_number(corner.level(level))}")
+    for pin, volts in held_sources(recipe, corner).items():
+        if pin != job.pin:
+            lines.append(f"v{pin.lower()} {pin.lower()} 0 {_number(volts)}")
     for pin, level in job.state:
         low, high = rails(recipe, corner, pin)
         lines.append(f"v{pin.lower()} {pin.lower()} 0 {_number(high if level else low)}")
@@ -145,14 +159,27 @@ def _common(job: Job, recipe: Recipe, title: str) -> list[str]:
 
 def rails(recipe: Recipe, corner: Corner, pin: str) -> tuple[float, float]:
     """Low and high level of a signal pin, from its related supplies."""
-    power, ground = recipe.inputs[pin] if pin in recipe.inputs else recipe.outputs[pin][1:]
+    if pin in recipe.inputs:
+        power, ground = recipe.inputs[pin]
+    elif pin in recipe.static:
+        power, ground = recipe.static[pin]
+    else:
+        power, ground = recipe.outputs[pin][1:]
     return corner.level(recipe.supplies[ground]), corner.level(recipe.supplies[power])
 
 
+def held_sources(recipe: Recipe, corner: Corner) -> dict[str, float]:
+    """The sources that keep their level: the supplies, then the static pins at their ground."""
+    held = {pin: corner.level(level) for pin, level in recipe.supplies.items()}
+    for pin in recipe.static:
+        held[pin] = rails(recipe, corner, pin)[0]
+    return held
+
+
 def _supply_energy(recipe: Recipe, corner: Corner, charge: str) -> str:
-    """ngspice expression of the energy the supplies deliver, given each one's charge vector."""
-    terms = [f"{_number(corner.level(level))}*{charge.format(pin=pin.lower())}"
-             for pin, level in recipe.supplies.items() if corner.level(level) != 0]
+    """ngspice expression of the energy the held sources deliver, given each one's charge vector."""
+    terms = [f"{_number(volts)}*{charge.format(pin=pin.lower())}"
+             for pin, volts in held_sources(recipe, corner).items() if volts != 0]
     return "-(" + " + ".join(terms) + ")"
 
 
@@ -163,7 +190,7 @@ def _at(share: float, bottom: float, top: float) -> str:
 def _energy_lines(recipe: Recipe, corner: Corner, pin: str, edge: str, start: float, end: float) -> list[str]:
     window = f"from={start:.6g}n to={end:.6g}n"
     lines = [f"meas tran m_q{supply.lower()}_{edge} integ i(v{supply.lower()}) {window}"
-             for supply in recipe.supplies]
+             for supply in held_sources(recipe, corner)]
     return lines + [
         f"meas tran m_qin_{edge} integ i(v{pin}) {window}",
         f"let energy_{edge} = {_supply_energy(recipe, corner, 'm_q{pin}_' + edge)}",
@@ -253,7 +280,7 @@ def leakage_expression(held: dict[str, float]) -> str:
 def leakage_deck(job: Job, recipe: Recipe) -> tuple[str, list[str]]:
     corner = job.corner
     state = " ".join(f"{p}={v}" for p, v in job.state)
-    held = {pin: corner.level(level) for pin, level in recipe.supplies.items()}
+    held = held_sources(recipe, corner)
     for pin, level in job.state:
         held[pin] = rails(recipe, corner, pin)[1 if level else 0]
 
@@ -402,6 +429,32 @@ def offstate_deck(job: Job, recipe: Recipe) -> tuple[str, list[str]]:
     return "\n".join(lines + control) + "\n", names
 
 
+def static_deck(job: Job, recipe: Recipe) -> tuple[str, list[str]]:
+    """A static pin driven up from its ground and back by a ramp, every output loaded: the charge it takes."""
+    corner = job.corner
+    grid = recipe.grid
+    low, high = rails(recipe, corner, job.pin)
+    pin = job.pin.lower()
+    source, rise_at, fall_at, stop = pulse(pin, low, high, job.slew_ns, grid.settle_ns)
+
+    state = " ".join(f"{p}={v}" for p, v in job.state)
+    title = (f"elm char: {job.cell} {job.pin} moved at {corner.name}, slew {job.slew_ns:g} ns, "
+             f"load {load_text(job.load_pf)}, {state}")
+    lines = _common(job, recipe, title)
+    lines.append(source)
+    for output in recipe.outputs:
+        lines.append(f"cload_{output.lower()} {output.lower()} 0 {job.load_pf:.6g}p")
+
+    control = [".control", f"tran {STEP_NS}n {stop:.6g}n 0 {grid.max_step_ns}n"]
+    for edge, start, end in (("rise", rise_at, fall_at), ("fall", fall_at, stop)):
+        control += [f"meas tran m_q_{edge} integ i(v{pin}) from={start:.6g}n to={end:.6g}n",
+                    f"let charge_{edge} = -m_q_{edge}"]
+    names = ["charge_rise", "charge_fall"]
+    control += [f"print {name}" for name in names]
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n", names
+
+
 def check_enable(figures: dict, value: int, low: float, high: float, output: str) -> None:
     """The enabled output must have settled by the end of its window, or the window's energy is short."""
     end = figures[f"end_{output.lower()}_enable"]
@@ -420,7 +473,7 @@ def check_release(figures: dict, value: int, output: str) -> None:
 
 
 DECKS = {"edge": edge_deck, "leakage": leakage_deck, "enable": enable_deck, "release": release_deck,
-         "offstate": offstate_deck}
+         "offstate": offstate_deck, "static": static_deck}
 
 
 def run_job(job: Job) -> dict[str, float]:
@@ -493,12 +546,18 @@ def plan_jobs(cell: str, corner: Corner, netlist: Path, ports: list[str], area: 
 
     for bits in itertools.product((0, 1), repeat=len(inputs)):
         state = tuple(zip(inputs, bits))
-        name = "leakage_" + "_".join(f"{p}{v}" for p, v in state)
+        vector = "_".join(f"{p}{v}" for p, v in state)
+        name = f"leakage_{vector}"
         if released(recipe, state):
             for rail in (0, 1):
                 jobs.append(Job("leakage", folder=str(here / f"{name}_held{rail}"), state=state, rail=rail, **base))
         else:
             jobs.append(Job("leakage", folder=str(here / name), state=state, **base))
+
+        # Move each static pin once in every input vector, for its capacitance
+        for pin in recipe.static:
+            jobs.append(Job("static", folder=str(here / f"{pin}_static_{vector}"), pin=pin, state=state,
+                            slew_ns=grid.reference_slew_ns, load_pf=grid.reference_load_pf, **base))
     return result, jobs
 
 
@@ -509,6 +568,8 @@ def _group(job: Job) -> tuple[str, str, str]:
         label = f"{job.pin} to {', '.join(o for o, _ in job.followers)}"
     elif job.kind == "offstate":
         label = f"{job.output} released"
+    elif job.kind == "static":
+        label = f"{job.pin} static"
     else:
         label = f"{job.pin} to {job.output}, {job.kind}"
     return job.corner.name, job.cell, label
@@ -523,6 +584,8 @@ def file_figures(result: CellResult, job: Job, figures: dict) -> None:
         result.releases.setdefault(job.output, {})[grid.slews_ns.index(job.slew_ns)] = figures
     elif job.kind == "offstate":
         result.offstate[job.output] = figures
+    elif job.kind == "static":
+        result.statics.setdefault(job.pin, {})[job.state] = figures
     else:
         # A released output is held at each rail in turn; the greater leakage is kept
         result.leakage[job.state] = max(result.leakage.get(job.state, figures["leakage"]), figures["leakage"])
@@ -711,6 +774,17 @@ def offstate_capacitance(result: CellResult, output: str) -> dict[str, float]:
     return {"rise": rise, "fall": fall, "mean": (rise + fall) / 2}
 
 
+def static_capacitance(result: CellResult, pin: str) -> dict[str, float]:
+    """A static pin's charge over swing, in pF; the greatest over input vectors."""
+    if not result.statics.get(pin):
+        raise CharError(f"{result.cell}: static pin {pin} has no run to measure its capacitance on")
+    low, high = rails(result.recipe, result.corner, pin)
+    runs = result.statics[pin].values()
+    rise = max(f["charge_rise"] for f in runs) / (high - low) * 1e12
+    fall = max(-f["charge_fall"] for f in runs) / (high - low) * 1e12
+    return {"rise": rise, "fall": fall, "mean": (rise + fall) / 2}
+
+
 def finish(result: CellResult) -> FinishedCell:
     """Every figure of the cell's Liberty, from its runs."""
     recipe = result.recipe
@@ -720,6 +794,7 @@ def finish(result: CellResult) -> FinishedCell:
     # Give a three-state output's enable energy to the input that moves it
     enable_energy = {drives[output].pin: input_energy(result, output) for output in recipe.three_state}
     capacitance = {pin: pin_capacitance(result, pin) for pin in recipe.inputs}
+    capacitance.update({pin: static_capacitance(result, pin) for pin in recipe.static})
     released = {output: offstate_capacitance(result, output) for output in recipe.three_state}
 
     # Tabulate every arc, and put the energy of an input's edges on the first output that follows it
@@ -808,7 +883,7 @@ def check_request(cells: list[str], corner_names: list[str], out: Path, root: Pa
         except SchematicError as e:
             raise CharError(str(e)) from None
         recipe = RECIPES[cell]
-        wanted = set(recipe.inputs) | set(recipe.outputs) | set(recipe.supplies)
+        wanted = set(recipe.inputs) | set(recipe.outputs) | set(recipe.supplies) | set(recipe.static)
         if set(cell_ports) != wanted or len(cell_ports) != len(wanted):
             raise CharError(f"{netlist}: .subckt {cell} has ports {' '.join(cell_ports)}, "
                             f"not {' '.join(sorted(wanted))}")

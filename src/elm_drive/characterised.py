@@ -43,6 +43,7 @@ class Recipe:
     three_state: dict = field(default_factory=dict)  # output -> Liberty three_state condition
     inout: tuple = ()  # outputs that are pads, read back as inputs too
     wells: dict = field(default_factory=dict)  # supply pin -> Liberty pg_type of a well bias
+    static: dict = field(default_factory=dict)  # mode pin, held at its ground -> (power pin, ground pin)
     method: str = ""  # ngspice integration method, when not the kit's default
 
 
@@ -67,6 +68,7 @@ class CellResult:
     leakage: dict = field(default_factory=dict)  # input vector, as (pin, level) pairs -> W
     releases: dict = field(default_factory=dict)  # three-state output -> slew index -> figures
     offstate: dict = field(default_factory=dict)  # three-state output -> figures of its charge
+    statics: dict = field(default_factory=dict)  # static pin -> input vector -> figures of its charge
 
 
 @dataclass
@@ -115,7 +117,7 @@ class FinishedCell:
     leakage: dict  # input vector, as (pin, level) pairs -> W
     supplies: dict  # supply pin -> V
     rails: dict  # signal pin -> (low, high) in V
-    pin_capacitance: dict  # input -> rise, fall and mean in pF
+    pin_capacitance: dict  # input or static pin -> rise, fall and mean in pF
     offstate_capacitance: dict  # three-state output, its driver off -> rise, fall and mean in pF
     tables: list  # every arc's Tables, in the order of the arcs
     energy: dict  # (input, output that carries the energy of its edges) -> output edge -> rows of pJ

@@ -122,6 +122,21 @@ def _three_state_notes(result: FinishedCell, thresholds: Thresholds) -> list[str
     return lines
 
 
+def _static_notes(result: FinishedCell) -> list[str]:
+    recipe = result.recipe
+    grid = recipe.grid
+    inputs = " and ".join(recipe.inputs)
+    lines = []
+    for pin, (power, ground) in recipe.static.items():
+        lines += [
+            f"   {pin} is held at {ground} in every run, and has no arc. Its capacitance is charge over swing",
+            f"   as a ramp of slew {grid.reference_slew_ns:g} ns takes it to {power} and back, every output on "
+            f"{load_text(grid.reference_load_pf)},",
+            f"   the greatest over the levels of {inputs}.",
+        ]
+    return lines
+
+
 def header(corner: Corner, thresholds: Thresholds, results: list[FinishedCell]) -> str:
     supplies = ", ".join(f"{k.upper()} {v:g} V" for k, v in corner.params.items())
     lines = [
@@ -142,6 +157,7 @@ def header(corner: Corner, thresholds: Thresholds, results: list[FinishedCell]) 
                   f"   a window of {grid.settle_ns:g} ns after each input edge, time steps of at most "
                   f"{grid.max_step_ns * 1000:g} ps."]
         lines += _three_state_notes(result, thresholds) if result.recipe.three_state else _logic_notes(result)
+        lines += _static_notes(result)
     lines[-1] += " */"
     return "\n".join(lines)
 
@@ -258,6 +274,15 @@ def cell_group(result: FinishedCell) -> Group:
                 _input_table("fall_power", grid, energy["fall"]),
             ]))
         cell.groups.append(group)
+
+    # List each static pin with its capacitance and no arc
+    for pin, (power, ground) in recipe.static.items():
+        cell.groups.append(Group("pin", [pin], attributes=[
+            Attribute("direction", "input"),
+            Attribute("related_power_pin", power),
+            Attribute("related_ground_pin", ground),
+            *_capacitance(result.pin_capacitance[pin]),
+        ]))
 
     for pin, (function, power, ground) in recipe.outputs.items():
         group = Group("pin", [pin], attributes=[
