@@ -1,4 +1,4 @@
-"""Two finished cells on small grids"""
+"""Three finished cells on small grids"""
 from elm_drive.characterised import Drive, FinishedCell, Grid, Recipe, Tables, Thresholds
 from elm_drive.corners import Corner
 
@@ -17,6 +17,11 @@ SHIFTER = Recipe(inputs={"A": ("VDD", "VSS")},
 PULL_DOWN = Recipe(inputs={"DN": ("VDDIO", "VSSIO")}, outputs={"PAD": ("0", "VDDIO", "VSSIO")},
                    supplies={"VDDIO": "vddio", "VSSIO": "0", "NWB": "vddio"}, grid=BOARD,
                    three_state={"PAD": "!DN"}, inout=("PAD",), wells={"NWB": "nwell"})
+
+PULL_UP = Recipe(inputs={"UPB": ("VDDIO", "VSSIO")}, outputs={"PAD": ("1", "VDDIO", "VSSIO")},
+                 supplies={"VDDIO": "vddio", "VSSIO": "0", "NWB": "vddio"}, grid=BOARD,
+                 three_state={"PAD": "UPB"}, inout=("PAD",), wells={"NWB": "nwell"},
+                 static={"SL": ("VDDIO", "VSSIO")})
 
 # case_ls files its leakage out of order, which the writer sorts
 CELLS = [
@@ -52,4 +57,20 @@ CELLS = [
         ],
         energy={}, input_energy={"DN": {"rise": [6.25, 7.5], "fall": [0.5, 0.625]}},
         drives={"PAD": Drive("DN", 1, 0)}, precharge_s=1.0, precharge_release_ns=0.25),
+    FinishedCell(
+        cell="case_pu", corner=CORNER, recipe=PULL_UP, area=900.0,
+        leakage={(("UPB", 0),): 2e-10, (("UPB", 1),): 6e-10},
+        supplies={"VDDIO": 3.3, "VSSIO": 0.0, "NWB": 3.3},
+        rails={"UPB": (0.0, 3.3), "PAD": (0.0, 3.3)},
+        pin_capacitance={"UPB": {"rise": 0.0102, "fall": 0.0101, "mean": 0.01015},
+                         "SL": {"rise": 0.0063, "fall": 0.0062, "mean": 0.00625}},
+        offstate_capacitance={"PAD": {"rise": 0.27, "fall": 0.26, "mean": 0.265}},
+        tables=[
+            Tables("UPB", "PAD", "negative_unate", {"rise": [[3.4, 5.9], [3.6, 6.1]]},
+                   {"rise": [[1.1, 2.6], [1.2, 2.7]]}, "three_state_enable"),
+            Tables("UPB", "PAD", "positive_unate", {"fall": [[1.23, 1.23], [1.27, 1.27]]},
+                   {"fall": [[0.42, 0.42], [0.41, 0.41]]}, "three_state_disable"),
+        ],
+        energy={}, input_energy={"UPB": {"rise": [15.5, 15.6], "fall": [63.2, 63.4]}},
+        drives={"PAD": Drive("UPB", 0, 1)}, precharge_s=1.0, precharge_release_ns=0.25),
 ]
