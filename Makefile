@@ -14,7 +14,7 @@ timed = start=$$(date +%s); status=0; $(2) || status=$$?; \
 JOBS ?=
 CHAR = $(ELM) char $(if $(JOBS),--jobs $(JOBS))
 # the cells that elm char characterises
-CHAR_CELLS = elm_ls12_33,elm_pd2dio_x8
+CHAR_CELLS = elm_ls12_33,elm_pd2dio_x8,elm_pu3st_x8
 FULL_CORNERS = $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' signoff/corners-full.toml | paste -sd, -)
 
 .PHONY: build test check views corners levelup

@@ -9,7 +9,7 @@ circuit" (IBM J. Res. Develop., 1995), re-sized for this process and measured af
     make build    # the main job: .venv, the package, then elm build --set core and --set devices into build/
     make test     # the tests, as CI runs them: build, signoff extract, elm char, pytest, signoff run whole
 
-`make test` characterises elm_ls12_33 and elm_pd2dio_x8 at all ten corners of
+`make test` characterises elm_ls12_33, elm_pd2dio_x8 and elm_pu3st_x8 at all ten corners of
 signoff/corners-full.toml, and signoff judges the Liberty of tt and ss. `make check` runs `elm check build` (signoff's drawn checks only).
 Every corner of signoff/corners-ci.toml and corners-full.toml names the kit's MOS corner and its resistor
 corner (res: wcs with slow MOS, bcs with fast, typ elsewhere), and `elm char` and `elm sim` read the same files.
@@ -30,6 +30,8 @@ The command line, once `make build` has made .venv:
 (build/extracted/CELL.spice), so run that first. It writes OUT/lib/elm_drive__CORNER.lib for each
 corner and OUT/verilog/CELL.v, whose specify delays come from the tt Liberty. The grid, the thresholds
 and the definitions of energy and capacitance are stated at the top of every Liberty file.
+A mode pin that the recipe names static, such as SL of elm_pu3st_x8, is held at its ground rail in every
+run. It has no arc, and its Liberty pin gives only its capacitance.
 
 The PCells are also a KLayout library, elm_drive, for layout by hand. Start KLayout with it as
 
