@@ -537,6 +537,19 @@ def test_a_missing_static_run_fails():
         char.static_capacitance(pu_result({"SL": {}}), "SL")
 
 
+def test_the_pull_up_window_holds_200_pf_at_ss_hot(tmp_path):
+    corners = read_corners(ROOT / CORNERS_FILE)
+    job = char.Job("enable", "elm_pu3st_x8", corners["ss_hot"], str(ROOT / "cells" / "elm_pu3st_x8.spice"), PU_PORTS,
+                   str(tmp_path / "enable"), pin="UPB", slew_ns=max(PU.grid.slews_ns), load_pf=max(PU.grid.loads_pf),
+                   output="PAD")
+    figures = char.run_job(job)
+    vddio = corners["ss_hot"].level("vddio")
+    print(f"schematic at ss_hot, 200 pF, slew 1.2 ns: enable {figures['delay_pad_enable'] * 1e9:.3f} ns, "
+          f"rise {figures['slew_pad_enable'] * 1e9:.3f} ns, PAD {(vddio - figures['end_pad_enable']) * 1e3:.2f} mV "
+          f"under VDDIO after {PU.grid.settle_ns:g} ns")
+    assert vddio - figures["end_pad_enable"] <= char.SETTLED_SHARE * vddio
+
+
 PULLUP = Recipe(inputs={"UPB": ("VDDIO", "VSSIO")}, outputs={"PAD": ("1", "VDDIO", "VSSIO")},
                 supplies={"VDDIO": "vddio", "VSSIO": "0"}, grid=TEST_GRID, three_state={"PAD": "UPB"},
                 inout=("PAD",), static={"SL": ("VDDIO", "VSSIO")}, method="gear")
