@@ -1,6 +1,7 @@
-"""The pulldown and hiz_edge posts: read the decks' files, print every figure or none"""
+"""The pulldown, pullup and hiz_edge posts: read the decks' files, print every figure or none"""
 from __future__ import annotations
 
+import re
 import shutil
 from pathlib import Path
 
@@ -276,3 +277,159 @@ def test_bad_hiz_edge_file_fails(tmp_path, capsys, name, case, message):
     captured = capsys.readouterr()
     print(captured.err)
     assert captured.out == ""
+
+
+# ---- pullup -------------------------------------------------------------------------------------
+
+PULLUP_TIME = np.linspace(0, 61.25 * NS, 2451)
+RELEASE_TIME = np.linspace(0, 31.25 * NS, 1251)
+
+
+def rising(*corners) -> np.ndarray:
+    # A load through (ns, V) corners from 0 V at activation, flat after the last
+    times, volts = zip((1.25, 0.0), *corners)
+    return np.interp(PULLUP_TIME, np.array(times) * NS, volts)
+
+
+def write_pullup_run(folder: Path, window: str = "window_s = 6E-08\n", drop: str | None = None,
+                     load: np.ndarray | None = None, sl_load: np.ndarray | None = None, sl_board: float = 3.3,
+                     vddio_dip: float = 0.15, vssio_bump: float = 0.1) -> Path:
+    # Write a synthetic pullup run: UPB falls at 1 ns, the load rises through 2.4 V at 6.25 ns and
+    # peaks at 3.5 V; in swing-limit mode it passes 2.3 V at 9.25 ns and settles at 2.5 V
+    folder.mkdir(parents=True, exist_ok=True)
+    time = PULLUP_TIME
+    upb = np.interp(time, [1 * NS, 1.5 * NS], [3.3, 0.0])
+    load = rising((6.25, 2.4), (7, 3.5), (8, 3.3)) if load is None else load
+    columns = {
+        "time": time,
+        "v(upb)": upb,
+        "v(load)": load,
+        "v(pad)": load,
+        "v(vddio_chip)": np.interp(time, [2 * NS, 2.5 * NS, 3 * NS], [3.3, 3.3 - vddio_dip, 3.3]),
+        "v(vssio_chip)": np.interp(time, [2 * NS, 2.5 * NS, 3 * NS], [0.0, vssio_bump, 0.0]),
+        "v(vddio_board)": np.full_like(time, 3.3),
+        "v(xdut.vpg)": np.full_like(time, 3.3),
+        "v(nwb)": np.maximum(load, 3.3),
+    }
+    sl_load = rising((9.25, 2.3), (12, 2.5)) if sl_load is None else sl_load
+    swing_limit = {"time": time, "v(upb)": upb, "v(load)": sl_load, "v(vddio_board)": np.full_like(time, sl_board)}
+
+    # Write the release run: UPB rises at 1.25 ns, I(PAD) passes 1 mA at 2.49 ns
+    release = {
+        "time": RELEASE_TIME,
+        "v(upb)": np.interp(RELEASE_TIME, [1 * NS, 1.5 * NS], [0.0, 3.3]),
+        "i(lpad)": np.interp(RELEASE_TIME, [1.5 * NS, 2.5 * NS], [0.1, 0.0]),
+    }
+    for name, data in ((post.PULLUP_DATA, columns), (post.PULLUP_SL_DATA, swing_limit),
+                       (post.PULLUP_RELEASE_DATA, release)):
+        if drop in data:
+            del data[drop]
+        write_wrdata(folder / name, data)
+    (folder / post.PULLUP_WINDOW).write_text(window)
+    return folder
+
+
+def pullup_run(folder: Path, **changes) -> dict[str, float]:
+    figures = post.measure("pullup", write_pullup_run(folder, **changes))
+    print(figures)
+    return figures
+
+
+def test_pullup_figures_of_a_synthetic_run(tmp_path):
+    figures = pullup_run(tmp_path / "run")
+    assert list(figures) == list(post.PULLUP_FIGURES)
+    assert figures["t_rise_ns"] == pytest.approx(5.0, rel=1e-6)
+    assert figures["overshoot_v"] == pytest.approx(0.2, rel=1e-6)
+    assert figures["bounce_v"] == pytest.approx(0.15, rel=1e-6)
+    assert figures["t_rise_sl_ns"] == pytest.approx(8.0, rel=1e-6)
+    assert figures["release_ns"] == pytest.approx(1.24, rel=1e-6)
+
+
+def test_pullup_main_prints_every_figure(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(write_pullup_run(tmp_path / "run")))
+    assert post.main(["pullup"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in printed] == list(post.PULLUP_FIGURES)
+
+
+def test_pullup_overshoot_clamped_at_zero(tmp_path):
+    figures = pullup_run(tmp_path / "run", load=rising((6.25, 2.4), (8, 3.2)))
+    assert figures["overshoot_v"] == 0.0
+
+
+def test_pullup_takes_the_last_rise(tmp_path):
+    # The load rings back below 2.4 V at 10 ns and rises through it again at 11.5 ns
+    figures = pullup_run(tmp_path / "run", load=rising((6.25, 2.4), (7, 3.0), (10, 2.2), (11, 2.2), (12, 2.6),
+                                                       (13, 3.3)))
+    assert figures["t_rise_ns"] == pytest.approx(11.5 - 1.25, rel=1e-6)
+
+
+@pytest.mark.parametrize("vddio_dip, vssio_bump", [(0.15, 0.1), (0.1, 0.15)])
+def test_pullup_bounce_worse_rail_in_both_orders(tmp_path, vddio_dip, vssio_bump):
+    figures = pullup_run(tmp_path / "run", vddio_dip=vddio_dip, vssio_bump=vssio_bump)
+    assert figures["bounce_v"] == pytest.approx(0.15, rel=1e-6)
+
+
+def test_pullup_bounce_of_quiet_rails_is_zero(tmp_path):
+    assert pullup_run(tmp_path / "run", vddio_dip=0.0, vssio_bump=0.0)["bounce_v"] == 0.0
+
+
+def test_swing_limit_level_follows_board_vddio(tmp_path):
+    # At 3.0 V the level is 2.0 V, which the swing-limit load passes at 1.25 + 8 x 2.0 / 2.3 ns
+    figures = pullup_run(tmp_path / "run", sl_board=3.0)
+    assert figures["t_rise_sl_ns"] == pytest.approx(8.0 * 2.0 / 2.3, rel=1e-6)
+
+
+def test_swing_limit_level_just_reached(tmp_path):
+    figures = pullup_run(tmp_path / "run", sl_load=rising((9.25, 2.301)))
+    assert figures["t_rise_sl_ns"] == pytest.approx(8.0 * 2.3 / 2.301, rel=1e-6)
+
+
+def test_swing_limit_level_just_missed(tmp_path):
+    with pytest.raises(WaveError, match="never rises above 2.3 V"):
+        pullup_run(tmp_path / "run", sl_load=rising((9.25, 2.299)))
+
+
+def test_pullup_rise_not_finished_fails(tmp_path):
+    with pytest.raises(WaveError, match="back below 2.4 V at the window's end"):
+        pullup_run(tmp_path / "run", load=rising((6.25, 2.4), (30, 3.3), (61, 2.3)))
+
+
+@pytest.mark.parametrize("name, case, message", [
+    (post.PULLUP_DATA, None, "pullup.dat: no such file"),
+    (post.PULLUP_SL_DATA, None, "pullup_sl.dat: no such file"),
+    (post.PULLUP_RELEASE_DATA, None, "pullup_release.dat: no such file"),
+    (post.PULLUP_WINDOW, None, "pullup.window: no such file"),
+    (post.PULLUP_DATA, "empty.dat", "pullup.dat: empty"),
+    (post.PULLUP_SL_DATA, "header_only.dat", "pullup_sl.dat: no samples"),
+    (post.PULLUP_RELEASE_DATA, "release_garbled_number.dat", "line 3 is not a row of numbers"),
+    (post.PULLUP_DATA, "pullup_short_row.dat", "line 3 holds 8 values for 9 vectors"),
+    (post.PULLUP_WINDOW, "empty.dat", "not one line"),
+])
+def test_bad_pullup_file_fails(tmp_path, capsys, name, case, message):
+    folder = write_pullup_run(tmp_path / "run")
+    (folder / name).unlink()
+    if case:
+        shutil.copy(CASES / case, folder / name)
+    with pytest.raises(WaveError, match=message):
+        post.measure("pullup", folder)
+    assert post.main(["pullup", str(folder)]) == 1
+    captured = capsys.readouterr()
+    print(captured.err)
+    assert captured.out == ""
+
+
+@pytest.mark.parametrize("column", ["v(xdut.vpg)", "v(vddio_board)", "i(lpad)"])
+def test_pullup_missing_column_fails(tmp_path, column):
+    with pytest.raises(WaveError, match=rf"no column {re.escape(column)}"):
+        post.measure("pullup", write_pullup_run(tmp_path / "run", drop=column))
+
+
+def test_pullup_nan_prints_no_figure(tmp_path, capsys):
+    load = rising((6.25, 2.4), (7, 3.5), (8, 3.3))
+    load[1000] = float("nan")
+    folder = write_pullup_run(tmp_path / "run", load=load)
+    assert post.main(["pullup", str(folder)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "post pullup: FAILED" in captured.err and "NaN" in captured.err

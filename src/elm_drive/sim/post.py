@@ -34,6 +34,29 @@ RELEASE_COLUMNS = {"release_time": "time", "release_dn": "v(dn)", "release_ipad"
 
 PULLDOWN_FIGURES = ("t_fall_ns", "ring_count", "undershoot_v", "bounce_v", "node4_lag_ns", "release_ns")
 
+# Files the pullup deck writes: the rise, the rise in swing-limit mode, and the release
+PULLUP_DATA = "pullup.dat"
+PULLUP_WINDOW = "pullup.window"
+PULLUP_SL_DATA = "pullup_sl.dat"
+PULLUP_RELEASE_DATA = "pullup_release.dat"
+
+PULLUP_COLUMNS = {
+    "time": "time",
+    "upb": "v(upb)",
+    "load": "v(load)",
+    "pad": "v(pad)",
+    "vddio": "v(vddio_chip)",
+    "vssio": "v(vssio_chip)",
+    "vddio_board": "v(vddio_board)",
+    "vpg": "v(xdut.vpg)",
+    "nwb": "v(nwb)",
+}
+PULLUP_SL_COLUMNS = {"sl_time": "time", "sl_upb": "v(upb)", "sl_load": "v(load)",
+                     "sl_vddio_board": "v(vddio_board)"}
+PULLUP_RELEASE_COLUMNS = {"release_time": "time", "release_upb": "v(upb)", "release_ipad": "i(lpad)"}
+
+PULLUP_FIGURES = ("t_rise_ns", "overshoot_v", "bounce_v", "t_rise_sl_ns", "release_ns")
+
 # The hiz_edge deck's runs: an edge and a slow ramp at each VDDIO leg
 HIZ_EDGE_LEGS = {"0v": 0.0, "2v8": 2.8}
 HIZ_EDGE_COLUMNS = {"time": "time", "pad": "v(pad)", "node4": "v(xdut.node4)", "ipad": "i(lpad)"}
@@ -128,6 +151,40 @@ def release_time(records: dict[str, np.ndarray]) -> float:
     return waves.release(time, records["release_ipad"], start, float(time[-1]))
 
 
+def pullup_waves(folder: Path) -> tuple[dict[str, np.ndarray], float]:
+    """The pullup deck's records by short name, its swing-limit and release runs' too, and its window (s)."""
+    records = columns(folder / PULLUP_DATA, PULLUP_COLUMNS)
+    records.update(columns(folder / PULLUP_SL_DATA, PULLUP_SL_COLUMNS))
+    records.update(columns(folder / PULLUP_RELEASE_DATA, PULLUP_RELEASE_COLUMNS))
+    return records, read_window(folder / PULLUP_WINDOW)
+
+
+def measure_pullup(records: dict[str, np.ndarray], window: float) -> dict[str, float]:
+    """Every pullup figure, from the deck's records and its window length (s)."""
+    time = records["time"]
+    start = waves.activation(time, records["upb"], "UPB", active_low=True)
+    end = start + window
+    rails = {"VSSIO": (records["vssio"], 0.0), "VDDIO": (records["vddio"], records["vddio_board"])}
+
+    # Measure the swing-limit run against board VDDIO at its own activation
+    sl_time = records["sl_time"]
+    sl_start = waves.activation(sl_time, records["sl_upb"], "UPB of the swing-limit run", active_low=True)
+    _, board = waves.checked(sl_time, records["sl_vddio_board"], "board VDDIO of the swing-limit run")
+    sl_level = float(np.interp(sl_start, sl_time, board)) - waves.SWING_LIMIT_DROP
+
+    release_time = records["release_time"]
+    release_start = waves.deactivation(release_time, records["release_upb"], "UPB of the release run",
+                                       active_low=True)
+    return {
+        "t_rise_ns": 1e9 * waves.t_rise(time, records["load"], start, end),
+        "overshoot_v": waves.overshoot(time, records["load"], start, end, records["vddio_board"]),
+        "bounce_v": waves.bounce(time, rails, start, end),
+        "t_rise_sl_ns": 1e9 * waves.t_rise(sl_time, records["sl_load"], sl_start, sl_start + window, sl_level),
+        "release_ns": 1e9 * waves.release(release_time, records["release_ipad"], release_start,
+                                          float(release_time[-1])),
+    }
+
+
 def hiz_edge_waves(folder: Path) -> tuple[dict[str, np.ndarray], float]:
     """Each leg's edge and ramp records, keyed RUN_LEG_NAME, and the end of the current's window (s)."""
     records = {}
@@ -158,7 +215,11 @@ def measure_hiz_edge(records: dict[str, np.ndarray], end: float) -> dict[str, fl
 
 
 # Benches whose figures come from their waveforms: a reader and a measure for each
-POSTS = {"pulldown": (pulldown_waves, measure_pulldown), "hiz_edge": (hiz_edge_waves, measure_hiz_edge)}
+POSTS = {
+    "pulldown": (pulldown_waves, measure_pulldown),
+    "pullup": (pullup_waves, measure_pullup),
+    "hiz_edge": (hiz_edge_waves, measure_hiz_edge),
+}
 
 
 def measure(bench: str, folder: Path) -> dict[str, float]:
