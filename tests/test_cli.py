@@ -225,3 +225,45 @@ def test_sim_pulldown_on_the_schematic(tmp_path, capsys):
     plots = list((out / "sim").glob("*.png"))
     assert [p.name for p in plots] == ["pulldown_elm_pd2dio_x8_tt_25C_50p_3.3V_schematic.png"]
     assert plots[0].read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+
+def test_sim_pullup_on_the_schematic(tmp_path, capsys):
+    out = tmp_path / "out"
+    argv = ["sim", "pullup", "--cell", "elm_pu3st_x8", "--load", "50p", "--corner", "slow", "--temp", "125",
+            "--schematic", "--out", str(out)]
+    assert main(argv) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    figures = dict(line.split(" = ") for line in printed.splitlines() if " = " in line)
+    assert list(figures) == ["t_rise_ns", "overshoot_v", "bounce_v", "t_rise_sl_ns", "release_ns"]
+    assert 1 < float(figures["t_rise_ns"]) < 20
+    assert 0 <= float(figures["overshoot_v"]) < 1
+    plots = list((out / "sim").glob("*.png"))
+    assert [p.name for p in plots] == ["pullup_elm_pu3st_x8_ss_125C_50p_3V_schematic.png"]
+    assert plots[0].read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_sim_other_cells_without_a_layout_run_on_their_schematics(tmp_path, capsys, monkeypatch):
+    # Give elm_pd2dio_x8 an extracted netlist (its schematic) and the other cells of dc none
+    from elm_drive import paths
+    schematic = paths.root() / "cells" / "elm_pd2dio_x8.spice"
+    monkeypatch.setattr(paths, "extracted_netlist", lambda root, cell: schematic if cell == "elm_pd2dio_x8"
+                        else root / "build" / "missing" / f"{cell}.spice")
+    assert main(["sim", "dc", "--cell", "elm_pd2dio_x8", "--corner", "typical", "--out", str(tmp_path / "out")]) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "elm_pu3st_x8 has no extracted netlist: its schematic is used" in printed
+    assert "elm_nwbias has no extracted netlist: its schematic is used" in printed
+    assert "iol_ma = " in printed and "ioh_ma = " in printed
+
+
+def test_sim_other_cell_with_the_wrong_ports(sim_out, capsys, monkeypatch, tmp_path):
+    # An extracted elm_nwbias that lost its PAD port is refused before the run
+    from elm_drive import paths
+    broken = tmp_path / "elm_nwbias.spice"
+    broken.write_text(".subckt elm_nwbias NWB VDDIO\n.ends\n")
+    netlists = {"elm_nwbias": broken, "elm_pd2dio_x8": paths.root() / "cells" / "elm_pd2dio_x8.spice"}
+    monkeypatch.setattr(paths, "extracted_netlist", lambda root, cell: netlists.get(cell, root / "missing"))
+    argv = ["sim", "dc", "--cell", "elm_pd2dio_x8", "--corner", "typical"]
+    assert ".subckt elm_nwbias has ports NWB VDDIO, not those of its schematic" in refused(argv, sim_out, capsys)

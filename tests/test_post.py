@@ -169,6 +169,12 @@ EDGE_TIME = np.linspace(0, 201 * NS, 2011)
 RAMP_TIME = np.linspace(0, 201 * NS, 2011)
 QUIET_NS = 1e9 * (post.EDGE_START + post.EDGE_QUIET)
 
+# Each cell's columns in the deck's files
+EDGE_NAMES = {
+    "pd": {"pad": "v(pad)", "inner": ["v(xdut.node4)"], "ipad": "i(lpad)"},
+    "pu": {"pad": "v(pad_pu)", "inner": ["v(xdut_pu.vpg)", "v(nwb_pu)"], "ipad": "i(lpad_pu)"},
+}
+
 
 def into_pad(time: np.ndarray, *corners) -> np.ndarray:
     # The current into PAD through (ns, A) corners, 0 outside them
@@ -176,42 +182,50 @@ def into_pad(time: np.ndarray, *corners) -> np.ndarray:
     return np.interp(time, np.array(times) * NS, amperes, left=0.0, right=0.0)
 
 
-def write_leg(folder: Path, leg: str, tail: tuple = (), extra_pc: float = 0.0, node4_v: float = 0.0) -> None:
-    # Write one VDDIO leg: 3.6 pC into 1 pF on the edge and on the ramp, then extra_pc in a pulse
-    # at 6 ns and the tail's corners
+def write_leg(folder: Path, cell: str, leg: str, tail: tuple = (), extra_pc: float = 0.0,
+              node4_v: float = 0.0) -> None:
+    # Write one cell's VDDIO leg: 3.6 pC into 1 pF on the edge and on the ramp, then extra_pc in a
+    # pulse at 6 ns and the tail's corners
+    names = EDGE_NAMES[cell]
+    pattern = post.HIZ_EDGE_FILES[cell]
     pad = np.interp(EDGE_TIME, [1 * NS, 3 * NS], [0.0, 3.6])
     current = into_pad(EDGE_TIME, (1, 0.0), (2, 3.6e-3), (3, 0.0))
     current += into_pad(EDGE_TIME, (5, 0.0), (6, extra_pc * 1e-3), (7, 0.0))
     if tail:
         current += into_pad(EDGE_TIME, *tail)
-    node4 = np.interp(EDGE_TIME, [1 * NS, 3 * NS, 30 * NS], [0.0, node4_v, 0.0])
-    write_wrdata(folder / f"hiz_edge_{leg}.dat",
-                 {"time": EDGE_TIME, "v(pad)": pad, "v(xdut.node4)": node4, "i(lpad)": -current})
+    inner = np.interp(EDGE_TIME, [1 * NS, 3 * NS, 30 * NS], [0.0, node4_v, 0.0])
+    write_wrdata(folder / pattern.format(run="edge", leg=leg),
+                 {"time": EDGE_TIME, names["pad"]: pad, **{name: inner for name in names["inner"]},
+                  names["ipad"]: -current})
 
     ramp_pad = np.interp(RAMP_TIME, [1 * NS, 201 * NS], [0.0, 3.6])
     ramp_current = into_pad(RAMP_TIME, (0.9, 0.0), (1.1, 18e-6), (201, 18e-6))
-    write_wrdata(folder / f"hiz_ramp_{leg}.dat", {"time": RAMP_TIME, "v(pad)": ramp_pad, "i(lpad)": -ramp_current})
+    write_wrdata(folder / pattern.format(run="ramp", leg=leg),
+                 {"time": RAMP_TIME, names["pad"]: ramp_pad, names["ipad"]: -ramp_current})
 
 
-def write_hiz_run(folder: Path, legs: dict[str, dict]) -> Path:
+def write_hiz_run(folder: Path, legs: dict[tuple[str, str], dict]) -> Path:
+    # legs: (cell, leg) -> what write_leg adds to that leg
     folder.mkdir(parents=True, exist_ok=True)
-    for leg in post.HIZ_EDGE_LEGS:
-        write_leg(folder, leg, **legs.get(leg, {}))
+    for cell in post.HIZ_EDGE_CELLS:
+        for leg in post.HIZ_EDGE_LEGS:
+            write_leg(folder, cell, leg, **legs.get((cell, leg), {}))
     return folder
 
 
-def hiz_run(folder: Path, legs: dict[str, dict]) -> dict[str, float]:
+def hiz_run(folder: Path, legs: dict[tuple[str, str], dict]) -> dict[str, float]:
     figures = post.measure("hiz_edge", write_hiz_run(folder, legs))
     print(figures)
     return figures
 
 
 def test_hiz_edge_of_a_plain_capacitance(tmp_path):
-    figures = hiz_run(tmp_path / "run", {"0v": {"node4_v": 0.44}, "2v8": {"node4_v": 0.03}})
+    figures = hiz_run(tmp_path / "run", {("pd", "0v"): {"node4_v": 0.44}, ("pd", "2v8"): {"node4_v": 0.03}})
     assert list(figures) == list(post.HIZ_EDGE_FIGURES)
     assert figures["ipad_ua"] == 0.0
-    assert figures["charge_0v_pc"] == pytest.approx(0.0, abs=1e-9)
-    assert figures["charge_2v8_pc"] == pytest.approx(0.0, abs=1e-9)
+    for cell in post.HIZ_EDGE_CELLS:
+        for leg in post.HIZ_EDGE_LEGS:
+            assert figures[f"charge_{cell}_{leg}_pc"] == pytest.approx(0.0, abs=1e-9)
     assert figures["node4_0v_v"] == pytest.approx(0.44)
     assert figures["node4_2v8_v"] == pytest.approx(0.03)
 
@@ -219,36 +233,55 @@ def test_hiz_edge_of_a_plain_capacitance(tmp_path):
 def test_spike_settled_before_the_window(tmp_path):
     # 10 uA at 20 ns, gone 0.1 ns before the window opens
     tail = ((19, 0.0), (20, 10e-6), (QUIET_NS - 0.1, 0.0))
-    figures = hiz_run(tmp_path / "run", {"0v": {"tail": tail}})
-    assert figures["ipad_0v_ua"] == 0.0
+    figures = hiz_run(tmp_path / "run", {("pd", "0v"): {"tail": tail}, ("pu", "0v"): {"tail": tail}})
+    assert figures["ipad_pd_0v_ua"] == 0.0 and figures["ipad_pu_0v_ua"] == 0.0
 
 
-def test_spike_settled_inside_the_window(tmp_path):
+@pytest.mark.parametrize("cell", ["pd", "pu"])
+def test_spike_settled_inside_the_window(tmp_path, cell):
     # The same spike gone 0.1 ns after the window opens: 10 uA x 0.1 / 1.1 at its start
     tail = ((19, 0.0), (20, 10e-6), (QUIET_NS + 0.1, 0.0))
-    figures = hiz_run(tmp_path / "run", {"0v": {"tail": tail}})
-    assert figures["ipad_0v_ua"] == pytest.approx(10 / 11, rel=1e-6)
-    assert figures["ipad_ua"] == figures["ipad_0v_ua"]
+    figures = hiz_run(tmp_path / "run", {(cell, "0v"): {"tail": tail}})
+    assert figures[f"ipad_{cell}_0v_ua"] == pytest.approx(10 / 11, rel=1e-6)
+    assert figures[f"ipad_{cell}_ua"] == figures[f"ipad_{cell}_0v_ua"]
+    assert figures["ipad_ua"] == figures[f"ipad_{cell}_0v_ua"]
 
 
+@pytest.mark.parametrize("cell", ["pd", "pu"])
 @pytest.mark.parametrize("worse", ["0v", "2v8"])
-def test_hiz_edge_takes_the_worse_leg(tmp_path, worse):
+def test_hiz_edge_takes_the_worse_leg(tmp_path, cell, worse):
     # 2 uA and 0.5 pC on the worse leg, 1 uA and 0.2 pC on the other; each tail adds 1 fC per uA
-    legs = {leg: {"tail": ((99, 0.0), (100, 1e-6), (101, 0.0)), "extra_pc": 0.2} for leg in post.HIZ_EDGE_LEGS}
-    legs[worse] = {"tail": ((99, 0.0), (100, 2e-6), (101, 0.0)), "extra_pc": 0.5}
+    legs = {(cell, leg): {"tail": ((99, 0.0), (100, 1e-6), (101, 0.0)), "extra_pc": 0.2}
+            for leg in post.HIZ_EDGE_LEGS}
+    legs[(cell, worse)] = {"tail": ((99, 0.0), (100, 2e-6), (101, 0.0)), "extra_pc": 0.5}
     figures = hiz_run(tmp_path / "run", legs)
-    assert figures["ipad_ua"] == pytest.approx(2.0, rel=1e-6)
-    assert figures[f"ipad_{worse}_ua"] == pytest.approx(2.0, rel=1e-6)
-    assert figures["charge_pc"] == pytest.approx(0.502, rel=1e-6)
-    assert figures[f"charge_{worse}_pc"] == pytest.approx(0.502, rel=1e-6)
-    assert min(figures["charge_0v_pc"], figures["charge_2v8_pc"]) == pytest.approx(0.201, rel=1e-6)
+    assert figures[f"ipad_{cell}_ua"] == pytest.approx(2.0, rel=1e-6)
+    assert figures[f"ipad_{cell}_{worse}_ua"] == pytest.approx(2.0, rel=1e-6)
+    assert figures[f"charge_{cell}_pc"] == pytest.approx(0.502, rel=1e-6)
+    assert figures[f"charge_{cell}_{worse}_pc"] == pytest.approx(0.502, rel=1e-6)
+    assert min(figures[f"charge_{cell}_{leg}_pc"] for leg in post.HIZ_EDGE_LEGS) == pytest.approx(0.201, rel=1e-6)
+    assert figures["ipad_ua"] == figures[f"ipad_{cell}_ua"]
+    assert figures["charge_pc"] == figures[f"charge_{cell}_pc"]
+
+
+@pytest.mark.parametrize("worse, better", [("pd", "pu"), ("pu", "pd")])
+def test_hiz_edge_takes_the_worse_cell(tmp_path, worse, better):
+    # 1.01 uA and 0.3 pC on one leg of the worse cell, 0.99 uA and 0.1 pC on the other cell
+    legs = {(worse, "2v8"): {"tail": ((99, 0.0), (100, 1.01e-6), (101, 0.0)), "extra_pc": 0.3},
+            (better, "0v"): {"tail": ((99, 0.0), (100, 0.99e-6), (101, 0.0)), "extra_pc": 0.1}}
+    figures = hiz_run(tmp_path / "run", legs)
+    assert figures["ipad_ua"] == pytest.approx(1.01, rel=1e-6)
+    assert figures[f"ipad_{better}_ua"] == pytest.approx(0.99, rel=1e-6)
+    assert figures["charge_pc"] == pytest.approx(0.30101, rel=1e-6)
+    assert figures[f"charge_{better}_pc"] == pytest.approx(0.10099, rel=1e-6)
 
 
 def test_hiz_edge_charge_clamped_at_zero(tmp_path):
-    # PAD gives back 0.3 pC more than its own capacitance took on each leg
-    figures = hiz_run(tmp_path / "run", {leg: {"extra_pc": -0.3} for leg in post.HIZ_EDGE_LEGS})
+    # PAD gives back 0.3 pC more than its own capacitance took on every leg of both cells
+    legs = {(cell, leg): {"extra_pc": -0.3} for cell in post.HIZ_EDGE_CELLS for leg in post.HIZ_EDGE_LEGS}
+    figures = hiz_run(tmp_path / "run", legs)
     assert figures["charge_pc"] == 0.0
-    assert figures["charge_0v_pc"] == 0.0 and figures["charge_2v8_pc"] == 0.0
+    assert all(figures[f"charge_{cell}_{leg}_pc"] == 0.0 for cell in post.HIZ_EDGE_CELLS for leg in post.HIZ_EDGE_LEGS)
 
 
 def test_hiz_edge_main_prints_every_figure(tmp_path, capsys):
@@ -261,10 +294,14 @@ def test_hiz_edge_main_prints_every_figure(tmp_path, capsys):
 @pytest.mark.parametrize("name, case, message", [
     ("hiz_edge_0v.dat", None, "hiz_edge_0v.dat: no such file"),
     ("hiz_ramp_2v8.dat", None, "hiz_ramp_2v8.dat: no such file"),
+    ("hiz_edge_pu_2v8.dat", None, "hiz_edge_pu_2v8.dat: no such file"),
+    ("hiz_ramp_pu_0v.dat", None, "hiz_ramp_pu_0v.dat: no such file"),
     ("hiz_edge_2v8.dat", "empty.dat", "hiz_edge_2v8.dat: empty"),
     ("hiz_ramp_0v.dat", "empty.dat", "hiz_ramp_0v.dat: empty"),
+    ("hiz_edge_pu_0v.dat", "empty.dat", "hiz_edge_pu_0v.dat: empty"),
     ("hiz_edge_0v.dat", "hiz_edge_long_row.dat", "line 3 holds 5 values for 4 vectors"),
     ("hiz_ramp_2v8.dat", "hiz_ramp_short_row.dat", "line 3 holds 2 values for 3 vectors"),
+    ("hiz_edge_pu_2v8.dat", "hiz_edge_pu_garbled_number.dat", "line 4 is not a row of numbers"),
 ])
 def test_bad_hiz_edge_file_fails(tmp_path, capsys, name, case, message):
     folder = write_hiz_run(tmp_path / "run", {})
@@ -277,6 +314,13 @@ def test_bad_hiz_edge_file_fails(tmp_path, capsys, name, case, message):
     captured = capsys.readouterr()
     print(captured.err)
     assert captured.out == ""
+
+
+def test_pull_down_columns_in_the_pull_up_file_fail(tmp_path):
+    folder = write_hiz_run(tmp_path / "run", {})
+    shutil.copy(folder / "hiz_ramp_2v8.dat", folder / "hiz_ramp_pu_2v8.dat")
+    with pytest.raises(WaveError, match=r"hiz_ramp_pu_2v8.dat: no column v\(pad_pu\), i\(lpad_pu\)"):
+        post.measure("hiz_edge", folder)
 
 
 # ---- pullup -------------------------------------------------------------------------------------

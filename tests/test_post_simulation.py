@@ -70,12 +70,13 @@ def test_release_against_gate_charge_over_i3n(tmp_path):
 def test_hiz_edge_charge_of_a_capacitor(tmp_path):
     figures, records = bench_run("hiz_edge", CASES / "benches" / "hiz_edge_capacitor.spice", tmp_path)
     expected_pc = 1e12 * PAD_F * BUS_V
-    for leg in post.HIZ_EDGE_LEGS:
-        for run in ("edge", "ramp"):
-            time = records[f"{run}_{leg}_time"]
-            into_pc = -1e12 * waves.charge(time, records[f"{run}_{leg}_ipad"], time[0], time[-1])
-            print(f"{run} at VDDIO {leg}: {into_pc:.4f} pC into PAD, by hand {expected_pc:.4f} pC")
-            assert into_pc == pytest.approx(expected_pc, rel=0.02)
+    for cell in post.HIZ_EDGE_CELLS:
+        for leg in post.HIZ_EDGE_LEGS:
+            for run in ("edge", "ramp"):
+                time = records[f"{run}_{cell}_{leg}_time"]
+                into_pc = -1e12 * waves.charge(time, records[f"{run}_{cell}_{leg}_ipad"], time[0], time[-1])
+                print(f"{cell} {run} at VDDIO {leg}: {into_pc:.4f} pC into PAD, by hand {expected_pc:.4f} pC")
+                assert into_pc == pytest.approx(expected_pc, rel=0.02)
     print(f"charge_pc {figures['charge_pc']:.5f}")
     assert figures["charge_pc"] < 0.01
 
@@ -83,12 +84,16 @@ def test_hiz_edge_charge_of_a_capacitor(tmp_path):
 def test_hiz_edge_charge_of_a_switched_resistor(tmp_path):
     figures, _ = bench_run("hiz_edge", CASES / "benches" / "hiz_edge_switched.spice", tmp_path)
 
-    # 100 uA for 10 ns, less the drop of 25.2 ohm (bus and package) at 100 uA
-    expected_pc = 1e12 * (BUS_V - 25.2 * 100e-6) / 36e3 * 10e-9
-    print(f"charge_pc {figures['charge_0v_pc']:.4f} and {figures['charge_2v8_pc']:.4f}, by hand {expected_pc:.4f}; "
-          f"ipad_ua {figures['ipad_ua']:.4f}")
-    for leg in post.HIZ_EDGE_LEGS:
-        assert figures[f"charge_{leg}_pc"] == pytest.approx(expected_pc, rel=0.02)
+    # 100 uA (pull-down) or 50 uA (pull-up) for 10 ns, less the drop of 25.2 ohm (bus and package)
+    for cell, ohms in (("pd", 36e3), ("pu", 72e3)):
+        amperes = BUS_V / (ohms + 25.2)
+        expected_pc = 1e12 * amperes * 10e-9
+        print(f"{cell}: charge_pc {figures[f'charge_{cell}_0v_pc']:.4f} and {figures[f'charge_{cell}_2v8_pc']:.4f}, "
+              f"by hand {expected_pc:.4f}")
+        for leg in post.HIZ_EDGE_LEGS:
+            assert figures[f"charge_{cell}_{leg}_pc"] == pytest.approx(expected_pc, rel=0.02)
+    assert figures["charge_pc"] == figures["charge_pd_pc"]
 
-    # The resistor is off 5 ns before the window of ipad_ua opens
+    # The resistors are off 5 ns before the window of ipad_ua opens
+    print(f"ipad_ua {figures['ipad_ua']:.4f}")
     assert figures["ipad_ua"] < 1.0

@@ -1,4 +1,4 @@
-"""The pullup deck on a stand-in cell whose figures have a closed form"""
+"""The pullup, dc and hiz decks on stand-in cells whose figures have a closed form"""
 from __future__ import annotations
 
 import math
@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from elm_drive.corners import CORNERS_FILE, read_corners
-from elm_drive.sim import bench
+from elm_drive.sim import bench, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 STANDINS = ROOT / "tests" / "cases" / "benches"
@@ -71,3 +71,42 @@ def test_release_of_a_resistor(tmp_path):
     print(f"closed form: release {release_ns:.4f} ns, of which {lag_ns:.4f} ns is the lead's lag")
     assert figures["release_ns"] == pytest.approx(release_ns, abs=0.005)
 
+
+def standin_deck(bench_name: str, cells: dict[str, str]) -> str:
+    title, body = bound(bench_name, cells).split("\n", 1)
+    files = " ".join(str(STANDINS / name) for name in ("pd_standins.spice", "pu_standins.spice"))
+    includes = "\n".join(f".include {path}" for path in files.split())
+    return f"{title}\n.param vdd=1.2 vddio={VDDIO}\n{includes}\n{body}"
+
+
+def test_dc_of_the_stand_ins(tmp_path):
+    text = standin_deck("dc", {"elm_pd2dio_x8": "pd_current_sink", "elm_pu3st_x8": "pu_resistor",
+                               "elm_nwbias": "nwbias_open"})
+    figures = ngspice.run(text, tmp_path / "run", ["iol_ma", "ioh_ma", "voh_sl_v", "voh_sl_light_v"])
+    print(figures)
+
+    # PAD at 2.4 V draws 0.9 V over the resistor and the package's 0.4 ohm; the swing-limit
+    # instance's sink flows through the resistor and VDDIO's 0.2 ohm
+    assert figures["iol_ma"] == pytest.approx(30.0, rel=1e-4)
+    assert figures["ioh_ma"] == pytest.approx(1e3 * (VDDIO - 2.4) / (R_OHM + PACKAGE_OHM), rel=1e-4)
+    assert figures["voh_sl_v"] == pytest.approx(VDDIO - DROP_V - 1e-3 * (R_OHM + 0.2), abs=1e-5)
+    assert figures["voh_sl_light_v"] == pytest.approx(VDDIO - DROP_V - 1e-6 * (R_OHM + 0.2), abs=1e-5)
+
+
+@pytest.mark.parametrize("pd_leak, pu_leak", [("10meg", "20meg"), ("20meg", "10meg")])
+def test_hiz_takes_the_worse_cell_in_both_orders(tmp_path, pd_leak, pu_leak):
+    text = standin_deck("hiz", {"elm_pd2dio_x8": f"pd_leak_{pd_leak}", "elm_pu3st_x8": f"pu_leak_{pu_leak}",
+                                "elm_nwbias": "nwbias_open"})
+    names = ["ipad_ua", "ipad_pd_ua", "ipad_pu_ua", *(f"ipad_{cell}_{leg}_ua" for cell in ("pd", "pu")
+                                                      for leg in ("corner", "2v8", "0v"))]
+    figures = ngspice.run(text, tmp_path / "run", names)
+    print(figures)
+
+    # Each leg's largest current is max(VDDIO, 3.6 V - VDDIO) / R, and the 0 V leg's the largest
+    ohms = {"pd": float(pd_leak[:-3]) * 1e6, "pu": float(pu_leak[:-3]) * 1e6}
+    for cell, resistance in ohms.items():
+        legs = {"corner": VDDIO, "2v8": 2.8, "0v": 3.6}
+        for leg, volts in legs.items():
+            assert figures[f"ipad_{cell}_{leg}_ua"] == pytest.approx(1e6 * volts / resistance, rel=1e-3)
+        assert figures[f"ipad_{cell}_ua"] == pytest.approx(1e6 * 3.6 / resistance, rel=1e-3)
+    assert figures["ipad_ua"] == pytest.approx(0.36, rel=1e-3)

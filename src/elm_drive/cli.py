@@ -259,6 +259,9 @@ def sim(args) -> int:
     load = f", load {request.load}" if request.load else ""
     print(f"elm sim: {request.bench} on {request.cell} ({where}) at {request.corner.name}, "
           f"{request.temp:g} C, VDDIO {request.vddio:g} V{load}", flush=True)
+    for other in request.others:
+        if other.schematic and not request.schematic:
+            print(f"elm sim: {other.cell} has no extracted netlist: its schematic is used", flush=True)
     try:
         figures, records = bench.run(request)
     except bench.RunError as e:

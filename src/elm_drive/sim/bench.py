@@ -9,7 +9,7 @@ from pathlib import Path
 from .. import kit, paths
 from ..corners import CORNERS_FILE, Corner, CornerError, model_lines, read_corners
 from ..schematic import SchematicError, ports
-from . import ngspice, post
+from . import ngspice, post, waves
 from .waves import WaveError
 
 CORNER_NAMES = {"slow": "ss", "typical": "tt", "fast": "ff"}
@@ -29,6 +29,16 @@ class RunError(Exception):
 
 
 @dataclass(frozen=True)
+class Netlist:
+    """Another cell that the deck instantiates, with its ports in the deck's order and in the netlist's."""
+    cell: str
+    path: Path
+    schematic: bool
+    deck_ports: tuple[str, ...]
+    netlist_ports: tuple[str, ...]
+
+
+@dataclass(frozen=True)
 class Request:
     bench: str
     deck: Path
@@ -43,6 +53,7 @@ class Request:
     # the cell's ports in the deck's order (its schematic's) and in the netlist's
     deck_ports: tuple[str, ...]
     netlist_ports: tuple[str, ...]
+    others: tuple[Netlist, ...] = ()
 
     @property
     def name(self) -> str:
@@ -137,7 +148,32 @@ def check_request(bench: str, cell: str, load: str | None, corner: str, temp: fl
     if shutil.which("ngspice") is None:
         raise BenchError("ngspice is not on PATH")
 
-    # Check the netlist and its ports
+    # Check the netlist of the cell, then of every other cell the deck holds
+    netlist, netlist_ports, schematic_ports = _netlist(root, cell, schematic)
+    _check_instances(bench, text, cell, schematic_ports)
+    others = []
+    for other in CELLS:
+        if other == cell or not instances(text, other):
+            continue
+
+        # Fall back on the schematic of a cell that has no layout yet; elm sim says so
+        extracted = paths.extracted_netlist(root, other)
+        on_schematic = schematic or not extracted.is_file()
+        path, found_ports, other_ports = _netlist(root, other, on_schematic)
+        _check_instances(bench, text, other, other_ports)
+        others.append(Netlist(other, path.resolve(), on_schematic, tuple(other_ports), tuple(found_ports)))
+
+    # Check OUT
+    for folder in (out, out / "sim"):
+        if folder.exists() and not folder.is_dir():
+            raise BenchError(f"{folder} is a file, not a folder")
+    return Request(bench, deck, cell, netlist.resolve(), schematic, chosen,
+                   chosen.temp if temp is None else temp, vddio, load, out,
+                   tuple(schematic_ports), tuple(netlist_ports), tuple(others))
+
+
+def _netlist(root: Path, cell: str, schematic: bool) -> tuple[Path, list[str], list[str]]:
+    """A cell's schematic or extracted netlist, its ports there and in its schematic."""
     if schematic:
         netlist = root / "cells" / f"{cell}.spice"
         if not netlist.is_file():
@@ -155,18 +191,14 @@ def check_request(bench: str, cell: str, load: str | None, corner: str, temp: fl
     if sorted(p.upper() for p in netlist_ports) != sorted(p.upper() for p in schematic_ports):
         raise BenchError(f"{netlist}: .subckt {cell} has ports {' '.join(netlist_ports)}, "
                          f"not those of its schematic, {' '.join(schematic_ports)}")
+    return netlist, netlist_ports, schematic_ports
+
+
+def _check_instances(bench: str, text: str, cell: str, schematic_ports: list[str]) -> None:
     for found in instances(text, cell):
         if len(found.group(2).split()) != len(schematic_ports):
             raise BenchError(f"bench {bench}: {found.group(1)} has {len(found.group(2).split())} nodes "
                              f"for the {len(schematic_ports)} ports of {cell}")
-
-    # Check OUT
-    for folder in (out, out / "sim"):
-        if folder.exists() and not folder.is_dir():
-            raise BenchError(f"{folder} is a file, not a folder")
-    return Request(bench, deck, cell, netlist.resolve(), schematic, chosen,
-                   chosen.temp if temp is None else temp, vddio, load, out,
-                   tuple(schematic_ports), tuple(netlist_ports))
 
 
 def deck_text(request: Request) -> str:
@@ -175,11 +207,14 @@ def deck_text(request: Request) -> str:
     title, body = text.split("\n", 1)
 
     # Reorder each instance's nodes where the netlist orders its ports otherwise
-    for found in reversed(instances(body, request.cell)):
-        by_port = dict(zip((p.upper() for p in request.deck_ports), found.group(2).split()))
-        ordered = [by_port[p.upper()] for p in request.netlist_ports]
-        line = f"{found.group(1)} {' '.join(ordered)} {request.cell}"
-        body = body[:found.start()] + line + body[found.end():]
+    cells = [Netlist(request.cell, request.netlist, request.schematic, request.deck_ports, request.netlist_ports),
+             *request.others]
+    for netlist in cells:
+        for found in reversed(instances(body, netlist.cell)):
+            by_port = dict(zip((p.upper() for p in netlist.deck_ports), found.group(2).split()))
+            ordered = [by_port[p.upper()] for p in netlist.netlist_ports]
+            line = f"{found.group(1)} {' '.join(ordered)} {netlist.cell}"
+            body = body[:found.start()] + line + body[found.end():]
 
     params = {**request.corner.params, "vddio": request.vddio}
     header = [*model_lines(request.corner), f".temp {request.temp:g}",
@@ -187,7 +222,7 @@ def deck_text(request: Request) -> str:
     header += [f".param {key}={float(value):g}" for key, value in params.items()]
     if request.load:
         header.append(f".param cload={request.load}")
-    header.append(f".include {request.netlist}")
+    header += [f".include {netlist.path}" for netlist in cells]
     return "\n".join([title, *header, body])
 
 
@@ -215,19 +250,26 @@ def run(request: Request) -> tuple[dict[str, float], dict | None]:
 
 
 def plot(request: Request, records: dict, path: Path) -> None:
-    """The pulldown run's load, PAD, on-chip VSSIO and node 4, or each bus edge's PAD, node 4 and I(PAD)."""
+    """The run's waveforms: the pulldown's or pullup's load and inner nodes, or each bus edge's PAD,
+    inner nodes and I(PAD) for the cell under study."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     where = "schematic" if request.schematic else "extracted"
     if request.bench == "hiz_edge":
+        # Show the pull-up's PAD, VPG and NWB, or the pull-down's PAD and node 4
+        if request.cell == post.HIZ_EDGE_CELLS["pu"]:
+            cell, nodes = "pu", (("pad", "PAD"), ("vpg", "VPG"), ("nwb", "NWB"))
+        else:
+            cell, nodes = "pd", (("pad", "PAD"), ("node4", "node 4"))
         figure, (volts, amps) = plt.subplots(2, 1, figsize=(9, 7), sharex=True)
         for leg, vddio in post.HIZ_EDGE_LEGS.items():
-            time_ns = 1e9 * records[f"edge_{leg}_time"]
-            volts.plot(time_ns, records[f"edge_{leg}_pad"], label=f"PAD, VDDIO {vddio:g} V", linewidth=1)
-            volts.plot(time_ns, records[f"edge_{leg}_node4"], label=f"node 4, VDDIO {vddio:g} V", linewidth=1)
-            amps.plot(time_ns, -1e6 * records[f"edge_{leg}_ipad"], label=f"I(PAD), VDDIO {vddio:g} V", linewidth=1)
+            edge = f"edge_{cell}_{leg}"
+            time_ns = 1e9 * records[f"{edge}_time"]
+            for key, label in nodes:
+                volts.plot(time_ns, records[f"{edge}_{key}"], label=f"{label}, VDDIO {vddio:g} V", linewidth=1)
+            amps.plot(time_ns, -1e6 * records[f"{edge}_ipad"], label=f"I(PAD), VDDIO {vddio:g} V", linewidth=1)
         start = 1e9 * (post.EDGE_START + post.EDGE_QUIET)
         amps.axvline(start, color="grey", linestyle=":", linewidth=0.8)
         amps.set_ylim(-2, 2)
@@ -239,11 +281,17 @@ def plot(request: Request, records: dict, path: Path) -> None:
             axes.grid(True, linewidth=0.3)
             axes.legend(loc="upper right")
     else:
+        if request.bench == "pullup":
+            traces = (("load", "load"), ("pad", "PAD"), ("vddio", "on-chip VDDIO"), ("vpg", "VPG"), ("nwb", "NWB"))
+            level = waves.VOH
+        else:
+            traces = (("load", "load"), ("pad", "PAD"), ("vssio", "on-chip VSSIO"), ("node4", "node 4"))
+            level = waves.VOL
         time_ns = 1e9 * records["time"]
         figure, axes = plt.subplots(figsize=(9, 5))
-        for key, label in (("load", "load"), ("pad", "PAD"), ("vssio", "on-chip VSSIO"), ("node4", "node 4")):
+        for key, label in traces:
             axes.plot(time_ns, records[key], label=label, linewidth=1)
-        axes.axhline(0.4, color="grey", linestyle=":", linewidth=0.8)
+        axes.axhline(level, color="grey", linestyle=":", linewidth=0.8)
         axes.set_title(f"{request.bench}: {request.cell} ({where}), {request.corner.name}, {request.temp:g} C, "
                        f"VDDIO {request.vddio:g} V, load {request.load}")
         axes.set_xlabel("time (ns)")

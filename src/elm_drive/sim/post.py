@@ -57,17 +57,28 @@ PULLUP_RELEASE_COLUMNS = {"release_time": "time", "release_upb": "v(upb)", "rele
 
 PULLUP_FIGURES = ("t_rise_ns", "overshoot_v", "bounce_v", "t_rise_sl_ns", "release_ns")
 
-# The hiz_edge deck's runs: an edge and a slow ramp at each VDDIO leg
+# The hiz_edge deck's runs: for each cell at each VDDIO leg, an edge and a slow ramp, each in its own
+# files; I(PAD) is the cell's package inductor's current
 HIZ_EDGE_LEGS = {"0v": 0.0, "2v8": 2.8}
-HIZ_EDGE_COLUMNS = {"time": "time", "pad": "v(pad)", "node4": "v(xdut.node4)", "ipad": "i(lpad)"}
-HIZ_RAMP_COLUMNS = {"time": "time", "pad": "v(pad)", "ipad": "i(lpad)"}
+HIZ_EDGE_CELLS = {"pd": "elm_pd2dio_x8", "pu": "elm_pu3st_x8"}
+HIZ_EDGE_FILES = {"pd": "hiz_{run}_{leg}.dat", "pu": "hiz_{run}_pu_{leg}.dat"}
+HIZ_EDGE_COLUMNS = {
+    "pd": {"time": "time", "pad": "v(pad)", "node4": "v(xdut.node4)", "ipad": "i(lpad)"},
+    "pu": {"time": "time", "pad": "v(pad_pu)", "vpg": "v(xdut_pu.vpg)", "nwb": "v(nwb_pu)", "ipad": "i(lpad_pu)"},
+}
+HIZ_RAMP_COLUMNS = {
+    "pd": {"time": "time", "pad": "v(pad)", "ipad": "i(lpad)"},
+    "pu": {"time": "time", "pad": "v(pad_pu)", "ipad": "i(lpad_pu)"},
+}
 
 # The bus edge starts at 1 ns; PAD's current counts from 20 ns after it to 200 ns after it
 EDGE_START = 1e-9
 EDGE_QUIET = 20e-9
 EDGE_END = 200e-9
 
-HIZ_EDGE_FIGURES = ("ipad_ua", "charge_pc", "ipad_0v_ua", "ipad_2v8_ua", "charge_0v_pc", "charge_2v8_pc",
+HIZ_EDGE_FIGURES = ("ipad_ua", "charge_pc", "ipad_pd_ua", "ipad_pu_ua", "charge_pd_pc", "charge_pu_pc",
+                    *(f"ipad_{cell}_{leg}_ua" for cell in HIZ_EDGE_CELLS for leg in HIZ_EDGE_LEGS),
+                    *(f"charge_{cell}_{leg}_pc" for cell in HIZ_EDGE_CELLS for leg in HIZ_EDGE_LEGS),
                     "node4_0v_v", "node4_2v8_v")
 
 _NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
@@ -186,31 +197,44 @@ def measure_pullup(records: dict[str, np.ndarray], window: float) -> dict[str, f
 
 
 def hiz_edge_waves(folder: Path) -> tuple[dict[str, np.ndarray], float]:
-    """Each leg's edge and ramp records, keyed RUN_LEG_NAME, and the end of the current's window (s)."""
+    """Each cell's edge and ramp records at each leg, keyed RUN_CELL_LEG_NAME, and the end of the
+    current's window (s)."""
     records = {}
-    for leg in HIZ_EDGE_LEGS:
-        for run, names in (("edge", HIZ_EDGE_COLUMNS), ("ramp", HIZ_RAMP_COLUMNS)):
-            found = columns(folder / f"hiz_{run}_{leg}.dat", names)
-            records.update({f"{run}_{leg}_{name}": values for name, values in found.items()})
+    for cell, pattern in HIZ_EDGE_FILES.items():
+        for leg in HIZ_EDGE_LEGS:
+            for run, names in (("edge", HIZ_EDGE_COLUMNS[cell]), ("ramp", HIZ_RAMP_COLUMNS[cell])):
+                found = columns(folder / pattern.format(run=run, leg=leg), names)
+                records.update({f"{run}_{cell}_{leg}_{name}": values for name, values in found.items()})
     return records, EDGE_START + EDGE_END
 
 
 def measure_hiz_edge(records: dict[str, np.ndarray], end: float) -> dict[str, float]:
-    """PAD's largest current after the edge, and the charge beyond PAD's own, each leg and the worse."""
+    """PAD's largest current after the edge, and the charge beyond PAD's own: each cell at each leg,
+    each cell's worse leg, and the worse cell."""
     figures = {}
-    for leg in HIZ_EDGE_LEGS:
-        time, ipad = records[f"edge_{leg}_time"], records[f"edge_{leg}_ipad"]
-        figures[f"ipad_{leg}_ua"] = 1e6 * waves.largest(time, ipad, EDGE_START + EDGE_QUIET, end, "I(PAD)")
+    for cell, cell_name in HIZ_EDGE_CELLS.items():
+        for leg in HIZ_EDGE_LEGS:
+            edge, ramp = f"edge_{cell}_{leg}", f"ramp_{cell}_{leg}"
+            time, ipad = records[f"{edge}_time"], records[f"{edge}_ipad"]
+            name = f"I(PAD) of {cell_name}"
+            figures[f"ipad_{cell}_{leg}_ua"] = 1e6 * waves.largest(time, ipad, EDGE_START + EDGE_QUIET, end, name)
 
-        # The current into PAD is the inductor's current with its sign turned
-        edge = -waves.charge(time, ipad, float(time[0]), end, "I(PAD)")
-        ramp_time = records[f"ramp_{leg}_time"]
-        own = -waves.charge(ramp_time, records[f"ramp_{leg}_ipad"], float(ramp_time[0]), end, "I(PAD) of the ramp")
-        figures[f"charge_{leg}_pc"] = max(0.0, 1e12 * (edge - own))
-        _, node4 = waves.windowed(time, records[f"edge_{leg}_node4"], float(time[0]), end, "node 4")
+            # The current into PAD is the inductor's current with its sign turned
+            into = -waves.charge(time, ipad, float(time[0]), end, name)
+            ramp_time = records[f"{ramp}_time"]
+            own = -waves.charge(ramp_time, records[f"{ramp}_ipad"], float(ramp_time[0]), end, f"{name} on the ramp")
+            figures[f"charge_{cell}_{leg}_pc"] = max(0.0, 1e12 * (into - own))
+    for leg in HIZ_EDGE_LEGS:
+        time = records[f"edge_pd_{leg}_time"]
+        _, node4 = waves.windowed(time, records[f"edge_pd_{leg}_node4"], float(time[0]), end, "node 4")
         figures[f"node4_{leg}_v"] = float(np.max(node4))
-    figures["ipad_ua"] = max(figures[f"ipad_{leg}_ua"] for leg in HIZ_EDGE_LEGS)
-    figures["charge_pc"] = max(figures[f"charge_{leg}_pc"] for leg in HIZ_EDGE_LEGS)
+
+    # Take the worse leg of each cell, then the worse cell
+    for quantity, unit in (("ipad", "ua"), ("charge", "pc")):
+        for cell in HIZ_EDGE_CELLS:
+            figures[f"{quantity}_{cell}_{unit}"] = max(figures[f"{quantity}_{cell}_{leg}_{unit}"]
+                                                      for leg in HIZ_EDGE_LEGS)
+        figures[f"{quantity}_{unit}"] = max(figures[f"{quantity}_{cell}_{unit}"] for cell in HIZ_EDGE_CELLS)
     return {name: figures[name] for name in HIZ_EDGE_FIGURES}
 
 
