@@ -47,6 +47,7 @@ PCell in your layout and refuses a width outside sg13_hv_nmos's range (0.3 to 10
 with `--schematic`), and prints its figures:
 
     .venv/bin/elm sim pulldown --cell elm_pd2dio_x8 --load 100p --corner slow --temp 125 --out build
+    .venv/bin/elm sim pullup --cell elm_pu3st_x8 --load 50p --corner slow --temp 125 --schematic
     .venv/bin/elm sim dc --cell elm_pd2dio_x8 --corner typical --vddio 2.8 --schematic
     .venv/bin/elm sim hiz_edge --cell elm_pd2dio_x8 --corner ff_hot --out build
 
@@ -54,10 +55,32 @@ The corner is slow, typical or fast (ss, tt, ff) or any corner of signoff/corner
 gives VDD, VDDIO, the temperature and the resistor corner; `--temp` and `--vddio` override the first
 three. The load needs its unit (100p). Each run has its own folder under OUT/sim/. The pulldown bench
 also writes OUT/sim/NAME.png, with the load, PAD, on-chip VSSIO and node 4 against time, and then
-lets go of PAD held at VDDIO/2 for the release figure. The hiz_edge bench drives PAD 0 to 3.6 V in
-2 ns through 25 ohm with DN low, at VDDIO 0 V and 2.8 V, and its plot shows PAD, node 4 and I(PAD)
-of both legs. The figures of both come from the same measures (elm_drive.sim.post) that signoff runs
-as the benches' post.
+lets go of PAD held at VDDIO/2 for the release figure. The pullup bench does the same for
+elm_pu3st_x8 with UPB falling, runs the rise again with SL high, and plots the load, PAD, on-chip
+VDDIO, VPG and NWB. The hiz_edge bench drives PAD 0 to 3.6 V in 2 ns through 25 ohm with the driver
+off, at VDDIO 0 V and 2.8 V, and its plot shows PAD, the inner nodes (node 4, or VPG and NWB) and
+I(PAD) of both legs for the cell you name. The figures of all three come from the same measures
+(elm_drive.sim.post) that signoff runs as the benches' post.
+
+The benches dc, hiz and hiz_edge hold elm_pd2dio_x8 and elm_pu3st_x8, each on its own PAD and
+package, and print each cell's figures apart (iol_ma and ioh_ma, ipad_pd_ua and ipad_pu_ua). hiz and
+hiz_edge drive one cell's PAD at a time, so that neither cell's convergence or time steps move the
+other's figures, and ipad_ua and charge_pc are the greater of the two cells. A cell other than the
+one you name that has no extracted netlist yet runs on its schematic, and elm sim says so.
+
+The pull-up's figures are measured as follows. Activation is UPB at 50 % of its swing, falling.
+
+| figure | definition |
+|---|---|
+| pullup.t_rise_ns | activation to the last rise of the load above 2.4 V within the window (60 ns up to 50 pF, 120 ns above) |
+| pullup.overshoot_v | highest load voltage less board VDDIO within the window, 0 if below |
+| pullup.bounce_v | largest deviation of on-chip VDDIO from board VDDIO and of on-chip VSSIO from board ground within the window |
+| pullup.t_rise_sl_ns | SL high: activation to the last rise of the load above board VDDIO - 1.0 V |
+| pullup.release_ns | UPB at 50 % rising to I(PAD) below 1 mA, with PAD held at VDDIO/2 through the package |
+| dc.ioh_ma | current sourced into PAD held at 2.4 V, UPB low and SL low |
+| dc.voh_sl_v, dc.voh_sl_light_v | PAD's voltage with SL high and UPB low, sinking 1 mA and 1 uA |
+| hiz.ipad_pu_ua | largest abs(I(PAD)) with UPB on VDDIO, PAD swept 0 to 3.6 V and back at the corner's VDDIO, 2.8 V and 0 V |
+| hiz_edge.ipad_pu_ua | largest abs(I(PAD)) from 20 to 200 ns after the bus edge, at VDDIO 0 V and 2.8 V |
 
 `elm compare` and `elm datasheet` are named but not built yet; each says at which step of the plan it
 comes.
@@ -78,7 +101,7 @@ comes.
 
 | path | what |
 |---|---|
-| src/elm_drive/ | the package: kit.py (kit paths, layers, IO LEF), rules.py (rule values by kit rule name), pcells/ (device and circuit PCells), klayout_library.py (the KLayout library), catalogue.py (cells, sets, pins), schematic.py (sizes from cells/), char.py (`elm char`), sim/ngspice.py (one ngspice run), sim/waves.py (waveform measures), sim/post.py (the posts of the pulldown and hiz_edge benches), sim/bench.py (`elm sim`), views/lef.py, liberty.py and verilog.py, cli.py (`elm`), study/levelup.py (`make levelup`) |
+| src/elm_drive/ | the package: kit.py (kit paths, layers, IO LEF), rules.py (rule values by kit rule name), pcells/ (device and circuit PCells), klayout_library.py (the KLayout library), catalogue.py (cells, sets, pins), schematic.py (sizes from cells/), char.py (`elm char`), sim/ngspice.py (one ngspice run), sim/waves.py (waveform measures), sim/post.py (the posts of the pulldown, pullup and hiz_edge benches), sim/bench.py (`elm sim`), views/lef.py, liberty.py and verilog.py, cli.py (`elm`), study/levelup.py (`make levelup`) |
 | src/elm_drive/characterised.py | what `elm char` finds: the grids, each cell's recipe, its runs' figures and the finished cell that the Liberty writer formats |
 | src/elm_drive/corners.py | the corner file and the kit's model sections of each corner, for `elm char`, `elm sim` and `make levelup` |
 | src/elm_drive/pcells/library.py | the KLayout library elm_drive and its PCells, which klayout_library.py and PullDown2 register |

@@ -67,7 +67,8 @@ schematic, from
     signoff sim signoff/elm.toml pulldown dc hiz hiz_edge --schematic -D corners=full --corner CORNER
 
 Each t_fall is the larger of the corner's VDDIO and 2.8 V. Rings, undershoot and bounce are the
-worst over 15, 30, 50, 100 and 200 pF at the corner's VDDIO. The schematic has no strap resistance
+worst over 15, 30, 50, 100 and 200 pF at the corner's VDDIO. The hiz and hiz_edge columns are the
+pull-down's own figures, which those benches now print as hiz.ipad_pd_ua and hiz_edge.ipad_pd_ua. The schematic has no strap resistance
 and no well capacitance, so its bounce at ff is higher than the extracted cell's (see below).
 
 | corner | t_fall 50 pF (ns) | t_fall 100 pF (ns) | t_fall 200 pF (ns) | rings | undershoot (V) | bounce (V) | node 4 lag (ns) | release (ns) | iol (mA) | hiz (uA) | hiz_edge (uA) |
@@ -154,7 +155,7 @@ on again after that first fall would not be seen by this figure.
 In the bus edge at VDDIO 0 V, node 4 peaks at 0.55 to 0.64 V for about 1 ns, above QN2's threshold
 (0.38 V at ff_hot to 0.61 V at ls_worst, at 100 nA x W/L and 3.6 V). The well follows PAD, so the
 drain junctions of QP1, QP2 and QP9 lift node 4 and node 8 alike, and QP2 conducts until QP9 has
-brought node 8 up. QN2 then carries at most 0.024 pC beyond PAD's own charge (hiz_edge.charge_pc, at ff_hot),
+brought node 8 up. QN2 then carries at most 0.024 pC beyond PAD's own charge (hiz_edge.charge_pd_pc, at ff_hot),
 and from 20 ns on PAD draws at most 0.082 uA. The miss stands in signoff/pending
 (plan:design:node4_edge).
 
