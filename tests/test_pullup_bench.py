@@ -14,13 +14,12 @@ ROOT = Path(__file__).resolve().parents[1]
 STANDINS = ROOT / "tests" / "cases" / "benches"
 PU_PORTS = ("UPB", "SL", "PAD", "NWB", "VDDIO", "VSSIO")
 
-# the stand-in's resistor, PAD capacitance and swing-limit drop; the package's series resistance,
-# PAD's and VDDIO's leads together
+# the stand-in's resistor, PAD capacitance and swing-limit drop, and each package lead
 R_OHM = 200.0
 PAD_F = 0.1e-12
 DROP_V = 0.8
-PACKAGE_OHM = 0.4
-PAD_H = 5e-9
+LEAD_OHM = 0.2
+LEAD_H = 5e-9
 VDDIO = 3.3
 
 
@@ -50,7 +49,7 @@ def test_t_rise_of_an_rc_charge(tmp_path, load, farads):
     figures = pullup_run(tmp_path, load)
 
     # The resistor's turn-on is centred on activation, so the charge runs as if it were switched there
-    tau = (R_OHM + PACKAGE_OHM) * (farads + PAD_F)
+    tau = (R_OHM + 2 * LEAD_OHM) * (farads + PAD_F)
     rise_ns = 1e9 * tau * math.log(VDDIO / (VDDIO - 2.4))
     sl_ns = 1e9 * tau * math.log((VDDIO - DROP_V) / (VDDIO - DROP_V - (VDDIO - 1.0)))
     print(f"closed form: t_rise {rise_ns:.4f} ns, t_rise_sl {sl_ns:.4f} ns")
@@ -65,18 +64,18 @@ def test_release_of_a_resistor(tmp_path):
     # 200 ohm from VDDIO to PAD at VDDIO/2 carries 8.25 mA; the resistor's turn-off ends 0.125 ns
     # after UPB's 50 %, and its current passes 1 mA when 1 / 8.25 of it is left. PAD's 5 nH against
     # the resistor delays the current in the lead by L / R all along the ramp.
-    full_a = (VDDIO / 2) / (R_OHM + PACKAGE_OHM)
-    lag_ns = 1e9 * PAD_H / (R_OHM + PACKAGE_OHM / 2)
+    full_a = (VDDIO / 2) / (R_OHM + 2 * LEAD_OHM)
+    lag_ns = 1e9 * LEAD_H / (R_OHM + LEAD_OHM)
     release_ns = 0.125 - 0.25 * 1e-3 / full_a + lag_ns
     print(f"closed form: release {release_ns:.4f} ns, of which {lag_ns:.4f} ns is the lead's lag")
     assert figures["release_ns"] == pytest.approx(release_ns, abs=0.005)
 
 
 def standin_deck(bench_name: str, cells: dict[str, str]) -> str:
+    # The bench bound to stand-ins, with the corner's parameters as signoff gives them
     title, body = bound(bench_name, cells).split("\n", 1)
-    files = " ".join(str(STANDINS / name) for name in ("pd_standins.spice", "pu_standins.spice"))
-    includes = "\n".join(f".include {path}" for path in files.split())
-    return f"{title}\n.param vdd=1.2 vddio={VDDIO}\n{includes}\n{body}"
+    includes = [f".include {STANDINS / name}" for name in ("pd_standins.spice", "pu_standins.spice")]
+    return "\n".join([title, f".param vdd=1.2 vddio={VDDIO}", *includes, body])
 
 
 def test_dc_of_the_stand_ins(tmp_path):
@@ -85,12 +84,12 @@ def test_dc_of_the_stand_ins(tmp_path):
     figures = ngspice.run(text, tmp_path / "run", ["iol_ma", "ioh_ma", "voh_sl_v", "voh_sl_light_v"])
     print(figures)
 
-    # PAD at 2.4 V draws 0.9 V over the resistor and the package's 0.4 ohm; the swing-limit
-    # instance's sink flows through the resistor and VDDIO's 0.2 ohm
+    # PAD at 2.4 V draws 0.9 V over the resistor and both leads; the swing-limit instance's sink
+    # flows through the resistor and the VDDIO lead
     assert figures["iol_ma"] == pytest.approx(30.0, rel=1e-4)
-    assert figures["ioh_ma"] == pytest.approx(1e3 * (VDDIO - 2.4) / (R_OHM + PACKAGE_OHM), rel=1e-4)
-    assert figures["voh_sl_v"] == pytest.approx(VDDIO - DROP_V - 1e-3 * (R_OHM + 0.2), abs=1e-5)
-    assert figures["voh_sl_light_v"] == pytest.approx(VDDIO - DROP_V - 1e-6 * (R_OHM + 0.2), abs=1e-5)
+    assert figures["ioh_ma"] == pytest.approx(1e3 * (VDDIO - 2.4) / (R_OHM + 2 * LEAD_OHM), rel=1e-4)
+    assert figures["voh_sl_v"] == pytest.approx(VDDIO - DROP_V - 1e-3 * (R_OHM + LEAD_OHM), abs=1e-5)
+    assert figures["voh_sl_light_v"] == pytest.approx(VDDIO - DROP_V - 1e-6 * (R_OHM + LEAD_OHM), abs=1e-5)
 
 
 @pytest.mark.parametrize("pd_leak, pu_leak", [("10meg", "20meg"), ("20meg", "10meg")])
