@@ -35,7 +35,8 @@ vupb upb 0 0
 vsl sl 0 {vddio}
 isink load_sl 0 1m
 
-* NWB is held at max(on-chip VDDIO, PAD) by an ideal source, which stands in for elm_nwbias.
+* The pull-down's NWB is held at max(on-chip VDDIO, PAD) by an ideal source, which stands in for
+* elm_nwbias. Each pull-up has its own elm_nwbias.
 bnwb nwb 0 v = max(v(vddio_chip), v(pad))
 
 .control
