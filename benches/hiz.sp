@@ -33,6 +33,11 @@ vload_pu load_pu_source load_pu 0
 * (0.08 uA at ls_worst). The shunts on PAD's three nodes add about 10 pA at 3.6 V.
 .option rshunt=1e12
 
+* gmin a tenth of its default: at -40 C with VDDIO at 0 V the pull-up's VDDIO logic floats on leakage
+* alone, and with the default the operating point of the sweep's first point fails even over a
+* transient start (tt_cold)
+.option gmin=1e-13
+
 * NWB is held at max(on-chip VDDIO, PAD) by an ideal source, which stands in for elm_nwbias.
 * The well's own current therefore flows in this source and not in PAD. The pull-up has its own
 * elm_nwbias, whose current flows in its PAD.

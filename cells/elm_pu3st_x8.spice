@@ -95,17 +95,12 @@ XG1F gate1 keep VSSIO VSSIO sg13_hv_nmos w=4u l=0.45u ng=1
 XG2F gate2 keep VSSIO VSSIO sg13_hv_nmos w=8u l=0.45u ng=1
 XG3F gate3 keep VSSIO VSSIO sg13_hv_nmos w=16u l=0.45u ng=2
 
-* swing-limit mode: slonb is VPG with SL high, 0 with SL low
-XQN7 slon SL VSSIO VSSIO sg13_hv_nmos w=1u l=0.45u ng=1
-XQN8 slonb slb VSSIO VSSIO sg13_hv_nmos w=1u l=0.45u ng=1
-XQP7 slon slonb VPG VPG sg13_hv_pmos w=0.5u l=0.45u ng=1
-XQP8 slonb slon VPG VPG sg13_hv_pmos w=0.5u l=0.45u ng=1
-
 * QP1Y forms the diode only while driving in swing-limit mode; in high-Z node 11 sits at PAD, and a
-* diode there would turn the top devices on
-XY1P diodeb slonb VPG VPG sg13_hv_pmos w=2u l=0.45u ng=1
+* diode there would turn the top devices on. SL drives the NAND straight from the VDDIO side: with PAD
+* above VDDIO its pMOS only helps to hold diodeb at VPG, and its nMOS path is open while drive is low.
+XY1P diodeb SL VPG VPG sg13_hv_pmos w=2u l=0.45u ng=1
 XY2P diodeb drive VPG VPG sg13_hv_pmos w=2u l=0.45u ng=1
-XY1N diodeb slonb diodebn VSSIO sg13_hv_nmos w=2u l=0.45u ng=1
+XY1N diodeb SL diodebn VSSIO sg13_hv_nmos w=2u l=0.45u ng=1
 XY2N diodebn drive VSSIO VSSIO sg13_hv_nmos w=2u l=0.45u ng=1
 XQP1Y nodeA diodeb node11 NWB sg13_hv_pmos w=80u l=0.45u ng=8
 
