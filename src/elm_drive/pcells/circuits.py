@@ -13,7 +13,8 @@ from .. import rules as R
 from ..paths import RootError
 from ..schematic import spice_number
 from .devices import Terminals, draw_mos, draw_rhigh, draw_ring, draw_rppd, draw_series, draw_stack, draw_tap
-from .geometry import ParamError, box, cut_array, du, label, layer
+from .geometry import (WIRE, ParamError, box, cut_array, du, label, layer, pad_at, via_at, vias_across,
+                       vias_along, wire_to)
 
 # Spacings of the floor plan, in um, each larger than the rule it clears.
 DEV_GAP = 1.20  # Activ to Activ of two pMOS side by side: room for the right one's gate contact
@@ -100,7 +101,6 @@ def nwbias(layout: db.Layout) -> db.Cell:
 
 # ---- elm_ls12_33 ---------------------------------------------------------------------------------
 
-WIRE = 0.30  # Metal1 tracks, Metal2 wires and via pads: a Via1 inside with V1.c1 on every side
 TRACK_PITCH = 0.52  # 0.30 um tracks, M1.e apart
 COLUMN_GAP = 0.45  # between the poly, Metal1 and via pads of neighbouring columns
 RING = 0.36  # guard ring Activ width
@@ -144,24 +144,6 @@ def _drain(t: Terminals) -> db.Point:
     return db.Point(d.right - du(R.CNT_A) // 2, d.center().y)
 
 
-def _pad(p: db.Point) -> db.Box:
-    half = du(WIRE) // 2
-    return db.Box(p.x - half, p.y - half, p.x + half, p.y + half)
-
-
-def _via(cell: db.Cell, layout: db.Layout, p: db.Point) -> None:
-    half = du(R.V1_A) // 2
-    box(cell, layout, "Via1", db.Box(p.x - half, p.y - half, p.x + half, p.y + half))
-    box(cell, layout, "Metal1", _pad(p))
-    box(cell, layout, "Metal2", _pad(p))
-
-
-def _wire(cell: db.Cell, layout: db.Layout, metal: str, a: db.Point, b: db.Point) -> db.Box:
-    half = du(WIRE) // 2
-    return box(cell, layout, metal, db.Box(min(a.x, b.x) - half, min(a.y, b.y) - half,
-                                           max(a.x, b.x) + half, max(a.y, b.y) + half))
-
-
 def _extent(layout: db.Layout, cell: db.Cell, names: tuple[str, ...], window: db.Box) -> db.Box:
     found = db.Box()
     for name in names:
@@ -195,7 +177,7 @@ def _measure(name: str, size: dict, well: bool = True, owner: str = "elm_ls12_33
     scratch.dbu = 0.001
     cell = scratch.create_cell("scratch")
     terms = _mos(scratch, cell, name, size, well=well, owner=owner)
-    core = _pad(_gate(terms)) + _pad(_drain(terms))
+    core = pad_at(_gate(terms)) + pad_at(_drain(terms))
     for layer_name in ("Activ", "GatPoly", "Metal1"):
         core = core + cell.bbox_per_layer(layer(scratch, layer_name))
     return _Shape(terms, core, cell.bbox_per_layer(layer(scratch, "pSD")),
@@ -294,8 +276,8 @@ def draw_level_shifter(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict])
         placed[n] = _mos(layout, cell, n, pmos[n], origin=(xs[n], y_p), well=False)
         _strap(cell, layout, placed[n].boxes["S"], vddio)
     for t in placed.values():
-        _via(cell, layout, _gate(t))
-        _via(cell, layout, _drain(t))
+        via_at(cell, layout, _gate(t))
+        via_at(cell, layout, _drain(t))
 
     # place the lv block: XIP over its VDD tie, XIN above it, left of the VSSIO ring
     ip, in_ = shapes["XIP"], shapes["XIN"]
@@ -306,8 +288,8 @@ def draw_level_shifter(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict])
     xip = _mos(layout, cell, "XIP", lv["XIP"], origin=(lv_x, lv_y))
     xin = _mos(layout, cell, "XIN", lv["XIN"], origin=(lv_x, lv_y + y_n))
     for t in (xip, xin):
-        _via(cell, layout, _gate(t))
-        _via(cell, layout, _drain(t))
+        via_at(cell, layout, _gate(t))
+        via_at(cell, layout, _drain(t))
 
     # draw the VDD tie under XIP, in one well with it
     a_x = _gate(xip).x
@@ -321,10 +303,10 @@ def draw_level_shifter(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict])
     _strap(cell, layout, xip.boxes["S"], rail)
 
     # wire A, AB and the VSS rail
-    a_wire = _wire(cell, layout, "Metal2", _gate(xip), db.Point(a_x, tracks["A"]))
+    a_wire = wire_to(cell, layout, "Metal2", _gate(xip), db.Point(a_x, tracks["A"]))
     ab = _drain(xin)
-    box(cell, layout, "Metal2", _pad(_drain(xip)) + _pad(ab))
-    _wire(cell, layout, "Metal2", ab, db.Point(ab.x, tracks["AB"]))
+    box(cell, layout, "Metal2", pad_at(_drain(xip)) + pad_at(ab))
+    wire_to(cell, layout, "Metal2", ab, db.Point(ab.x, tracks["AB"]))
     bus = xin.boxes["S"]
     vss = box(cell, layout, "Metal1", db.Box(bus.right - du(R.M1_C1), bus.bottom, lv_x + vss_right, bus.top))
 
@@ -334,13 +316,13 @@ def draw_level_shifter(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict])
                  "XQP1": "LAT", "XQN8": "LAT", "XQP8": "LAT"}
     for n, net in gate_nets.items():
         g = _gate(placed[n])
-        _wire(cell, layout, "Metal2", g, db.Point(g.x, tracks[net]))
+        wire_to(cell, layout, "Metal2", g, db.Point(g.x, tracks[net]))
         taps[net].append(g.x)
     for net, points in taps.items():
-        _wire(cell, layout, "Metal1", db.Point(min(points), tracks[net]), db.Point(max(points), tracks[net]))
+        wire_to(cell, layout, "Metal1", db.Point(min(points), tracks[net]), db.Point(max(points), tracks[net]))
         for x in points:
-            _via(cell, layout, db.Point(x, tracks[net]))
-    drains = {p: _wire(cell, layout, "Metal2", _drain(placed[n]), _drain(placed[p])) for n, p in columns}
+            via_at(cell, layout, db.Point(x, tracks[net]))
+    drains = {p: wire_to(cell, layout, "Metal2", _drain(placed[n]), _drain(placed[p])) for n, p in columns}
 
     frame = _Frame(tracks, vssio, right, max(placed[n].boxes["D"].top for n in pmos), well_bottom,
                    max(taps["LAT"]), vdd_x, db.Point(vdd_x, rail.center().y))
@@ -391,8 +373,8 @@ def _detector(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict], frame: _
     r1 = _mos(layout, cell, "XQR1", qr1, origin=(xs["XQR1"], 0))
     for t in (d1, r1):
         _strap(cell, layout, t.boxes["S"], frame.vssio)
-        _via(cell, layout, _drain(t))
-    _via(cell, layout, _gate(d1))
+        via_at(cell, layout, _drain(t))
+    via_at(cell, layout, _gate(d1))
 
     # join DET on Metal1, QD1's drain bus across and down to QR1's gate pad
     det, reset = _drain(d1), _gate(r1)
@@ -402,9 +384,9 @@ def _detector(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict], frame: _
 
     # take QR1's drain up to the LAT track
     lat = db.Point(_drain(r1).x, frame.tracks["LAT"])
-    _wire(cell, layout, "Metal1", db.Point(frame.lat_end, lat.y), lat)
-    _via(cell, layout, lat)
-    _wire(cell, layout, "Metal2", _drain(r1), lat)
+    wire_to(cell, layout, "Metal1", db.Point(frame.lat_end, lat.y), lat)
+    via_at(cell, layout, lat)
+    wire_to(cell, layout, "Metal2", _drain(r1), lat)
 
     # place the load rows over the pMOS row, flush with QR1, gate contacts over QD1's gate
     scratch = db.Layout()
@@ -430,20 +412,20 @@ def _detector(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict], frame: _
 
     # take DET up to the first row and VDD up to every row's gates
     first = rows[0].boxes["D"].center()
-    _via(cell, layout, first)
-    _wire(cell, layout, "Metal2", det, db.Point(det.x, first.y))
-    _wire(cell, layout, "Metal2", db.Point(det.x, first.y), first)
+    via_at(cell, layout, first)
+    wire_to(cell, layout, "Metal2", det, db.Point(det.x, first.y))
+    wire_to(cell, layout, "Metal2", db.Point(det.x, first.y), first)
     for row in rows:
-        _via(cell, layout, row.boxes["G"].center())
-    _wire(cell, layout, "Metal2", _gate(d1), rows[-1].boxes["G"].center())
+        via_at(cell, layout, row.boxes["G"].center())
+    wire_to(cell, layout, "Metal2", _gate(d1), rows[-1].boxes["G"].center())
 
     # bring VDD from the lv tie along its track
     vdd = frame.tracks["VDD"]
     for x in (frame.vdd_x, _gate(d1).x):
-        _via(cell, layout, db.Point(x, vdd))
-    _wire(cell, layout, "Metal1", db.Point(frame.vdd_x, vdd), db.Point(_gate(d1).x, vdd))
-    _via(cell, layout, frame.vdd_rail)
-    _wire(cell, layout, "Metal2", frame.vdd_rail, db.Point(frame.vdd_x, vdd))
+        via_at(cell, layout, db.Point(x, vdd))
+    wire_to(cell, layout, "Metal1", db.Point(frame.vdd_x, vdd), db.Point(_gate(d1).x, vdd))
+    via_at(cell, layout, frame.vdd_rail)
+    wire_to(cell, layout, "Metal2", frame.vdd_rail, db.Point(frame.vdd_x, vdd))
 
     # take the last row's free end up into the VDDIO ring, whose inner edge clears the rows by RING_GAP
     window = db.Box(-FAR, frame.well_bottom, FAR, FAR)
@@ -609,20 +591,8 @@ def _gate_via(cell: db.Cell, layout: db.Layout, part: _Part, side: int) -> db.Po
     half = du(WIRE) // 2
     box(cell, layout, "Metal1", db.Box(min(x - half, g.center().x), p.y - half, max(x + half, g.center().x),
                                        p.y + half))
-    _via(cell, layout, p)
+    via_at(cell, layout, p)
     return p
-
-
-def _vias_along(cell: db.Cell, layout: db.Layout, x: int, bottom: int, top: int) -> None:
-    v = du(R.V1_A)
-    for y in cut_array(top - bottom, v, du(R.V1_B), du(0.10)):
-        box(cell, layout, "Via1", db.Box(x - v // 2, bottom + y, x + v // 2, bottom + y + v))
-
-
-def _vias_across(cell: db.Cell, layout: db.Layout, left: int, right: int, y: int) -> None:
-    v = du(R.V1_A)
-    for x in cut_array(right - left, v, du(R.V1_B), du(0.10)):
-        box(cell, layout, "Via1", db.Box(left + x, y - v // 2, left + x + v, y + v // 2))
 
 
 def pulldown2(layout: db.Layout, w_cs=None, w_dio=None, stages=2, name: str = PULLDOWN) -> db.Cell:
@@ -696,7 +666,7 @@ def draw_pulldown2(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict]) -> 
     for q in (qn1, qn2):
         for x, _ in q.columns:
             box(cell, layout, "Metal1", db.Box(x - m1_half, q.act.bottom, x + m1_half, q.act.top))
-            _vias_along(cell, layout, x, q.act.bottom, q.act.top)
+            vias_along(cell, layout, x, q.act.bottom, q.act.top)
     g1 = _gate_via(cell, layout, qn1, -1)
     g2 = _gate_via(cell, layout, qn2, 1)
 
@@ -712,8 +682,8 @@ def draw_pulldown2(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict]) -> 
                      origin=(vss_left, vss_bottom)).boxes["Metal2"]
     logic_bottom = vss.top + wide + rw - edge  # inner edge of the logic ring's lower side
     vss_m2 = box(cell, layout, "Metal2", db.Box(vss_left, out_inner.top + edge, vss_right, logic_bottom - edge))
-    _vias_across(cell, layout, vss_left, vss_right, out_inner.top + rw // 2)
-    _vias_across(cell, layout, vss_left, vss_right, logic_bottom - rw // 2)
+    vias_across(cell, layout, vss_left, vss_right, out_inner.top + rw // 2)
+    vias_across(cell, layout, vss_left, vss_right, logic_bottom - rw // 2)
 
     # place the logic: inverter columns, then the NWB columns a well's space further right
     shapes = {n: _measure(n, s, well=not n.endswith("P"), owner=PULLDOWN) for n, s in devices.items()}
@@ -771,11 +741,11 @@ def draw_pulldown2(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict]) -> 
     x_n4 = max(r1.act.right + du(COLUMN_GAP) + half, g2.x)
     x_pad = x_n4 + du(TRACK_PITCH)
     box(cell, layout, "Metal1", db.Box(stub.right - du(R.M1_C1), stub.bottom, x_pad + half, stub.top))
-    _via(cell, layout, db.Point(x_pad, stub.center().y))
+    via_at(cell, layout, db.Point(x_pad, stub.center().y))
 
     # stack the tracks over the logic ring, then the wells
     n_top = max(placed[n].bbox.top for n in nmos)
-    n_top = max(n_top, max(_pad(p).top for _, p in below))
+    n_top = max(n_top, max(pad_at(p).top for _, p in below))
     logic_top = max(n_top + gap, r1.act.top + du(RES_GAP))
     first_track = logic_top + rw - edge + space + half
     tracks = {net: first_track + i * du(TRACK_PITCH) for i, net in enumerate(TRACK_NETS)}
@@ -795,7 +765,7 @@ def draw_pulldown2(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict]) -> 
     rail_bottom = well_bottom - edge + du(R.M1_B)
     rail = db.Box(xs["XQP9"] + shapes["XQP9"].terms.boxes["S"].left, rail_bottom, x_pad + half, rail_bottom + wire)
     box(cell, layout, "Metal1", rail)
-    _via(cell, layout, db.Point(x_pad, rail.center().y))
+    via_at(cell, layout, db.Point(x_pad, rail.center().y))
     nwb = [n for n in NWB_PMOS if n in shapes]
     y_q = max(rail.top + du(RAIL_GAP) - min(shapes[n].terms.boxes["G"].bottom for n in nwb),
               well_bottom + gap - min(shapes[n].psd.bottom for n in nwb))
@@ -815,31 +785,31 @@ def draw_pulldown2(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict]) -> 
     for net, point in below + above:
         if net not in taps:
             raise ValueError(f"{PULLDOWN}: the layout has no track for net {net}")
-        _via(cell, layout, point)
+        via_at(cell, layout, point)
         on_track = db.Point(point.x, tracks[net])
-        _wire(cell, layout, "Metal2", point, on_track)
+        wire_to(cell, layout, "Metal2", point, on_track)
         taps[net].append(on_track)
 
     # bring gate1 and node 4 from QN1 and QN2 up their channels
     taps["gate1"].append(db.Point(g1.x, tracks["gate1"]))
-    _wire(cell, layout, "Metal2", g1, taps["gate1"][-1])
+    wire_to(cell, layout, "Metal2", g1, taps["gate1"][-1])
     corner = db.Point(x_n4, g2.y)
-    _wire(cell, layout, "Metal2", g2, corner)
+    wire_to(cell, layout, "Metal2", g2, corner)
     taps["node4"].append(db.Point(x_n4, tracks["node4"]))
-    _wire(cell, layout, "Metal2", corner, taps["node4"][-1])
+    wire_to(cell, layout, "Metal2", corner, taps["node4"][-1])
 
     # draw the tracks; DN reaches past the gate1 wire, for a via from outside
     lines = {}
     for net, points in taps.items():
         xs_on = sorted({p.x for p in points})
         ends = xs_on + ([g1.x - du(TRACK_PITCH)] if net == "DN" else [])
-        lines[net] = _wire(cell, layout, "Metal1", db.Point(min(ends), tracks[net]), db.Point(max(ends), tracks[net]))
+        lines[net] = wire_to(cell, layout, "Metal1", db.Point(min(ends), tracks[net]), db.Point(max(ends), tracks[net]))
         for x in xs_on:
-            _via(cell, layout, db.Point(x, tracks[net]))
+            via_at(cell, layout, db.Point(x, tracks[net]))
 
     # PAD from the strap below up to the rail
     pad_top = out_inner.bottom - rw + edge - wide
-    _wire(cell, layout, "Metal2", db.Point(x_pad, pad_top), db.Point(x_pad, rail.center().y))
+    wire_to(cell, layout, "Metal2", db.Point(x_pad, pad_top), db.Point(x_pad, rail.center().y))
 
     frame = _PullDownFrame(tracks, {net: taps[net][0].x for net in TRACK_NETS if taps[net]}, rail,
                            (xs.get("XQP2", 0), y_q))
@@ -858,7 +828,7 @@ def draw_pulldown2(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict]) -> 
                         ("NWB", db.Box(split, well_bottom, FAR, FAR))):
         reach = _extent(layout, cell, ("Activ", "GatPoly", "pSD"), window)
         if net == "NWB":
-            reach = reach + rail + _pad(db.Point(x_pad, rail.center().y))
+            reach = reach + rail + pad_at(db.Point(x_pad, rail.center().y))
         inner = db.Box(reach.left - gap, well_bottom, reach.right + gap, reach.top + gap)
         box(cell, layout, "pSD", _extent(layout, cell, ("pSD",), window))
         draw_ring(layout, cell, "ntap", "hv", inner.width() / 1000, inner.height() / 1000, RING,
@@ -868,9 +838,9 @@ def draw_pulldown2(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict]) -> 
 
     # take QP9's gate left to the VDDIO ring
     g9 = _gate(placed["XQP9"])
-    _via(cell, layout, g9)
+    via_at(cell, layout, g9)
     ring_x = wells["VDDIO"].right + rw // 2
-    _wire(cell, layout, "Metal2", g9, db.Point(ring_x, g9.y))
+    wire_to(cell, layout, "Metal2", g9, db.Point(ring_x, g9.y))
     v = du(R.V1_A)
     box(cell, layout, "Via1", db.Box(ring_x - v // 2, g9.y - v // 2, ring_x + v // 2, g9.y + v // 2))
 
@@ -911,10 +881,10 @@ def _qp2(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict], frame: _PullD
         if net not in frame.tracks:
             raise ValueError(f"{PULLDOWN}: the layout has no track for net {net}")
         on_track = db.Point(point.x, frame.tracks[net])
-        _via(cell, layout, point)
-        _wire(cell, layout, "Metal2", point, on_track)
-        _via(cell, layout, on_track)
-        _wire(cell, layout, "Metal1", on_track, db.Point(frame.ends[net], on_track.y))
+        via_at(cell, layout, point)
+        wire_to(cell, layout, "Metal2", point, on_track)
+        via_at(cell, layout, on_track)
+        wire_to(cell, layout, "Metal1", on_track, db.Point(frame.ends[net], on_track.y))
 
 
 # cell name -> drawing function; a cell of the plan that is not here is not drawn yet.

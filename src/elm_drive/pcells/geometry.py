@@ -9,6 +9,7 @@ from .. import kit, rules
 
 DBU = 0.001  # um per database unit
 _GRID = round(rules.GRID / DBU)
+WIRE = 0.30  # Metal1 tracks, Metal2 wires and via pads: a Via1 inside with V1.c1 on every side
 
 
 class ParamError(ValueError):
@@ -52,3 +53,35 @@ def cut_array(span: int, cut: int, space: int, margin: int) -> list[int]:
     used = n * cut + (n - 1) * space
     start = margin + ((room - used) // 2 // _GRID) * _GRID
     return [start + i * (cut + space) for i in range(n)]
+
+
+def pad_at(p: db.Point) -> db.Box:
+    half = du(WIRE) // 2
+    return db.Box(p.x - half, p.y - half, p.x + half, p.y + half)
+
+
+def via_at(cell: db.Cell, layout: db.Layout, p: db.Point) -> None:
+    """A Via1 at p with its Metal1 and Metal2 pads."""
+    half = du(rules.V1_A) // 2
+    box(cell, layout, "Via1", db.Box(p.x - half, p.y - half, p.x + half, p.y + half))
+    box(cell, layout, "Metal1", pad_at(p))
+    box(cell, layout, "Metal2", pad_at(p))
+
+
+def wire_to(cell: db.Cell, layout: db.Layout, metal: str, a: db.Point, b: db.Point) -> db.Box:
+    """A WIRE-wide line on metal from a to b, its ends squared off at each point's pad."""
+    half = du(WIRE) // 2
+    return box(cell, layout, metal, db.Box(min(a.x, b.x) - half, min(a.y, b.y) - half,
+                                           max(a.x, b.x) + half, max(a.y, b.y) + half))
+
+
+def vias_along(cell: db.Cell, layout: db.Layout, x: int, bottom: int, top: int) -> None:
+    v = du(rules.V1_A)
+    for y in cut_array(top - bottom, v, du(rules.V1_B), du(0.10)):
+        box(cell, layout, "Via1", db.Box(x - v // 2, bottom + y, x + v // 2, bottom + y + v))
+
+
+def vias_across(cell: db.Cell, layout: db.Layout, left: int, right: int, y: int) -> None:
+    v = du(rules.V1_A)
+    for x in cut_array(right - left, v, du(rules.V1_B), du(0.10)):
+        box(cell, layout, "Via1", db.Box(left + x, y - v // 2, left + x + v, y + v // 2))
