@@ -1,6 +1,7 @@
 """schematic.device_sizes: the real elm_nwbias schematic, SPICE units, and input it must refuse."""
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 import pytest
@@ -79,3 +80,18 @@ def test_params_set_in_place_of_the_files():
 def test_param_the_file_lacks():
     with pytest.raises(SchematicError, match=r"\.subckt units has no \.param w_cs"):
         device_sizes(CASES / "units.spice", "units", {"w_cs": 2e-4})
+
+
+def test_wide_device_of_many_fingers():
+    sizes = device_sizes(CASES / "wide.spice", "fingers")
+    print("1100 um in 220 fingers:", sizes["XQ1"])
+    assert (sizes["XQ1"]["w"], sizes["XQ1"]["ng"]) == (1100.0, 220)
+
+
+@pytest.mark.parametrize("subckt, says", [
+    ("single", "w=0.0011 m is over a millimetre"),
+    ("bare", "w=1100 m (5 m a finger) is over a millimetre"),
+])
+def test_a_finger_over_a_millimetre_refused(subckt, says):
+    with pytest.raises(SchematicError, match=re.escape(says)):
+        device_sizes(CASES / "wide.spice", subckt)

@@ -5,7 +5,7 @@ device_sizes() rather than from numbers of their own. Anything this reader does 
 raises SchematicError with the file and line: a size is never guessed and a line never skipped.
 
 Sizes come back in um. SPICE values are in metres: "20u", "0.45u", "450n" and "2e-05" all read;
-a bare number over a millimetre is taken for a missing unit and refused.
+a bare number over a millimetre (a finger's, for a width) is taken for a missing unit and refused.
 """
 from __future__ import annotations
 
@@ -193,11 +193,13 @@ def _is_cell(model: str, defined: set[str]) -> bool:
     return model.lower().startswith("elm_") or model.lower() in defined
 
 
-def _um(value: float, key: str, where: str, name: str) -> float:
+def _um(value: float, key: str, where: str, name: str, fingers: int = 1) -> float:
+    """A length in um. Over a millimetre a finger, it is taken for a number without its unit."""
     if value <= 0:
         raise SchematicError(f"{where}: {name}: {key}={value:g} must be positive")
-    if value > 1e-3 + 1e-12:
-        raise SchematicError(f"{where}: {name}: {key}={value:g} m is over a millimetre: give the unit (u)")
+    if value / fingers > 1e-3 + 1e-12:
+        each = f" ({value / fingers:g} m a finger)" if fingers > 1 else ""
+        raise SchematicError(f"{where}: {name}: {key}={value:g} m{each} is over a millimetre: give the unit (u)")
     return round(value * 1e6, 6)
 
 
@@ -221,11 +223,12 @@ def device_sizes(path: str | Path, subckt: str, params: dict[str, float] | None 
         missing = [k for k in ("w", "l") if k not in values]
         if missing:
             raise SchematicError(f"{where}: {name} ({model}) has no {' or '.join(missing)}")
+        fingers = _count(values, "ng", where, name)
         found[name] = {
             "model": model,
-            "w": _um(values["w"], "w", where, name),
+            "w": _um(values["w"], "w", where, name, fingers),
             "l": _um(values["l"], "l", where, name),
-            "ng": _count(values, "ng", where, name),
+            "ng": fingers,
             "m": _count(values, "m", where, name),
             "nodes": nodes,
         }
