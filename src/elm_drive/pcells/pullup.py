@@ -545,7 +545,8 @@ def _stripes(layout: db.Layout, cell: db.Cell, left: int, right: int, pad: db.Bo
 # ---- the logic --------------------------------------------------------------------------------
 
 CONFLICT = du(WIRE) + du(MN_E)  # Metal2 wires closer than this, centre to centre, must not overlap in y
-TRACK_GAP = 0.60  # between two nets that share a track
+TRACK_GAP = 0.80  # between the ends of two nets that share a track: their pads, 0.5 um at most, M2.b apart
+M1_E = 0.22  # M1.e: Metal1 lines over 0.15 um wide that run side by side over 1 um
 ROW_GAP = 0.60  # between two rows back to back in one ring or well
 ZONE_GAP = 1.00  # the rows' right end to the first wire between channels
 ROW_RAILS = {"n": "VSSIO", "vpg": "VPG", "vddio": "VDDIO", "nwb": ""}
@@ -950,7 +951,7 @@ def draw_pullup3(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict], width
     rows = _rows(groups)
     rw, gap, half = du(RING), du(RING_GAP), du(WIRE) // 2
     edge = (rw - du(R.CNT_A)) // 2 - du(R.M1_C1)  # a ring's Activ edge to its Metal1
-    space = du(R.M1_B) + half  # a ring's Metal1 to the nearest track's centre
+    space = du(M1_E) + half  # a ring's Metal1 to the nearest track's centre
     well = du(R.NW_E1) + du(R.NW_B1) + du(R.NW_E1)
 
     # the stacks, with room beside the VDDIO strap for the other NWB devices, facing up into ch1
@@ -983,8 +984,7 @@ def draw_pullup3(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict], width
         guard_top_side = db.Box(g_left - rw, guard_inner_top + edge, g_right + rw, guard_inner_top + rw - edge)
         v_left, v_right = plan.vddio_inner
         vddio_bottom_side = db.Box(v_left - rw, h.guard_bottom + edge, v_right + rw, guard_inner_bottom - edge)
-        nwb_guard = db.Box(frame.outer.left + rw, frame.outer.top - rw + edge, frame.outer.right - rw,
-                           frame.outer.top - edge)
+        riser = db.Box(frame.strap.left, frame.outer.top - rw + edge, frame.strap.right, frame.outer.top - edge)
 
         rows["n1"].rail, rows["n2_vddio"].rail, rows["n2_vpg"].rail = n_bottom_side, n_top_side, n_top_side
         rows["p1"].rail, rows["p2"].rail, rows["vddio"].rail = vpg_bottom_side, vpg_top_side, vddio_bottom_side
@@ -998,7 +998,9 @@ def draw_pullup3(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict], width
         }
         channels = {name: Channel(name, t) for name, t in terms.items()}
         # The VDDIO well's ring and the VPG well's guard ring reach VDDIO through ch2 and ch1.
-        _add_taps(channels["ch1"], {"VDDIO": (nwb_guard, "below"), "VSSIO": (n_bottom_side, "above")}, ("VDDIO",))
+        _add_taps(channels["ch1"], {"VSSIO": (n_bottom_side, "above")})
+        tap = _ring_tap(channels["ch1"].terms, "VDDIO", "below", riser, riser.center().x)
+        channels["ch1"].terms.append(Term("VDDIO", db.Point(tap.at.x, riser.top), "below", via=False))
         _add_taps(channels["ch2"], {"VSSIO": (n_top_side, "below"), "VDDIO": (guard_bottom_side, "above"),
                                     "VPG": (vpg_bottom_side, "above")}, ("VDDIO",))
         _add_taps(channels["ch3"], {"VPG": (vpg_top_side, "below"), "VDDIO": (guard_top_side, "below")})
