@@ -23,5 +23,5 @@ def test_klayout_draws_pulldown2_from_the_library():
     assert run.returncode == 0, f"klayout exited {run.returncode}"
     assert "ERROR" not in run.stdout + run.stderr
     registered = [line for line in run.stdout.splitlines() if line.startswith("elm_drive: ")]
-    assert registered and "PullDown2" in registered[0].split(", ")[-1], run.stdout
+    assert registered and {"PullDown2", "PullUp3"} <= set(registered[0].split(": ")[1].split(", ")), run.stdout
     assert "klayout library: PASS" in run.stdout

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from elm_drive.schematic import SchematicError, device_sizes, ports, spice_number
+from elm_drive.schematic import SchematicError, device_sizes, parameters, ports, spice_number
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -95,3 +95,11 @@ def test_wide_device_of_many_fingers():
 def test_a_finger_over_a_millimetre_refused(subckt, says):
     with pytest.raises(SchematicError, match=re.escape(says)):
         device_sizes(CASES / "wide.spice", subckt)
+
+
+def test_parameters_of_the_file_and_the_subcircuit():
+    found = parameters(CASES / "units.spice", "units")
+    print(found)
+    assert found["wbase"] == pytest.approx(2e-6) and found["lq"] == pytest.approx(0.5e-6)
+    with pytest.raises(SchematicError, match="no .subckt nosuch"):
+        parameters(CASES / "units.spice", "nosuch")

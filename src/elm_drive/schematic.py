@@ -167,6 +167,11 @@ def ports(path: str | Path, subckt: str) -> list[str]:
     return _subckt(Path(path), subckt)[0]
 
 
+def parameters(path: str | Path, subckt: str) -> dict[str, float]:
+    """The .param values that a subcircuit sees (the file's, then its own), by lower-case name, in SPICE units."""
+    return dict(_subckt(Path(path), subckt)[2])
+
+
 def _elements(path: Path, subckt: str, overrides: dict[str, float] | None = None):
     port_list, body, params, defined = _subckt(path, subckt, overrides)
     seen = set()

@@ -887,16 +887,10 @@ def _qp2(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict], frame: _PullD
         wire_to(cell, layout, "Metal1", on_track, db.Point(frame.ends[net], on_track.y))
 
 
-def pullup3(layout: db.Layout) -> db.Cell:
-    """elm_pu3st_x8, drawn by pcells.pullup (which builds on this module, so it is imported here late)."""
-    from .pullup import pullup3 as draw
-    return draw(layout)
-
-
 # cell name -> drawing function; a cell of the plan that is not here is not drawn yet.
+# pcells.pullup builds on this module and adds elm_pu3st_x8 when the package loads.
 CIRCUIT_CELLS = {
     "elm_nwbias": nwbias,
     "elm_ls12_33": level_shifter,
     "elm_pd2dio_x8": pulldown2,
-    "elm_pu3st_x8": pullup3,
 }

@@ -5,10 +5,11 @@ import klayout.db as db
 
 from .circuits import LevelShifter, PullDown2
 from .devices import GuardRing, Mos, Rhigh, Rppd, Series, Tap, ViaStack
+from .pullup import PullUp3
 
 LIBRARY = "elm_drive"
 PCELLS = {"Mos": Mos, "Series": Series, "Tap": Tap, "GuardRing": GuardRing, "ViaStack": ViaStack,
-          "Rppd": Rppd, "Rhigh": Rhigh, "LevelShifter": LevelShifter, "PullDown2": PullDown2}
+          "Rppd": Rppd, "Rhigh": Rhigh, "LevelShifter": LevelShifter, "PullDown2": PullDown2, "PullUp3": PullUp3}
 
 
 class _Library(db.Library):

@@ -11,8 +11,8 @@ import klayout.db as db
 from .. import rules as R
 from ..paths import RootError
 from ..schematic import spice_number
-from .circuits import (RES_GAP, RESISTORS, RING, RING_GAP, TRACK_PITCH, WIDE_SPACE, _device, _extent, _finish, _mos,
-                       _ring_side)
+from .circuits import (CIRCUIT_CELLS, RES_GAP, RESISTORS, RING, RING_GAP, TRACK_PITCH, WIDE_SPACE, _device,
+                       _extent, _finish, _mos, _ring_side)
 from .devices import Terminals, draw_ring, draw_stack
 from .geometry import (WIRE, ParamError, box, cut_array, du, label, layer, pad_at, via_at, vias_along,
                        wire_to)
@@ -1141,8 +1141,106 @@ def _feeds(channels: dict[str, Channel], right: int) -> None:
         x -= du(FEED_PITCH)
 
 
-def pullup3(layout: db.Layout) -> db.Cell:
-    from .circuits import _sizes
-    cell = layout.create_cell(PULLUP)
-    draw_pullup3(layout, cell, _sizes(PULLUP))
+# ---- the PCell ----------------------------------------------------------------------------------
+
+STACK_PARAMS = ("w_top1", "w_top2", "w_top3", "w_st1", "w_st2", "w_st3")
+STACK_WIDTH_MAX = 2000.0  # um, a device of the stacks: past it a width is taken for a slip of the unit
+
+
+class StackError(ParamError):
+    """A PullUp3 parameter that the stacks cannot take."""
+
+
+def pullup_width(name: str, value) -> float:
+    """A width in um from a SPICE string ("220u", "0.22m", "2.2e-4", in metres) or a plain number in um."""
+    if isinstance(value, bool) or not isinstance(value, (int, float, str)):
+        raise StackError(f"PullUp3 {name}={value!r}: give a SPICE width such as '220u' or a number in um")
+    if isinstance(value, str):
+        text = value.strip()
+        if not re.fullmatch(r"[+-]?(\d+\.?\d*|\.\d+)(e[+-]?\d+)?(meg|mil|[tgkmunpfa])?", text, re.I):
+            raise StackError(f"PullUp3 {name}={value!r} is not a SPICE width such as '220u', '0.22m' or '2.2e-4'")
+        um = spice_number(text) * 1e6
+        if um > 1e3 and re.fullmatch(r"[+-]?(\d+\.?\d*|\.\d+)", text):
+            raise StackError(f"PullUp3 {name}={value!r} is {um / 1e6:g} m as a SPICE value: give the unit, "
+                             f"such as '{text}u'")
+    else:
+        um = float(value)
+    if not math.isfinite(um) or um <= 0 or um > STACK_WIDTH_MAX + 1e-9:
+        raise StackError(f"PullUp3 {name}={value!r} is {um:.10g} um, outside 0 to {STACK_WIDTH_MAX:g} um")
+    return round(um, 6)
+
+
+def pullup_stages(value) -> int:
+    if isinstance(value, bool) or not isinstance(value, (int, str)) or str(value).strip() != "3":
+        raise StackError(f"PullUp3 stages={value!r}: this cell has exactly 3 stages (QP1 to QP3)")
+    return 3
+
+
+def pullup_sizes(widths: dict | None = None, stages=3, schematic: str | Path | None = None) -> dict[str, dict]:
+    """The schematic's sizes, with the .params of the stack widths (STACK_PARAMS) set as given. Each
+    stack device keeps its schematic's finger width, so a width must be a whole number of fingers."""
+    pullup_stages(stages)
+    from ..paths import schematic as schematic_path
+    from ..schematic import device_sizes
+    path = schematic or schematic_path(PULLUP)
+    own = device_sizes(path, PULLUP)
+    given = {}
+    for key, value in (widths or {}).items():
+        if key not in STACK_PARAMS:
+            raise StackError(f"PullUp3 has no parameter {key}; its widths are {', '.join(STACK_PARAMS)}")
+        if value is not None and value != "":
+            given[key] = pullup_width(key, value)
+    if not given:
+        return own
+    sizes = device_sizes(path, PULLUP, {key: um * 1e-6 for key, um in given.items()})
+    for key, um in given.items():
+        alone = device_sizes(path, PULLUP, {key: um * 1e-6})
+        for name in TOPS + BOTTOMS:
+            if alone[name]["w"] == own[name]["w"]:
+                continue
+            finger = own[name]["w"] / own[name]["ng"]
+            count = alone[name]["w"] / finger
+            if round(count) < 1 or abs(count - round(count)) > 1e-6:
+                raise StackError(f"PullUp3 {key}={um:g}u: {name}'s {alone[name]['w']:g} um is no whole number of "
+                                 f"its {finger:g} um fingers")
+            sizes[name]["ng"] = round(count)
+    return sizes
+
+
+def pullup3(layout: db.Layout, widths: dict | None = None, stages=3, name: str = PULLUP) -> db.Cell:
+    """elm_pu3st_x8 at the schematic's sizes, or with the stack widths given."""
+    sizes = pullup_sizes(widths, stages)
+    cell = layout.create_cell(name)
+    draw_pullup3(layout, cell, sizes)
     return _finish(layout, cell)
+
+
+class PullUp3(db.PCellDeclarationHelper):
+    """elm_pu3st_x8 with the stack widths given, every other size from the schematic."""
+
+    def __init__(self):
+        super().__init__()
+        # The library also loads outside the project, where the schematic is not at hand.
+        try:
+            from ..paths import schematic
+            from ..schematic import parameters
+            own = parameters(schematic(PULLUP), PULLUP)
+            defaults = {key: f"{own[key] * 1e6:g}u" if key in own else "" for key in STACK_PARAMS}
+        except (RootError, OSError, ValueError):
+            defaults = {key: "" for key in STACK_PARAMS}
+        for key in STACK_PARAMS:
+            stack = "top" if "top" in key else "bottom"
+            self.param(key, self.TypeString, f"stage {key[-1]} {stack} width (SPICE, e.g. 220u)",
+                       default=defaults[key])
+        self.param("stages", self.TypeString, "stages", default="3")
+
+    def display_text_impl(self):
+        return "PullUp3 " + " ".join(f"{key}={getattr(self, key)}" for key in STACK_PARAMS)
+
+    def produce_impl(self):
+        widths = {key: getattr(self, key) for key in STACK_PARAMS}
+        draw_pullup3(self.layout, self.cell, pullup_sizes(widths, self.stages))
+        _finish(self.layout, self.cell)
+
+
+CIRCUIT_CELLS[PULLUP] = pullup3
