@@ -1004,7 +1004,7 @@ def draw_pullup3(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict], width
         _add_taps(channels["ch2"], {"VSSIO": (n_top_side, "below"), "VDDIO": (guard_bottom_side, "above"),
                                     "VPG": (vpg_bottom_side, "above")}, ("VDDIO",))
         _add_taps(channels["ch3"], {"VPG": (vpg_top_side, "below"), "VDDIO": (guard_top_side, "below")})
-        _feeds(channels, zone)
+        _feeds(channels, left0 + du(1.0), zone)
         for name, ch in channels.items():
             assign_tracks(ch)
             ch.bottom = getattr(h, name)
@@ -1122,23 +1122,33 @@ def _add_taps(channel: Channel, rings: dict[str, tuple[db.Box, str]], always: tu
             channel.terms.append(_ring_tap(channel.terms, net, side, ring, near))
 
 
-def _feeds(channels: dict[str, Channel], right: int) -> None:
-    """A Metal3 x for each net in more than one channel, leftward from right, and a point term for it in each."""
+def _feeds(channels: dict[str, Channel], left: int, right: int) -> None:
+    """A Metal3 wire for each net in more than one channel, and a point term for it in each. Each
+    stands near the middle of its net's terms, where no term of those channels comes near, so
+    that it adds no order between tracks and no via beside another."""
     where: dict[str, list[str]] = {}
     for name, ch in channels.items():
         for net in dict.fromkeys(t.net for t in ch.terms):
             where.setdefault(net, []).append(name)
-    x = right
     clear = CONFLICT + du(POINT_PAD - WIRE) // 2
+    step = du(R.GRID) * 4
+    taken: list[int] = []
     for net, names in where.items():
         if len(names) < 2:
             continue
+        own = sorted(t.at.x for name in names for t in channels[name].terms if t.net == net)
         others = [t.at.x for name in names for t in channels[name].terms]
-        while any(abs(x - other) < clear for other in others):
-            x -= du(R.GRID) * 10
+        middle = own[len(own) // 2]
+        for k in range((right - left) // step * 2 + 1):
+            x = middle + (k + 1) // 2 * step * (1 if k % 2 else -1)
+            if left <= x <= right and all(abs(x - o) >= clear for o in others) and \
+                    all(abs(x - o) >= du(FEED_PITCH) for o in taken):
+                break
+        else:
+            raise ValueError(f"{PULLUP}: no room for {net}'s Metal3 wire between channels {', '.join(names)}")
+        taken.append(x)
         for name in names:
             channels[name].terms.append(Term(net, db.Point(x, 0), "point"))
-        x -= du(FEED_PITCH)
 
 
 # ---- the PCell ----------------------------------------------------------------------------------
