@@ -548,7 +548,6 @@ CONFLICT = du(WIRE) + du(MN_E)  # Metal2 wires closer than this, centre to centr
 TRACK_GAP = 0.80  # between the ends of two nets that share a track: their pads, 0.5 um at most, M2.b apart
 M1_E = 0.22  # M1.e: Metal1 lines over 0.15 um wide that run side by side over 1 um
 ROW_GAP = 0.60  # between two rows back to back in one ring or well
-ZONE_GAP = 1.00  # the rows' right end to the first wire between channels
 ROW_RAILS = {"n": "VSSIO", "vpg": "VPG", "vddio": "VDDIO", "nwb": ""}
 
 
@@ -856,6 +855,23 @@ class _Plan:
     right: int  # the rightmost ring's outer NWell or Activ
 
 
+def _free_row(parts: list[Part], facing: list[Part], xs: dict[str, int], start: int, lower: bool) -> list[Part]:
+    """The order of a row whose parts may stand in any order from x = start, back to back with
+    `facing`, whose x are set: as given, shortest first or tallest first, whichever keeps the two
+    rows closest. Sets xs and returns the parts in their order."""
+    orders = [parts, sorted(parts, key=lambda q: q.extent.height()), sorted(parts, key=lambda q: -q.extent.height())]
+    best = None
+    for order in orders:
+        trial, _ = _sequence(order, start)
+        span = back_to_back(order, facing, {**xs, **trial}) if lower else back_to_back(facing, order, {**xs, **trial})
+        if best is None or span < best[0]:
+            best = (span, order, trial)
+    if best is None:
+        return []
+    xs.update(best[2])
+    return list(best[1])
+
+
 def _plan(groups: dict[str, list[Part]], left0: int, rows: dict[str, Row]) -> _Plan:
     rw, gap = du(RING), du(RING_GAP)
     well = du(R.NW_E1) + du(R.NW_B1) + du(R.NW_E1)  # a ring's Activ to the next well's ring Activ
@@ -885,15 +901,15 @@ def _plan(groups: dict[str, list[Part]], left0: int, rows: dict[str, Row]) -> _P
     extra = rows["p1"].parts[len(vpg_pairs):]
     more, p1_end = _sequence(extra, x)
     xs.update(more)
-    more, p2_end = _sequence(rows["p2"].parts, vpg_inner_left + gap)
-    xs.update(more)
+    rows["p2"].parts = _free_row(rows["p2"].parts, rows["p1"].parts, xs, vpg_inner_left + gap, lower=False)
+    p2_end = max([vpg_inner_left + gap] + [xs[q.name] + q.extent.width() for q in rows["p2"].parts])
     vpg_inner_right = max(p1_end, p2_end, x) + gap
     guard_inner_right = vpg_inner_right + rw + well
 
     # N1 from the VSSIO strap; N2's parts already stand under their pMOS
-    more, n1_end = _sequence(rows["n1"].parts, n_start)
-    xs.update(more)
     n2 = rows["n2_vddio"].parts + rows["n2_vpg"].parts
+    rows["n1"].parts = _free_row(rows["n1"].parts, n2, xs, n_start, lower=True)
+    n1_end = max([n_start] + [xs[q.name] + q.extent.width() for q in rows["n1"].parts])
     n_inner_right = max([n1_end] + [xs[q.name] + q.extent.width() for q in n2]) + gap
     right = max(n_inner_right + rw, guard_inner_right + rw + du(R.NW_E1))
     return _Plan(xs, (left0 + rw, n_inner_right), (vddio_inner_left, vddio_inner_right),
@@ -964,7 +980,6 @@ def draw_pullup3(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict], width
     side_terms = [Term(net, db.Point(x, frame.vertical_top), "below", via=False) for net, x in frame.verticals.items()]
     left0 = frame.outer.left - du(R.NW_E1)
     plan = _plan(groups, left0, rows)
-    zone = frame.outer.right - rw - du(ZONE_GAP)  # the Metal3 wires between channels end here, at the right
 
     def build(h: _Heights | None, draw: bool) -> dict[str, Channel]:
         """Every channel's terms, with the rows placed at h (or at a trial height, into a scratch cell)."""
@@ -1004,7 +1019,7 @@ def draw_pullup3(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict], width
         _add_taps(channels["ch2"], {"VSSIO": (n_top_side, "below"), "VDDIO": (guard_bottom_side, "above"),
                                     "VPG": (vpg_bottom_side, "above")}, ("VDDIO",))
         _add_taps(channels["ch3"], {"VPG": (vpg_top_side, "below"), "VDDIO": (guard_top_side, "below")})
-        _feeds(channels, left0 + du(1.0), zone)
+        _feeds(channels, left0 + du(1.0), frame.outer.right)
         for name, ch in channels.items():
             assign_tracks(ch)
             ch.bottom = getattr(h, name)
@@ -1014,14 +1029,13 @@ def draw_pullup3(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict], width
     trial = build(None, False)
     ch1 = frame.outer.top - edge + space
     n_bottom = max(ch1 + trial["ch1"].height() + space - edge, frame.top + du(R.NW_F1))
-    n1_height = row_height(rows["n1"].parts)
-    n2_height = max(row_height(rows["n2_vddio"].parts), row_height(rows["n2_vpg"].parts))
-    n_top = n_bottom + rw + gap + n1_height + du(ROW_GAP) + n2_height + gap + rw
+    n_span = back_to_back(rows["n1"].parts, rows["n2_vddio"].parts + rows["n2_vpg"].parts, plan.xs)
+    n_top = n_bottom + rw + gap + n_span + gap + rw
     ch2 = n_top - edge + space
     guard_bottom = max(ch2 + trial["ch2"].height() + space - edge, n_top + du(R.NW_F1) + du(R.NW_E1))
     vpg_inner_bottom = guard_bottom + rw + well + rw
-    p_height = row_height(rows["p1"].parts) + du(ROW_GAP) + row_height(rows["p2"].parts)
-    vpg_inner_top = vpg_inner_bottom + gap + p_height + gap
+    p_span = back_to_back(rows["p1"].parts, rows["p2"].parts, plan.xs)
+    vpg_inner_top = vpg_inner_bottom + gap + p_span + gap
     ch3 = vpg_inner_top + rw + well + rw - edge + space
     heights = _Heights(n_bottom, n_top, guard_bottom, vpg_inner_bottom, vpg_inner_top, ch1, ch2, ch3)
     channels = build(heights, True)
@@ -1093,6 +1107,19 @@ def draw_pullup3(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict], width
         cell.shapes(layer(layout, "Metal1")).insert(db.Text(net, db.Trans(centre.x, centre.y)))
 
 
+def back_to_back(lower: list[Part], upper: list[Part], xs: dict[str, int]) -> int:
+    """The least distance between the channel-side edges of two rows back to back, the lower
+    facing down and the upper facing up: each row's tallest part fits, and parts that stand over
+    one another (with COLUMN_GAP between them in x) keep ROW_GAP between them in y."""
+    span = max([p.extent.height() for p in lower + upper] + [0])
+    margin = du(0.45)
+    for a in lower:
+        for b in upper:
+            if xs[a.name] < xs[b.name] + b.extent.width() + margin and xs[b.name] < xs[a.name] + a.extent.width() + margin:
+                span = max(span, a.extent.height() + du(ROW_GAP) + b.extent.height())
+    return span
+
+
 def _scratch() -> tuple[db.Layout, db.Cell]:
     scratch = db.Layout()
     scratch.dbu = 0.001
@@ -1124,8 +1151,9 @@ def _add_taps(channel: Channel, rings: dict[str, tuple[db.Box, str]], always: tu
 
 def _feeds(channels: dict[str, Channel], left: int, right: int) -> None:
     """A Metal3 wire for each net in more than one channel, and a point term for it in each. Each
-    stands near the middle of its net's terms, where no term of those channels comes near, so
-    that it adds no order between tracks and no via beside another."""
+    stands near the middle of its net's terms, where no term of those channels comes near if it
+    can, so that it adds no order between tracks; else at the nearest x where every channel still
+    routes and no via stands beside another."""
     where: dict[str, list[str]] = {}
     for name, ch in channels.items():
         for net in dict.fromkeys(t.net for t in ch.terms):
@@ -1137,18 +1165,32 @@ def _feeds(channels: dict[str, Channel], left: int, right: int) -> None:
         if len(names) < 2:
             continue
         own = sorted(t.at.x for name in names for t in channels[name].terms if t.net == net)
-        others = [t.at.x for name in names for t in channels[name].terms]
         middle = own[len(own) // 2]
-        for k in range((right - left) // step * 2 + 1):
-            x = middle + (k + 1) // 2 * step * (1 if k % 2 else -1)
-            if left <= x <= right and all(abs(x - o) >= clear for o in others) and \
-                    all(abs(x - o) >= du(FEED_PITCH) for o in taken):
+        xs = [middle + (k + 1) // 2 * step * (1 if k % 2 else -1) for k in range((right - left) // step * 2 + 1)]
+        xs = [x for x in xs if left <= x <= right and all(abs(x - o) >= du(FEED_PITCH) for o in taken)]
+        terms = [t for name in names for t in channels[name].terms]
+        found = next((x for x in xs if all(abs(x - t.at.x) >= clear for t in terms)), None)
+        for x in ([] if found is not None else xs):
+            if any(abs(x - t.at.x) < clear and (t.net == net or t.side == "point") for t in terms):
+                continue
+            if _routes(channels, names, Term(net, db.Point(x, 0), "point")):
+                found = x
                 break
-        else:
+        if found is None:
             raise ValueError(f"{PULLUP}: no room for {net}'s Metal3 wire between channels {', '.join(names)}")
-        taken.append(x)
+        taken.append(found)
         for name in names:
-            channels[name].terms.append(Term(net, db.Point(x, 0), "point"))
+            channels[name].terms.append(Term(net, db.Point(found, 0), "point"))
+
+
+def _routes(channels: dict[str, Channel], names: list[str], term: Term) -> bool:
+    for name in names:
+        trial = Channel(name, channels[name].terms + [term])
+        try:
+            assign_tracks(trial)
+        except ValueError:
+            return False
+    return True
 
 
 # ---- the PCell ----------------------------------------------------------------------------------
