@@ -581,19 +581,7 @@ def assign_tracks(channel: Channel) -> None:
     spans: dict[str, list[int]] = {}
     for t in channel.terms:
         spans.setdefault(t.net, []).append(t.at.x)
-    above: dict[str, set[str]] = {net: set() for net in spans}  # nets that must lie above this one
-    for a in channel.terms:
-        for b in channel.terms:
-            reach = CONFLICT + (du(POINT_PAD - WIRE) // 2 if "point" in (a.side, b.side) else 0)
-            if a.net == b.net or abs(a.at.x - b.at.x) >= reach:
-                continue
-            if a.side == b.side == "below" or a.side == b.side == "above":
-                if a is not b:
-                    raise ValueError(f"{PULLUP}: {a.net} and {b.net} reach channel {channel.name} from one side "
-                                     f"{abs(a.at.x - b.at.x) / 1000:g} um apart at x {a.at.x / 1000:g} um")
-                continue
-            if a.side in ("above", "point") and b.side in ("below", "point"):
-                above[b.net].add(a.net)
+    above = order_demands(channel)
     placed: dict[str, int] = {}
     levels: list[list[str]] = []
     gap = du(TRACK_GAP)
@@ -618,6 +606,46 @@ def assign_tracks(channel: Channel) -> None:
     count = len(levels)
     channel.tracks = {net: count - 1 - level for net, level in placed.items()}  # the first level on top
     channel.count = count
+
+
+def _demands(channel: Channel, new: Term, terms: list[Term]) -> list[tuple[str, str]]:
+    """(upper, lower) pairs of nets that `new` demands against `terms` in a channel."""
+    out = []
+    for t in terms:
+        reach = CONFLICT + (du(POINT_PAD - WIRE) // 2 if "point" in (new.side, t.side) else 0)
+        if new.net == t.net or abs(new.at.x - t.at.x) >= reach:
+            continue
+        if new.side == t.side and new.side in ("below", "above"):
+            raise ValueError(f"{PULLUP}: {new.net} and {t.net} reach channel {channel.name} from one side "
+                             f"{abs(new.at.x - t.at.x) / 1000:g} um apart at x {new.at.x / 1000:g} um")
+        if new.side in ("above", "point") and t.side in ("below", "point"):
+            out.append((new.net, t.net))
+        if t.side in ("above", "point") and new.side in ("below", "point"):
+            out.append((t.net, new.net))
+    return out
+
+
+def order_demands(channel: Channel) -> dict[str, set[str]]:
+    """For each net of a channel, the nets whose tracks must lie above its own: a wire that comes
+    down from above at the x of another net's wire coming up from below must stop higher."""
+    above: dict[str, set[str]] = {t.net: set() for t in channel.terms}
+    for k, term in enumerate(channel.terms):
+        for upper, lower in _demands(channel, term, channel.terms[k + 1:]):
+            above[lower].add(upper)
+    return above
+
+
+def _reaches(above: dict[str, set[str]], start: str, goal: str) -> bool:
+    """Whether `goal` must lie above `start`, directly or through other nets."""
+    seen, todo = set(), [start]
+    while todo:
+        net = todo.pop()
+        if net == goal:
+            return True
+        if net not in seen:
+            seen.add(net)
+            todo.extend(above.get(net, ()))
+    return False
 
 
 def draw_channel(layout: db.Layout, cell: db.Cell, channel: Channel) -> dict[str, db.Box]:
@@ -855,24 +883,51 @@ class _Plan:
     right: int  # the rightmost ring's outer NWell or Activ
 
 
-def _free_row(parts: list[Part], facing: list[Part], xs: dict[str, int], start: int, lower: bool) -> list[Part]:
-    """The order of a row whose parts may stand in any order from x = start, back to back with
-    `facing`, whose x are set: as given, shortest first or tallest first, whichever keeps the two
-    rows closest. Sets xs and returns the parts in their order."""
+def _free_row(parts: list[Part], facing: list[Part], xs: dict[str, int], start: int, limit: int,
+              lower: bool) -> list[Part]:
+    """x for the parts of a row that may stand anywhere from start to limit, back to back with
+    `facing`, whose x are set. Tallest first, each part takes the x where what it faces is
+    shortest, so that the two rows stand close. Where they do not all fit so, they stand side by
+    side from start in the order (as given, shortest or tallest first) that keeps the rows closest.
+    Sets xs and returns the parts from left to right."""
+    margin, step = du(0.45), du(0.45)
+    placed: list[tuple[int, int]] = []
+    spread_out: dict[str, int] = {}
+
+    def faced(x: int, width: int) -> int:
+        return max([q.extent.height() for q in facing
+                    if xs[q.name] < x + width + margin and x < xs[q.name] + q.extent.width() + margin] + [0])
+
+    for part in sorted(parts, key=lambda q: (-q.extent.height(), q.name)):
+        width = part.extent.width()
+        best = None
+        for x in range(start, limit - width + 1, step):
+            if any(x < b + margin and a < x + width + margin for a, b in placed):
+                continue
+            key = (faced(x, width), x)
+            if best is None or key < best:
+                best = key
+        if best is None:
+            break
+        spread_out[part.name] = best[1]
+        placed.append((best[1], best[1] + width))
+    if len(spread_out) == len(parts):
+        xs.update(spread_out)
+        return sorted(parts, key=lambda q: xs[q.name])
+
     orders = [parts, sorted(parts, key=lambda q: q.extent.height()), sorted(parts, key=lambda q: -q.extent.height())]
-    best = None
+    best_order = None
     for order in orders:
         trial, _ = _sequence(order, start)
-        span = back_to_back(order, facing, {**xs, **trial}) if lower else back_to_back(facing, order, {**xs, **trial})
-        if best is None or span < best[0]:
-            best = (span, order, trial)
-    if best is None:
-        return []
-    xs.update(best[2])
-    return list(best[1])
+        both = {**xs, **trial}
+        span = back_to_back(order, facing, both) if lower else back_to_back(facing, order, both)
+        if best_order is None or span < best_order[0]:
+            best_order = (span, order, trial)
+    xs.update(best_order[2])
+    return list(best_order[1])
 
 
-def _plan(groups: dict[str, list[Part]], left0: int, rows: dict[str, Row]) -> _Plan:
+def _plan(groups: dict[str, list[Part]], left0: int, rows: dict[str, Row], right_limit: int) -> _Plan:
     rw, gap = du(RING), du(RING_GAP)
     well = du(R.NW_E1) + du(R.NW_B1) + du(R.NW_E1)  # a ring's Activ to the next well's ring Activ
     edge = (rw - du(R.CNT_A)) // 2 - du(R.M1_C1)
@@ -901,14 +956,16 @@ def _plan(groups: dict[str, list[Part]], left0: int, rows: dict[str, Row]) -> _P
     extra = rows["p1"].parts[len(vpg_pairs):]
     more, p1_end = _sequence(extra, x)
     xs.update(more)
-    rows["p2"].parts = _free_row(rows["p2"].parts, rows["p1"].parts, xs, vpg_inner_left + gap, lower=False)
+    p_limit = max(right_limit - du(R.NW_E1) - rw - well - rw - gap, x, p1_end)
+    rows["p2"].parts = _free_row(rows["p2"].parts, rows["p1"].parts, xs, vpg_inner_left + gap, p_limit, False)
     p2_end = max([vpg_inner_left + gap] + [xs[q.name] + q.extent.width() for q in rows["p2"].parts])
     vpg_inner_right = max(p1_end, p2_end, x) + gap
     guard_inner_right = vpg_inner_right + rw + well
 
     # N1 from the VSSIO strap; N2's parts already stand under their pMOS
     n2 = rows["n2_vddio"].parts + rows["n2_vpg"].parts
-    rows["n1"].parts = _free_row(rows["n1"].parts, n2, xs, n_start, lower=True)
+    n_limit = max([right_limit - du(R.TGO_A) - rw - gap] + [xs[q.name] + q.extent.width() for q in n2])
+    rows["n1"].parts = _free_row(rows["n1"].parts, n2, xs, n_start, n_limit, True)
     n1_end = max([n_start] + [xs[q.name] + q.extent.width() for q in rows["n1"].parts])
     n_inner_right = max([n1_end] + [xs[q.name] + q.extent.width() for q in n2]) + gap
     right = max(n_inner_right + rw, guard_inner_right + rw + du(R.NW_E1))
@@ -979,7 +1036,7 @@ def draw_pullup3(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict], width
         nwb_terms = _place_row(layout, cell, rows["nwb"], xs, frame.extras.bottom + row_height(extras))
     side_terms = [Term(net, db.Point(x, frame.vertical_top), "below", via=False) for net, x in frame.verticals.items()]
     left0 = frame.outer.left - du(R.NW_E1)
-    plan = _plan(groups, left0, rows)
+    plan = _plan(groups, left0, rows, frame.outer.right + du(R.NW_E1))
 
     def build(h: _Heights | None, draw: bool) -> dict[str, Channel]:
         """Every channel's terms, with the rows placed at h (or at a trial height, into a scratch cell)."""
@@ -1170,10 +1227,12 @@ def _feeds(channels: dict[str, Channel], left: int, right: int) -> None:
         xs = [x for x in xs if left <= x <= right and all(abs(x - o) >= du(FEED_PITCH) for o in taken)]
         terms = [t for name in names for t in channels[name].terms]
         found = next((x for x in xs if all(abs(x - t.at.x) >= clear for t in terms)), None)
+        graphs = {name: order_demands(channels[name]) for name in names} if found is None else {}
         for x in ([] if found is not None else xs):
             if any(abs(x - t.at.x) < clear and (t.net == net or t.side == "point") for t in terms):
                 continue
-            if _routes(channels, names, Term(net, db.Point(x, 0), "point")):
+            if all(_acyclic(graphs[name], _demands(channels[name], Term(net, db.Point(x, 0), "point"),
+                                                   channels[name].terms)) for name in names):
                 found = x
                 break
         if found is None:
@@ -1183,14 +1242,13 @@ def _feeds(channels: dict[str, Channel], left: int, right: int) -> None:
             channels[name].terms.append(Term(net, db.Point(found, 0), "point"))
 
 
-def _routes(channels: dict[str, Channel], names: list[str], term: Term) -> bool:
-    for name in names:
-        trial = Channel(name, channels[name].terms + [term])
-        try:
-            assign_tracks(trial)
-        except ValueError:
-            return False
-    return True
+def _acyclic(above: dict[str, set[str]], demands: list[tuple[str, str]]) -> bool:
+    """Whether a channel's tracks can still be ordered with these (upper, lower) demands added."""
+    trial = {net: set(nets) for net, nets in above.items()}
+    for upper, lower in demands:
+        trial.setdefault(upper, set())
+        trial.setdefault(lower, set()).add(upper)
+    return not any(_reaches(trial, upper, lower) for upper, lower in demands)
 
 
 # ---- the PCell ----------------------------------------------------------------------------------
