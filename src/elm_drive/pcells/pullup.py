@@ -13,7 +13,7 @@ from ..paths import RootError
 from ..schematic import spice_number
 from .circuits import (CIRCUIT_CELLS, RES_GAP, RESISTORS, RING, RING_GAP, TRACK_PITCH, WIDE_SPACE, _device,
                        _extent, _finish, _mos, _ring_side)
-from .devices import Terminals, draw_ring, draw_stack
+from .devices import RES_LAYERS, Terminals, draw_ring, draw_stack
 from .geometry import (WIRE, ParamError, box, cut_array, du, label, layer, pad_at, via_at, vias_along,
                        wire_to)
 
@@ -44,7 +44,6 @@ STRAP = strap_height(IOH_DC_MA)  # 11.67 um
 
 TOPS = ("XQP1X", "XQP2X", "XQP3X")  # node A's gates, VDDIO to node 11
 BOTTOMS = ("XQP1", "XQP2", "XQP3")  # staged gates, node 11 to PAD
-SWING = "XQP1Y"
 
 SD_OUT = R.CNT_C + R.CNT_A + R.CNT_F  # a row's Activ end to its first gate
 SD_IN = R.CNT_F + R.CNT_A + R.CNT_F  # between gates
@@ -53,7 +52,6 @@ NODE11_M1 = 0.62  # Metal1 over a node 11 column, up to its row's node 11 line
 ODD_M2 = 1.00  # Metal2 over a VDDIO or PAD column
 COLUMN_STOP = R.MN_B  # a column's Metal2 short of the other net's bus
 LINE = 0.30  # a gate line or node 11 line, Metal1
-LINE_PITCH = LINE + R.M1_B
 FIRST_LINE = R.M1_B - (R.CNT_C - R.M1_C1)  # Activ edge to the first gate line: M1.b past the columns
 NODE11_LINE = FIRST_LINE  # Activ's other edge to the node 11 line
 TIE_GAP = 0.60  # Activ to the NWB tie's Activ: pSD.i1 and pSD.d, and M1.b from the node 11 line
@@ -176,15 +174,16 @@ def stack_rows(sizes: dict[str, dict], most: int) -> list[StackRow]:
     total = len(tops) + len(bottoms)
     count = max(1, math.ceil(total / most))
     count += 1 - count % 2  # odd, so that VDDIO lies on top and PAD at the bottom
+    if len(order) < count:
+        count = max(1, len(order) - 1 + len(order) % 2)
 
-    # deal the units out in turn, then put a single at the end of a row
+    # deal the units out evenly, then put a single at the end of a row
     rows: list[list[tuple[Finger, ...]]] = [[] for _ in range(count)]
-    share = math.ceil(len(order) / count)
     for index, unit in enumerate(order):
-        rows[min(index // share, count - 1)].append(unit)
+        rows[index * count // len(order)].append(unit)
     for k, single in enumerate(singles):
         rows[k % count].append(single)
-    if sum(len(u) for u in rows[0]) and count == 1 and len(singles) == 2:
+    if count == 1 and len(singles) == 2:
         rows[0].insert(0, rows[0].pop())  # two singles in one row: one at each end
 
     out = []
@@ -323,7 +322,7 @@ def cut_fill(cell: db.Cell, layout: db.Layout, cut: str, area: db.Box, margin: f
 class StackFrame:
     """What the logic above needs from the stacks."""
 
-    top: int  # top of the VDDIO guard ring's Metal1
+    top: int  # top of the VDDIO guard ring's NWell
     outer: db.Box  # the guard ring's outer Activ edge
     verticals: dict[str, int]  # side-channel wires, x
     vertical_top: int  # where they have reached
@@ -356,8 +355,9 @@ def _ring_reach() -> int:
 def draw_stacks(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict], width_um: float,
                 extras_width: int = 0, extras_height: int = 0) -> StackFrame:
     """The PAD strap at the bottom, the stack rows over it in the NWB well with its ties, the VDDIO
-    strap and QP1Y above them, the NWB ring and the VDDIO guard ring, and the stripes that carry
-    PAD down and VDDIO up across the rows."""
+    strap above them with room beside it for the other NWB devices (extras_width by extras_height,
+    dbu), the NWB ring and the VDDIO guard ring, and the stripes that carry PAD down and VDDIO up
+    across the rows."""
     devices, finger, length = stack_devices(sizes)
     left_nets = [devices[n]["nodes"][1] for n in BOTTOMS]
     left_nets = list(dict.fromkeys(left_nets))
@@ -440,7 +440,7 @@ def draw_stacks(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict], width_
                                            y0 + rw - du(TIE_M1)))
     tie_top = ties[-1] + rw - du(TIE_M1)
 
-    # VDDIO strap over the top row, QP1Y beside it
+    # VDDIO strap over the top row, the other NWB devices beside it
     strap_bottom = tie_top + wide
     strap_height_dbu = du(STRAP)
     strap_left = max(max(v for n, v in verticals.items() if n in left_nets) + half + wide, bus_left)
@@ -455,7 +455,7 @@ def draw_stacks(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict], width_
     cut_fill(cell, layout, "Via2", strap & upper)
     buses["VDDIO"].append(box(cell, layout, "Metal2", db.Box(bus_left, top_row, bus_right, strap_bottom)))
 
-    # the NWB ring round rows, strap and QP1Y, in one well
+    # the NWB ring round rows, strap and the other NWB devices, in one well
     inner_bottom = first_line - du(RING_GAP)
     inner_top = strap_top + wide + du(R.M1_C1)
     nwb_inner = db.Box(inner_left, inner_bottom, inner_right, inner_top)
@@ -467,8 +467,8 @@ def draw_stacks(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict], width_
     # the VDDIO guard ring, NW.b1 clear of the NWB well, in its own NWell
     space = du(R.NW_B1) + du(R.NW_E1)
     guard_inner = nwb_well.enlarged(space, space)
-    guard = draw_ring(layout, cell, "ntap", "hv", guard_inner.width() / 1000, guard_inner.height() / 1000, RING,
-                      origin=(guard_inner.left, guard_inner.bottom))
+    draw_ring(layout, cell, "ntap", "hv", guard_inner.width() / 1000, guard_inner.height() / 1000, RING,
+              origin=(guard_inner.left, guard_inner.bottom))
     guard_outer = guard_inner.enlarged(rw, rw)
     edge = (rw - du(R.CNT_A)) // 2 - du(R.M1_C1)
 
@@ -478,7 +478,6 @@ def draw_stacks(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict], width_
     pad = draw_stack(layout, cell, STRAP_METALS[0], STRAP_METALS[-1], full.width() / 1000, STRAP,
                      origin=(full.left, pad_top - du(STRAP))).boxes[STRAP_METALS[0]]
     box(cell, layout, "Metal2", db.Box(bus_left, pad_top - du(1.0), bus_right, bottoms[0]))
-    box(cell, layout, "Metal2", wire_box(verticals["PAD"], pad_top - du(1.0), top_row))
 
     # the VDDIO strap up to the guard ring, over the NWB ring
     guard_top = guard_inner.top + rw // 2
@@ -673,7 +672,6 @@ class Part:
     cell: db.Cell
     terms: Terminals
     extent: db.Box  # Activ, poly, implants and Metal1
-    well: db.Box  # NWell, empty for an nMOS or resistor
     resistor: bool = False
 
 
@@ -698,15 +696,14 @@ def _part(name: str, size: dict) -> Part:
     else:
         terms = _mos(scratch, part, name, size, well=False, owner=PULLUP)
     extent = db.Box()
-    names = ("Activ", "GatPoly", "pSD", "nSD", "Metal1")
-    for index in scratch.layer_indexes():
-        info = scratch.get_info(index)
-        if any(layer(scratch, n) == index for n in names) or (resistor and info.layer in (111, 128, 28)):
-            extent = extent + part.bbox_per_layer(index)
+    for kind in ("Activ", "GatPoly", "pSD", "nSD", "Metal1"):
+        extent = extent + part.bbox_per_layer(layer(scratch, kind))
+    for number, datatype in RES_LAYERS.values():
+        extent = extent + part.bbox_per_layer(scratch.layer(number, datatype))
     if resistor:
         # EXTB.c: the resistor's EXTBlock clears the ring's pSD and its neighbours' by RES_GAP
         extent = extent.enlarged(du(RES_GAP) - du(RING_GAP), du(RES_GAP) - du(RING_GAP))
-    return Part(name, size, scratch, part, terms, extent, db.Box(), resistor)
+    return Part(name, size, scratch, part, terms, extent, resistor)
 
 
 def _put(layout: db.Layout, cell: db.Cell, part: Part, trans: db.Trans) -> Terminals:
@@ -807,19 +804,10 @@ def _pairs(nmos: list[Part], pmos: list[Part]) -> list[tuple[Part, Part]]:
     return out
 
 
-def _split(parts: list[Part], room: int) -> tuple[list[Part], list[Part]]:
-    """Two rows of about equal length; the first at most room long."""
-    total = row_length(parts)
-    first, rest = [], []
-    for part in parts:
-        if not rest and row_length(first + [part]) <= min(room, total // 2 + part.extent.width()):
-            first.append(part)
-        else:
-            rest.append(part)
-    return first, rest
-
-
-VSSIO_STRAP = 2.0  # see draw_pullup3
+# VSSIO carries the logic's current alone: 1.25 mA on average, with peaks of 8.7 mA for a few ns,
+# with UPB toggled at 50 MHz (fmax) at ff_hot and 30 pF on PAD, on the schematic (ngspice tran).
+# Metal1 and Metal2 of 2 um carry 6 mA within JMAX, nearly five times the average.
+VSSIO_STRAP = 2.0
 POINT_PAD = 0.50  # Metal2 under a Via2 on a track, along the track: 0.5 x 0.3 um meets Mn.d
 FEED_PITCH = SIDE_PITCH  # Metal3 wires between channels
 
