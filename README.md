@@ -35,11 +35,16 @@ The PCells are also a KLayout library, elm_drive, for layout by hand. Start KLay
 
     klayout -e -rm src/elm_drive/klayout_library.py
 
-and PullDown2, LevelShifter and the device PCells (Mos, Series, Tap, GuardRing, ViaStack, Rppd, Rhigh) appear in
-the library browser. PullDown2 draws elm_pd2dio_x8 with the widths of QN1 (w_cs) and QN2 (w_dio) that
+and PullDown2, PullUp3, LevelShifter and the device PCells (Mos, Series, Tap, GuardRing, ViaStack, Rppd, Rhigh)
+appear in the library browser. PullDown2 draws elm_pd2dio_x8 with the widths of QN1 (w_cs) and QN2 (w_dio) that
 you give, as SPICE values such as 200u, and every other size from cells/elm_pd2dio_x8.spice. In Python,
 `PullDown2(layout, w_cs="200u", w_dio="120u", stages="2")` from `elm_drive.pcells` places the same
 PCell in your layout and refuses a width outside sg13_hv_nmos's range (0.3 to 1000 um).
+
+PullUp3 draws elm_pu3st_x8 with the stack widths that you give in place of the schematic's .params
+w_top1 to w_top3 (QP1X to QP3X) and w_st1 to w_st3 (QP1 to QP3), every other size from
+cells/elm_pu3st_x8.spice. Each width must be a whole number of the device's fingers (5 um in the
+schematic), for example `PullUp3(layout, w_top3="1000u", w_st3="500u")`.
 
 `elm sim` runs one deck of benches/ at one point, on the extracted netlist (or on cells/CELL.spice
 with `--schematic`), and prints its figures:
