@@ -39,8 +39,8 @@ XQP9 gateoff VDDIO VPG VPG sg13_hv_pmos w=2u l=0.45u ng=1
 XQN9 gateon gateoff VSSIO VSSIO sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * drive: VPG while driving
-XI4P drive gateoff VPG VPG sg13_hv_pmos w=16u l=0.45u ng=1
-XI4N drive gateoff VSSIO VSSIO sg13_hv_nmos w=16u l=0.45u ng=1
+XI4P drive gateoff VPG VPG sg13_hv_pmos w=16u l=0.45u ng=2
+XI4N drive gateoff VSSIO VSSIO sg13_hv_nmos w=16u l=0.45u ng=2
 
 * staging chain on VPG: long-channel inverters set the delay, wide ones drive the NAND inputs
 XD1P delay1 drive VPG VPG sg13_hv_pmos w=1u l=1.5u ng=1
