@@ -7,7 +7,7 @@
 * Hand-written: this is the circuit's specification; the layout is proved equal to it by LVS.
 * Device order: drain gate source body.
 .subckt elm_pu3st_x8 UPB SL PAD NWB VDDIO VSSIO
-.param w_top1=220u w_top2=440u w_top3=1100u w_st1=110u w_st2=220u w_st3=550u l_ramp1=5u l_ramp2=2.5u l_ramp3=1.5u
+.param w_top1=220u w_top2=440u w_top3=1100u w_st1=100u w_st2=220u w_st3=560u l_ramp1=5u l_ramp2=2.5u l_ramp3=1.5u
 
 * VDDIO logic: drive enable, its buffer, SL's inverse and the swing-limit keeper's enable
 XI1P drive_io UPB VDDIO VDDIO sg13_hv_pmos w=4u l=0.45u ng=1
@@ -107,12 +107,13 @@ XQP1Y nodeA diodeb node11 NWB sg13_hv_pmos w=80u l=0.45u ng=8
 * keeper: holds node 11 at a current where the diode sits a threshold below VDDIO
 XQNK node11 keep VSSIO VSSIO sg13_hv_nmos w=4u l=1u ng=1
 
-* output stacks: top devices on node A, wide for the swing-limit diode; bottom devices staged;
-* 5 um fingers
-XQP1X node11 nodeA VDDIO NWB sg13_hv_pmos w={w_top1} l=0.45u ng=44
-XQP2X node11 nodeA VDDIO NWB sg13_hv_pmos w={w_top2} l=0.45u ng=88
-XQP3X node11 nodeA VDDIO NWB sg13_hv_pmos w={w_top3} l=0.45u ng=220
-XQP1 PAD gate1 node11 NWB sg13_hv_pmos w={w_st1} l=0.45u ng=22
-XQP2 PAD gate2 node11 NWB sg13_hv_pmos w={w_st2} l=0.45u ng=44
-XQP3 PAD gate3 node11 NWB sg13_hv_pmos w={w_st3} l=0.45u ng=110
+* output stacks: top devices on node A, wide for the swing-limit diode; bottom devices staged.
+* Fingers are 20 um: each finger is a device of its own after extraction, and 5 um fingers made the
+* extracted cell 600 devices, too slow to characterise at every corner.
+XQP1X node11 nodeA VDDIO NWB sg13_hv_pmos w={w_top1} l=0.45u ng=11
+XQP2X node11 nodeA VDDIO NWB sg13_hv_pmos w={w_top2} l=0.45u ng=22
+XQP3X node11 nodeA VDDIO NWB sg13_hv_pmos w={w_top3} l=0.45u ng=55
+XQP1 PAD gate1 node11 NWB sg13_hv_pmos w={w_st1} l=0.45u ng=5
+XQP2 PAD gate2 node11 NWB sg13_hv_pmos w={w_st2} l=0.45u ng=11
+XQP3 PAD gate3 node11 NWB sg13_hv_pmos w={w_st3} l=0.45u ng=28
 .ends elm_pu3st_x8
