@@ -1,4 +1,4 @@
-"""elm_pu3st_x8 and PullUp3: ports, sizes, the stack rows, the channel router and the PCell's parameters."""
+"""elm_pu3st_x8 and PullUp3: ports, sizes, the stack rows, the logic's columns and the PCell's parameters."""
 from __future__ import annotations
 
 import copy
@@ -13,9 +13,9 @@ from elm_drive.pcells import PullUp3, StackError
 from elm_drive.pcells.circuits import CIRCUIT_CELLS
 from elm_drive.pcells.geometry import du
 from elm_drive.pcells.library import LIBRARY, register_library
-from elm_drive.pcells.pullup import (CONFLICT, IOH_DC_MA, JMAX, NODE11_M1, ODD_M1, ODD_M2, POINT_PAD, STACK_PARAMS,
-                                     STRAP, STRIPE_METALS, TRACK_GAP, Channel, Term, assign_tracks, column_currents,
-                                     draw_pullup3, most_fingers, pullup3, pullup_sizes, spread, stack_devices,
+from elm_drive.pcells.pullup import (IOH_DC_MA, JMAX, NODE11_M1, ODD_M1, ODD_M2, ROW_GAP, STACK_PARAMS, STRAP,
+                                     STRAP_METALS, STRIPE_METALS, column_currents, columns_at, draw_pullup3,
+                                     logic_parts, most_fingers, pack, pullup3, pullup_sizes, spread, stack_devices,
                                      stack_rows, strap_height)
 from elm_drive.schematic import SchematicError, device_sizes, parameters, ports
 from elm_drive.views.lef import lef_text
@@ -24,6 +24,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "cells" / "elm_pu3st_x8.spice"
 PIN_LAYERS = {(8, 2): "Metal1", (10, 2): "Metal2"}
 PROBES = ("VPG", "node11", "nodeA", "gate1", "gate2", "gate3")
+SLICE_SHARE = 100.0  # um of the slice's 180 um height that the pull-up may take
 KEEP = []
 
 
@@ -87,6 +88,7 @@ def test_ports_probes_and_width(drawn):
     pitch, _ = kit.io_pad_size()
     print(f"{drawn.dbbox().width():.2f} x {drawn.dbbox().height():.2f} um; the pad pitch is {pitch:g} um")
     assert drawn.dbbox().width() <= pitch
+    assert drawn.dbbox().height() <= SLICE_SHARE
 
 
 def test_lef_pins_in_port_order(drawn):
@@ -112,7 +114,8 @@ def test_other_sizes_of_the_logic():
 def test_straps_and_stripes_carry_the_stack():
     assert STRAP == strap_height(IOH_DC_MA)
     print(f"straps {STRAP:g} um for {IOH_DC_MA:g} mA")
-    assert strap_height(9.0) == 1.0 and strap_height(9.045) == pytest.approx(1.005)
+    per_um = sum(JMAX[m] for m in STRAP_METALS)
+    assert strap_height(per_um) == 1.0 and strap_height(per_um * 1.005) == pytest.approx(1.005)
     cell = pullup3(new_layout())
     layout = cell.layout()
     pad = db.Region(cell.shapes(layout.layer(10, 2)))  # pin shapes: PAD and VSSIO on Metal2
@@ -147,7 +150,8 @@ def test_stack_rows_hold_every_finger_once():
     most = most_fingers(80.0, 0.45, 3)
     rows = stack_rows(own, most)
     print(len(rows), "rows of", [len(r.fingers) for r in rows], "fingers, at most", most)
-    assert len(rows) % 2 == 1
+    total = sum(own[n]["ng"] for n in ("XQP1X", "XQP2X", "XQP3X", "XQP1", "XQP2", "XQP3"))
+    assert len(rows) == -(-total // most)
     assert all(len(r.fingers) <= most for r in rows)
     counted = {}
     for row in rows:
@@ -161,6 +165,22 @@ def test_stack_rows_hold_every_finger_once():
     assert sum(counted.values()) == sum(own[n]["ng"] for n in counted)
 
 
+@pytest.mark.parametrize("most, top_most, count", [(72, 60, 2), (72, 58, 3), (60, 72, 3), (58, 72, 3)])
+def test_top_row_leaves_room(most, top_most, count):
+    own = device_sizes(SCHEMATIC, "elm_pu3st_x8")
+    rows = stack_rows(own, most, top_most)
+    print(most, top_most, [len(r.fingers) for r in rows])
+    assert len(rows) == count
+    assert len(rows[-1].fingers) <= min(most, top_most)
+    assert all(len(r.fingers) <= most for r in rows)
+    assert sum(len(r.fingers) for r in rows) == 132
+
+
+def test_top_row_of_no_room_refused():
+    with pytest.raises(ValueError, match="holds 1 fingers; it needs at least 2"):
+        stack_rows(device_sizes(SCHEMATIC, "elm_pu3st_x8"), 80, 1)
+
+
 def test_stages_spread_through_the_rows():
     own = device_sizes(SCHEMATIC, "elm_pu3st_x8")
     rows = stack_rows(own, 80)
@@ -171,7 +191,7 @@ def test_stages_spread_through_the_rows():
 
 
 @pytest.mark.parametrize("change, says", [
-    ({"XQP2": {"w": 176.0}}, "need one finger width: XQP1X 5 um"),
+    ({"XQP2": {"w": 176.0}}, "need one finger width: XQP1X 20 um"),
     ({"XQP3X": {"l": 0.5}}, "need one length"),
     ({"XQP1": {"nodes": ["PAD", "gate1", "node11", "VDDIO"]}}, "XQP1 is on PAD gate1 node11 VDDIO"),
 ])
@@ -221,54 +241,39 @@ def test_spread_keeps_order_and_spaces_the_smaller(groups):
     assert places[1] - places[0] >= 3
 
 
-# ---- the channel router --------------------------------------------------------------------------
+# ---- the logic's columns -----------------------------------------------------------------------
 
-def channel(*terms: tuple[str, float, str]) -> Channel:
-    ch = Channel("test", [Term(net, db.Point(du(x), 0), side) for net, x, side in terms])
-    assign_tracks(ch)
-    return ch
+def logic() -> dict[str, list]:
+    return logic_parts(device_sizes(SCHEMATIC, "elm_pu3st_x8"))
 
 
-def test_nets_share_a_track_just_clear():
-    gap = TRACK_GAP
-    apart = channel(("a", 0, "below"), ("a", 2, "below"), ("b", 2 + gap, "below"), ("b", 5, "below"))
-    assert apart.count == 1
-    close = channel(("a", 0, "below"), ("a", 2, "below"), ("b", 2 + gap - 0.005, "below"), ("b", 5, "below"))
-    assert close.count == 2
+def test_columns_pair_within_the_height():
+    parts = {p.name: p for p in logic()["n"]}
+    a, b = parts["XI1N"], parts["XG1N"]  # 5.08 um each
+    just = a.extent.height() + du(ROW_GAP) + b.extent.height()
+    paired = columns_at([a, b], just)
+    assert len(paired) == 1 and paired[0].upper is not None
+    assert len(columns_at([a, b], just - du(0.005))) == 2
+    assert columns_at([a, b], a.extent.height() - du(0.005)) is None
 
 
-@pytest.mark.parametrize("high, low", [("a", "b"), ("b", "a")])
-def test_wire_from_above_takes_the_higher_track(high, low):
-    ch = channel((high, 1.0, "above"), (low, 1.0, "below"), (low, 4.0, "below"), (high, 8.0, "above"))
-    print("tracks:", ch.tracks)
-    assert ch.tracks[high] > ch.tracks[low]
+@pytest.mark.parametrize("kind", ["n", "vpg"])
+def test_pack_takes_the_least_height_that_fits(kind):
+    parts = logic()[kind]
+    tallest = max(p.extent.height() for p in parts)
+    height, columns = pack(parts, du(80.0))
+    print(kind, height / 1000, "um,", len(columns), "columns")
+    assert height == tallest
+    assert sorted(p.name for c in columns for p in (c.lower, c.upper) if p) == sorted(p.name for p in parts)
+    room = sum(c.width for c in columns) + (len(columns) - 1) * du(0.45)
+    assert pack(parts, room)[0] == tallest
+    narrower, _ = pack(parts, room - du(0.005))
+    assert narrower > tallest
 
 
-def test_conflict_just_past_its_reach():
-    reach = CONFLICT / 1000
-    # unconstrained, the net that starts further left takes the higher track
-    free = channel(("a", 0, "below"), ("a", 3, "below"), ("b", reach, "above"), ("b", 4, "above"))
-    assert free.tracks["a"] > free.tracks["b"]
-    tight = channel(("a", 0, "below"), ("a", 3, "below"), ("b", reach - 0.005, "above"), ("b", 4, "above"))
-    assert tight.tracks["b"] > tight.tracks["a"]
-
-
-def test_cycle_refused():
-    with pytest.raises(ValueError, match="cannot order its tracks: a, b"):
-        channel(("a", 0, "above"), ("b", 0.2, "below"), ("b", 3, "above"), ("a", 3.1, "below"))
-
-
-def test_point_term_reaches_further():
-    reach = (CONFLICT + du(POINT_PAD - 0.30) // 2) / 1000
-    free = channel(("b", 0, "below"), ("b", 1, "below"), ("a", 1 + reach, "point"), ("a", 9, "below"))
-    assert free.tracks["b"] > free.tracks["a"]
-    tight = channel(("b", 0, "below"), ("b", 1, "below"), ("a", 1 + reach - 0.005, "point"), ("a", 9, "below"))
-    assert tight.tracks["a"] > tight.tracks["b"]
-
-
-def test_one_side_too_close_refused():
-    with pytest.raises(ValueError, match="reach channel test from one side"):
-        channel(("a", 0, "below"), ("b", 0.3, "below"))
+def test_pack_refuses_what_no_height_fits():
+    with pytest.raises(ValueError, match="um side by side; the cell leaves 5 um"):
+        pack(logic()["vpg"], du(5.0))
 
 
 # ---- the PCell -----------------------------------------------------------------------------------
@@ -306,15 +311,16 @@ def test_widths_follow_in_whole_fingers():
     cell = PullUp3(layout, w_top3="1000u", w_st3=500)
     found = gates(cell)
     own = device_sizes(SCHEMATIC, "elm_pu3st_x8")
-    stack = sum(own[n]["ng"] for n in ("XQP1X", "XQP2X", "XQP1", "XQP2")) + 200 + 100
+    finger = own["XQP3X"]["w"] / own["XQP3X"]["ng"]
+    stack = sum(own[n]["ng"] for n in ("XQP1X", "XQP2X", "XQP1", "XQP2")) + round(1000 / finger) + round(500 / finger)
     print("PullUp3 1000u/500u:", cell.dbbox(), len(found), "gates")
-    assert sum(1 for w, _ in found if w == 5000) == stack + sum(
-        s["ng"] for n, s in own.items() if not n.startswith(("XQP1", "XQP2", "XQP3")) and s["w"] / s["ng"] == 5.0
+    assert sum(1 for w, _ in found if w == round(finger * 1000)) == stack + sum(
+        s["ng"] for n, s in own.items() if not n.startswith(("XQP1", "XQP2", "XQP3")) and s["w"] / s["ng"] == finger
         and s["model"].startswith("sg13_"))
 
 
 @pytest.mark.parametrize("value, says", [
-    ("221u", "XQP1X's 221 um is no whole number of its 5 um fingers"),
+    ("221u", "XQP1X's 221 um is no whole number of its 20 um fingers"),
     ("2000.005u", "2000.005 um, outside 0 to 2000 um"),
     ("0u", "outside"),
     ("220", "'220' is 220 m as a SPICE value: give the unit, such as '220u'"),
@@ -331,8 +337,10 @@ def test_width_refused(value, says):
 
 
 def test_width_at_the_limit():
+    own = device_sizes(SCHEMATIC, "elm_pu3st_x8")
     sizes_at = pullup_sizes({"w_top3": "2000u"})
-    assert (sizes_at["XQP3X"]["w"], sizes_at["XQP3X"]["ng"]) == (2000.0, 400)
+    finger = own["XQP3X"]["w"] / own["XQP3X"]["ng"]
+    assert (sizes_at["XQP3X"]["w"], sizes_at["XQP3X"]["ng"]) == (2000.0, round(2000 / finger))
 
 
 @pytest.mark.parametrize("stages", [2, "4", "three", 3.0, None])
