@@ -7,11 +7,11 @@
 * Hand-written: this is the circuit's specification; the layout is proved equal to it by LVS.
 * Device order: drain gate source body.
 .subckt elm_pu3st_x8 UPB SL PAD NWB VDDIO VSSIO
-.param w_top1=220u w_top2=440u w_top3=1100u w_st1=100u w_st2=220u w_st3=560u l_ramp1=5u l_ramp2=2.5u l_ramp3=1.5u
+.param w_top1=220u w_top2=440u w_top3=1100u w_st1=100u w_st2=220u w_st3=1000u l_ramp1=5u l_ramp2=2.5u l_ramp3=1.5u
 
 * VDDIO logic: drive enable, its buffer, SL's inverse and the swing-limit keeper's enable
-XI1P drive_io UPB VDDIO VDDIO sg13_hv_pmos w=4u l=0.45u ng=1
-XI1N drive_io UPB VSSIO VSSIO sg13_hv_nmos w=4u l=0.45u ng=1
+XI1P drive_io UPB VDDIO VDDIO sg13_hv_pmos w=16u l=0.45u ng=2
+XI1N drive_io UPB VSSIO VSSIO sg13_hv_nmos w=8u l=0.45u ng=1
 XI2P off_io drive_io VDDIO VDDIO sg13_hv_pmos w=8u l=0.45u ng=1
 XI2N off_io drive_io VSSIO VSSIO sg13_hv_nmos w=4u l=0.45u ng=1
 XI3P slb SL VDDIO VDDIO sg13_hv_pmos w=1u l=0.45u ng=1
@@ -29,9 +29,9 @@ XQPS VPG VDDIO PAD VPG sg13_hv_pmos w=40u l=0.45u ng=4
 XQPV VPG tieb VDDIO VPG sg13_hv_pmos w=160u l=0.45u ng=16
 
 * level shifter onto VPG: gateoff at VPG in high-Z, 0 while driving
-XQN5 gateoff drive_io VSSIO VSSIO sg13_hv_nmos w=8u l=0.45u ng=1
+XQN5 gateoff drive_io VSSIO VSSIO sg13_hv_nmos w=16u l=0.45u ng=2
 XQN6 gateon off_io VSSIO VSSIO sg13_hv_nmos w=8u l=0.45u ng=1
-XQP5 gateoff gateon VPG VPG sg13_hv_pmos w=4u l=0.45u ng=1
+XQP5 gateoff gateon VPG VPG sg13_hv_pmos w=8u l=0.45u ng=1
 XQP6 gateon gateoff VPG VPG sg13_hv_pmos w=2u l=0.45u ng=1
 
 * hold without VDDIO: QP9 lifts gateoff to VPG and QN9 holds gateon low
@@ -39,8 +39,8 @@ XQP9 gateoff VDDIO VPG VPG sg13_hv_pmos w=2u l=0.45u ng=1
 XQN9 gateon gateoff VSSIO VSSIO sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * drive: VPG while driving
-XI4P drive gateoff VPG VPG sg13_hv_pmos w=16u l=0.45u ng=2
-XI4N drive gateoff VSSIO VSSIO sg13_hv_nmos w=16u l=0.45u ng=2
+XI4P drive gateoff VPG VPG sg13_hv_pmos w=32u l=0.45u ng=4
+XI4N drive gateoff VSSIO VSSIO sg13_hv_nmos w=32u l=0.45u ng=4
 
 * staging chain on VPG: long-channel inverters set the delay, wide ones drive the NAND inputs
 XD1P delay1 drive VPG VPG sg13_hv_pmos w=1u l=1.5u ng=1
@@ -89,6 +89,13 @@ XRG3 gate3 gate3r VSSIO rhigh w=0.5u l={l_ramp3} b=0
 XG3NA gate3r drive gate3n VSSIO sg13_hv_nmos w=8u l=0.45u ng=1
 XG3NB gate3n delay4 VSSIO VSSIO sg13_hv_nmos w=8u l=0.45u ng=1
 
+* release: drive_io turns the bottom devices off one inverter after UPB, ahead of the shifter. It is
+* safe on VPG, because drive_io is low (the pMOS on) only when the gates belong at VPG, and at VDDIO
+* (off) only while VPG is tied to VDDIO.
+XG1R gate1 drive_io VPG VPG sg13_hv_pmos w=20u l=0.45u ng=2
+XG2R gate2 drive_io VPG VPG sg13_hv_pmos w=40u l=0.45u ng=4
+XG3R gate3 drive_io VPG VPG sg13_hv_pmos w=80u l=0.45u ng=8
+
 * swing-limit mode: the bottom gates fall at once and without their ramps, because PAD stops a
 * threshold below VDDIO and cannot overshoot
 XG1F gate1 keep VSSIO VSSIO sg13_hv_nmos w=4u l=0.45u ng=1
@@ -115,5 +122,5 @@ XQP2X node11 nodeA VDDIO NWB sg13_hv_pmos w={w_top2} l=0.45u ng=22
 XQP3X node11 nodeA VDDIO NWB sg13_hv_pmos w={w_top3} l=0.45u ng=55
 XQP1 PAD gate1 node11 NWB sg13_hv_pmos w={w_st1} l=0.45u ng=5
 XQP2 PAD gate2 node11 NWB sg13_hv_pmos w={w_st2} l=0.45u ng=11
-XQP3 PAD gate3 node11 NWB sg13_hv_pmos w={w_st3} l=0.45u ng=28
+XQP3 PAD gate3 node11 NWB sg13_hv_pmos w={w_st3} l=0.45u ng=50
 .ends elm_pu3st_x8
