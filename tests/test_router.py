@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from elm_drive.pcells.geometry import du
-from elm_drive.pcells.router import END_GAP, REACH, RouteError, Term, draw_routes, route
+from elm_drive.pcells.router import END_GAP, PITCH, REACH, RouteError, Term, _Board, draw_routes, route
 
 
 def terms(*given: tuple) -> list[Term]:
@@ -24,8 +24,8 @@ def lines(routes) -> dict[str, list[tuple[int, int, int, str]]]:
     for r in routes.values():
         for x, low, high, _ in r.stubs:
             found["Metal2"].append((x, low, high, r.net))
-        for x, landing in r.lifts:
-            found["Metal4"].append((x, min(landing, r.y), max(landing, r.y), r.net))
+        for x, low, high in r.risers:
+            found["Metal4"].append((x, low, high, r.net))
     return found
 
 
@@ -45,7 +45,7 @@ def test_pads_just_apart_route(first):
     given = {"a": [("a", 0, 0), ("a", 6, 0)], "b": [("b", reach, 0), ("b", 9, 0)]}
     order = given[first] + given["b" if first == "a" else "a"]
     routes = route(terms(*order), du(1.0), du(4.0))
-    print({n: r.y for n, r in routes.items()})
+    print({n: r.tracks for n, r in routes.items()})
     assert sorted(routes) == ["a", "b"]
     assert_spaced(routes)
 
@@ -62,9 +62,25 @@ def test_pads_just_too_close_refused(first):
 def test_blocked_stub_lifts_on_metal4():
     found = terms(("b", 0, 1.0), ("b", 0, 8.0), ("wall", 0.3, 3.0), ("wall", 0.3, 6.0))
     routes = route(found, du(2.0), du(7.0))
-    print({n: (r.y, r.stubs, r.lifts) for n, r in routes.items()})
-    assert routes["b"].lifts or routes["wall"].lifts
+    print({n: (r.tracks, r.stubs, r.risers) for n, r in routes.items()})
+    assert routes["b"].landings or routes["wall"].landings
     assert_spaced(routes)
+
+
+def test_two_tracks_joined_where_one_fails():
+    board = _Board([], list(range(0, du(10.0) + 1, PITCH)))
+    for lines in (board.metal2, board.metal4):
+        lines.add(du(0.2), du(2.0), du(20.0), "wall")  # over the left term, on Metal2 and Metal4
+        lines.add(du(10.2), du(-10.0), du(7.0), "wall")  # under the right term
+    found = terms(("n", 0, 0.5), ("n", 10, 9.5))
+    board.begin()
+    assert board.group("n", found) is None
+    r = board.take("n", board.jogged("n", found))
+    print(r)
+    (low, _, _), (high, _, _) = sorted(r.tracks)
+    assert low <= du(2.0) - END_GAP and high >= du(7.0) + END_GAP
+    jog = [x for x, bottom, top in r.risers if (bottom, top) == (low, high)]
+    assert len(jog) == 1 and abs(jog[0] - du(0.2)) >= REACH and abs(jog[0] - du(10.2)) >= REACH
 
 
 def test_unroutable_refused():

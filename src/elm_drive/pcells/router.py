@@ -16,6 +16,7 @@ SHORT = du(0.30)  # the least Metal2 line: 0.3 x 0.6 um meets Mn.d
 LEAST_TRACK = du(0.20)  # the least Metal3 track between its end centres, for Mn.d
 LANDING = du(0.50)  # Metal3 under a lift, along the track: 0.5 x 0.3 um meets Mn.d
 LANDINGS = 4  # tracks that a Metal2 hop may cross to reach its landing
+JOGS = 8  # places tried for the Metal4 jog between the two tracks of a net
 ATTEMPTS = 40
 
 
@@ -33,15 +34,18 @@ class Term:
 
 @dataclass
 class Route:
-    """A net's Metal3 track, and how each term reaches it: a Metal2 stub, or a short Metal2 hop to
-    a Metal3 landing and a Metal4 lift from there to the track."""
+    """A net's Metal3 tracks, one or two joined by a Metal4 jog, and how each term reaches its
+    track: a Metal2 stub, or a short Metal2 hop to a Metal3 landing and a Metal4 lift from there."""
 
     net: str
-    y: int  # the track's centre
-    left: int
-    right: int
+    tracks: list[tuple[int, int, int]] = field(default_factory=list)  # y, left and right end
     stubs: list[tuple[int, int, int, int]] = field(default_factory=list)  # Metal2: x, lower y, upper y, Via2's y
-    lifts: list[tuple[int, int]] = field(default_factory=list)  # x and landing y of each Metal4 lift
+    risers: list[tuple[int, int, int]] = field(default_factory=list)  # Metal4 with a Via3 at each end: x, ends
+    landings: list[tuple[int, int]] = field(default_factory=list)  # x, y
+
+    @property
+    def y(self) -> int:
+        return self.tracks[0][0]
 
 
 class _Lines:
@@ -71,7 +75,7 @@ class _Board:
         self.metal2 = _Lines()
         self.metal4 = _Lines()
         self.tracks: dict[int, list[tuple[int, int, str]]] = {}
-        self.trial: list[tuple[int, int, int, str]] = []  # landings of the net being tried: y, left, right, net
+        self.trial: list[tuple[int, int, int, str]] = []  # Metal3 of the net being tried: y, left, right, net
         self.blocks = blocks
         self.ys = ys
 
@@ -94,22 +98,12 @@ class _Board:
     def begin(self) -> None:
         self.metal2.trial, self.metal4.trial, self.trial = [], [], []
 
-    def hold(self, net: str, way: tuple, y: int) -> None:
-        """Keeps a way in the trial, so that the net's later terms clear it."""
-        if way[0] == "stub":
-            self.metal2.trial.append((way[1], way[2], way[3], net))
-        else:
-            _, x, landing, low, high = way
-            self.metal2.trial.append((x, low, high, net))
-            self.metal4.trial.append((x, min(landing, y), max(landing, y), net))
-            self.trial.append((landing, x - LANDING // 2, x + LANDING // 2, net))
-
     def reach(self, t: Term, y: int) -> tuple | None:
-        """("stub", x, low, high) or ("lift", x, landing, hop low, hop high) for term t to a track
-        at y, or None where neither is free."""
+        """("stub", x, low, high, y) or ("lift", x, landing, hop low, hop high, y) for term t to a
+        track at y, or None where neither is free."""
         x, net = t.at.x, t.net
         if abs(y - t.at.y) >= SHORT and self.metal2_free(x, min(t.at.y, y), max(t.at.y, y), net):
-            return ("stub", x, min(t.at.y, y), max(t.at.y, y))
+            return ("stub", x, min(t.at.y, y), max(t.at.y, y), y)
         landings = sorted((v for v in self.ys if SHORT <= abs(v - t.at.y) <= LANDINGS * PITCH and abs(y - v) >= PITCH),
                           key=lambda v: (abs(v - t.at.y), v))
         half = LANDING // 2
@@ -117,24 +111,102 @@ class _Board:
             low, high = min(t.at.y, landing), max(t.at.y, landing)
             if (self.metal2_free(x, low, high, net) and self.track_free(landing, x - half, x + half, net)
                     and self.metal4.free(x, min(landing, y), max(landing, y), net)):
-                return ("lift", x, landing, low, high)
+                return ("lift", x, landing, low, high, y)
         return None
 
-    def take(self, net: str, y: int, left: int, right: int, ways: list[tuple]) -> Route:
-        r = Route(net, y, left, right)
+    def hold(self, net: str, way: tuple) -> None:
+        """Keeps a way in the trial, so that the net's later terms and tracks clear it."""
+        if way[0] == "stub":
+            _, x, low, high, _ = way
+            self.metal2.trial.append((x, low, high, net))
+        elif way[0] == "lift":
+            _, x, landing, low, high, y = way
+            self.metal2.trial.append((x, low, high, net))
+            self.metal4.trial.append((x, min(landing, y), max(landing, y), net))
+            self.trial.append((landing, x - LANDING // 2, x + LANDING // 2, net))
+        elif way[0] == "track":
+            _, y, left, right = way
+            self.trial.append((y, left, right, net))
+        else:
+            _, x, low, high = way
+            self.metal4.trial.append((x, low, high, net))
+
+    def group(self, net: str, terms: list[Term], jog: int | None = None, besides: int | None = None) -> list[tuple] | None:
+        """The ways of a group of terms to the cheapest track that they all reach, the track last,
+        held in the trial; None if there is none. The track also reaches x = jog, and keeps a
+        pitch from y = besides."""
+        xs = [t.at.x for t in terms] + ([jog] if jog is not None else [])
+        left, right = min(xs), max(xs)
+        if right - left < LEAST_TRACK:
+            right = left + LEAST_TRACK
+        kept = (list(self.metal2.trial), list(self.metal4.trial), list(self.trial))
+        for y in sorted(self.ys, key=lambda y: (sum(abs(y - t.at.y) for t in terms), y)):
+            if besides is not None and abs(y - besides) < PITCH:
+                continue
+            if not self.track_free(y, left, right, net):
+                continue
+            self.metal2.trial, self.metal4.trial, self.trial = (list(k) for k in kept)
+            ways = []
+            for t in terms:
+                way = self.reach(t, y)
+                if way is None:
+                    break
+                self.hold(net, way)
+                ways.append(way)
+            if len(ways) == len(terms):
+                ways.append(("track", y, left, right))
+                self.hold(net, ways[-1])
+                return ways
+        self.metal2.trial, self.metal4.trial, self.trial = (list(k) for k in kept)
+        return None
+
+    def jogged(self, net: str, terms: list[Term]) -> list[tuple] | None:
+        """Two tracks, the terms left of a split on one and the rest on the other, joined by a
+        Metal4 jog between them; the widest gap in x is tried first."""
+        ordered = sorted(terms, key=lambda t: t.at.x)
+        splits = sorted(range(1, len(ordered)), key=lambda k: -(ordered[k].at.x - ordered[k - 1].at.x))
+        for k in splits:
+            low_x, high_x = ordered[k - 1].at.x, ordered[k].at.x
+            grid = du(R.GRID)
+            step = max(grid, (high_x - low_x) // (JOGS - 1) // grid * grid)
+            for jog in sorted({low_x + step * i for i in range(JOGS) if low_x + step * i < high_x} | {high_x}):
+                self.begin()
+                first = self.group(net, ordered[:k], jog)
+                if first is None:
+                    continue
+                second = self.group(net, ordered[k:], jog, first[-1][1])
+                if second is None:
+                    continue
+                low, high = sorted((first[-1][1], second[-1][1]))
+                if self.metal4.free(jog, low, high, net):
+                    return first + second + [("jog", jog, low, high)]
+        self.begin()
+        return None
+
+    def take(self, net: str, ways: list[tuple]) -> Route:
+        r = Route(net)
         for way in ways:
             if way[0] == "stub":
-                _, x, low, high = way
+                _, x, low, high, y = way
                 self.metal2.add(x, low, high, net)
                 r.stubs.append((x, low, high, y))
-            else:
-                _, x, landing, low, high = way
+            elif way[0] == "lift":
+                _, x, landing, low, high, y = way
                 self.metal2.add(x, low, high, net)
                 self.metal4.add(x, min(landing, y), max(landing, y), net)
                 self.tracks.setdefault(landing, []).append((x - LANDING // 2, x + LANDING // 2, net))
                 r.stubs.append((x, low, high, landing))
-                r.lifts.append((x, landing))
-        self.tracks.setdefault(y, []).append((left, right, net))
+                r.risers.append((x, min(landing, y), max(landing, y)))
+                r.landings.append((x, landing))
+            elif way[0] == "track":
+                _, y, left, right = way
+                self.tracks.setdefault(y, []).append((left, right, net))
+                r.tracks.append((y, left, right))
+            else:
+                _, x, low, high = way
+                self.metal4.add(x, low, high, net)
+                r.risers.append((x, low, high))
+        self.begin()
         return r
 
 
@@ -175,12 +247,9 @@ def _crowded(terms: list[Term]) -> list[str]:
     return out
 
 
-def _span(terms: list[Term]) -> tuple[int, int]:
+def _span(terms: list[Term]) -> int:
     xs = [t.at.x for t in terms]
-    left, right = min(xs), max(xs)
-    if right - left < LEAST_TRACK:
-        right = left + LEAST_TRACK
-    return left, right
+    return max(xs) - min(xs)
 
 
 def _attempt(order: list[str], nets: dict[str, list[Term]], ys: list[int],
@@ -191,41 +260,21 @@ def _attempt(order: list[str], nets: dict[str, list[Term]], ys: list[int],
             board.metal2.add(t.at.x, t.at.y, t.at.y, net)
     routes, failed = {}, []
     for net in order:
-        terms = nets[net]
-        left, right = _span(terms)
-        best = None
-        for y in sorted(ys, key=lambda y: (sum(abs(y - t.at.y) for t in terms), y)):
-            if not board.track_free(y, left, right, net):
-                continue
-            board.begin()
-            ways = []
-            for t in terms:
-                way = board.reach(t, y)
-                if way is None:
-                    break
-                board.hold(net, way, y)
-                ways.append(way)
-            board.begin()
-            if len(ways) == len(terms):
-                lifts = sum(1 for w in ways if w[0] == "lift")
-                if best is None or lifts < best[0]:
-                    best = (lifts, y, ways)
-                if not lifts:
-                    break
-        if best is None:
+        board.begin()
+        ways = board.group(net, nets[net]) or board.jogged(net, nets[net])
+        if ways is None:
             failed.append(net)
             continue
-        _, y, ways = best
-        routes[net] = board.take(net, y, left, right, ways)
+        routes[net] = board.take(net, ways)
     return routes, failed
 
 
 def route(terms: list[Term], low: int, high: int, blocks: list[tuple[db.Box, str]] = ()) -> dict[str, Route]:
-    """One Metal3 track for each net between y = low and high, and from each of its terms a Metal2
-    stub straight up or down to it, or where that is taken, a Metal2 hop to the next track and a
-    Metal4 lift on to its own. Lines of different nets on one metal that stand closer than REACH
-    in x keep END_GAP between their ends, and no Metal2 comes within Mn.e of a block of another
-    net. Nets that find no track go first in the next attempt."""
+    """Metal3 tracks for each net between y = low and high, one or two joined by a Metal4 jog, and
+    from each of its terms a Metal2 stub straight up or down to its track, or where that is taken,
+    a Metal2 hop to a nearby track and a Metal4 lift on to its own. Lines of different nets on one
+    metal that stand closer than REACH in x keep END_GAP between their ends, and no Metal2 comes
+    within Mn.e of a block of another net. Nets that find no track go first in the next attempt."""
     if not terms:
         raise RouteError("no terms to route")
     nets: dict[str, list[Term]] = {}
@@ -241,7 +290,7 @@ def route(terms: list[Term], low: int, high: int, blocks: list[tuple[db.Box, str
     if crowded:
         raise RouteError("terms too close to route: " + "; ".join(crowded))
     ys = list(range(low, high + 1, PITCH))
-    order = sorted(nets, key=lambda n: (-(_span(nets[n])[1] - _span(nets[n])[0]), -len(nets[n]), n))
+    order = sorted(nets, key=lambda n: (-_span(nets[n]), -len(nets[n]), n))
     failed: list[str] = []
     for _ in range(ATTEMPTS):
         routes, failed = _attempt(order, nets, ys, list(blocks))
@@ -257,7 +306,7 @@ def _cut(cell: db.Cell, layout: db.Layout, name: str, x: int, y: int) -> None:
 
 
 def draw_routes(layout: db.Layout, cell: db.Cell, routes: dict[str, Route], terms: list[Term]) -> None:
-    """Via1 at each term that asks for one, then each net's stubs, lifts and track."""
+    """Via1 at each term that asks for one, then each net's stubs, landings, risers and tracks."""
     half = du(WIRE) // 2
     for t in terms:
         if t.via:
@@ -266,9 +315,11 @@ def draw_routes(layout: db.Layout, cell: db.Cell, routes: dict[str, Route], term
         for x, low, high, at in r.stubs:
             box(cell, layout, "Metal2", db.Box(x - half, low - half, x + half, high + half))
             _cut(cell, layout, "Via2", x, at)
-        for x, landing in r.lifts:
-            box(cell, layout, "Metal3", db.Box(x - LANDING // 2, landing - half, x + LANDING // 2, landing + half))
-            _cut(cell, layout, "Via3", x, landing)
-            _cut(cell, layout, "Via3", x, r.y)
-            box(cell, layout, "Metal4", db.Box(x - half, min(landing, r.y) - half, x + half, max(landing, r.y) + half))
-        box(cell, layout, "Metal3", db.Box(r.left - half, r.y - half, r.right + half, r.y + half))
+        for x, y in r.landings:
+            box(cell, layout, "Metal3", db.Box(x - LANDING // 2, y - half, x + LANDING // 2, y + half))
+        for x, low, high in r.risers:
+            box(cell, layout, "Metal4", db.Box(x - half, low - half, x + half, high + half))
+            _cut(cell, layout, "Via3", x, low)
+            _cut(cell, layout, "Via3", x, high)
+        for y, left, right in r.tracks:
+            box(cell, layout, "Metal3", db.Box(left - half, y - half, right + half, y + half))
