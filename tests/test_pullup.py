@@ -14,9 +14,9 @@ from elm_drive.pcells.circuits import CIRCUIT_CELLS
 from elm_drive.pcells.geometry import du
 from elm_drive.pcells.library import LIBRARY, register_library
 from elm_drive.pcells.pullup import (IOH_DC_MA, JMAX, NODE11_M1, ODD_M1, ODD_M2, ROW_GAP, STACK_PARAMS, STRAP,
-                                     STRAP_METALS, STRIPE_METALS, column_currents, columns_at, draw_pullup3,
-                                     logic_parts, most_fingers, pack, pullup3, pullup_sizes, spread, stack_devices,
-                                     stack_rows, strap_height)
+                                     STRAP_METALS, STRIPE_METALS, column_currents, columns_at, columns_width,
+                                     draw_pullup3, logic_parts, most_fingers, pack, pullup3, pullup_sizes, spread,
+                                     stack_devices, stack_rows, strap_height)
 from elm_drive.schematic import SchematicError, device_sizes, parameters, ports
 from elm_drive.views.lef import lef_text
 
@@ -54,11 +54,17 @@ def draw(changed: dict[str, dict]) -> db.Cell:
 
 
 def gates(cell: db.Cell) -> list[tuple[int, int]]:
-    """(width, length) of every channel, in dbu."""
+    """(width, length) of every channel, in dbu: the width runs along the poly that crosses it."""
     layout = cell.layout()
-    poly = db.Region(cell.begin_shapes_rec(layout.layer(5, 0)))
+    poly = db.Region(cell.begin_shapes_rec(layout.layer(5, 0))).merged()
     active = db.Region(cell.begin_shapes_rec(layout.layer(1, 0)))
-    return sorted((g.bbox().height(), g.bbox().width()) for g in (poly & active).each())
+    found = []
+    for g in (poly & active).each():
+        gate = g.bbox()
+        above = db.Box(gate.left + 1, gate.top, gate.right - 1, gate.top + du(0.05))
+        upright = not (poly & db.Region(above)).is_empty()
+        found.append((gate.height(), gate.width()) if upright else (gate.width(), gate.height()))
+    return sorted(found)
 
 
 def expected_gates(of: dict[str, dict]) -> list[tuple[int, int]]:
@@ -150,8 +156,7 @@ def test_stack_rows_hold_every_finger_once():
     most = most_fingers(80.0, 0.45, 3)
     rows = stack_rows(own, most)
     print(len(rows), "rows of", [len(r.fingers) for r in rows], "fingers, at most", most)
-    total = sum(own[n]["ng"] for n in ("XQP1X", "XQP2X", "XQP3X", "XQP1", "XQP2", "XQP3"))
-    assert len(rows) == -(-total // most)
+    assert len(rows) == -(-stack_fingers() // most)
     assert all(len(r.fingers) <= most for r in rows)
     counted = {}
     for row in rows:
@@ -165,15 +170,21 @@ def test_stack_rows_hold_every_finger_once():
     assert sum(counted.values()) == sum(own[n]["ng"] for n in counted)
 
 
-@pytest.mark.parametrize("most, top_most, count", [(72, 60, 2), (72, 58, 3), (60, 72, 3), (58, 72, 3)])
-def test_top_row_leaves_room(most, top_most, count):
+def stack_fingers() -> int:
     own = device_sizes(SCHEMATIC, "elm_pu3st_x8")
-    rows = stack_rows(own, most, top_most)
-    print(most, top_most, [len(r.fingers) for r in rows])
+    return sum(own[n]["ng"] for n in ("XQP1X", "XQP2X", "XQP3X", "XQP1", "XQP2", "XQP3"))
+
+
+@pytest.mark.parametrize("most, top_most, count", [(-60, 60, 2), (-62, 60, 3), (-60, 58, 3), (60, -60, 3)])
+def test_top_row_leaves_room(most, top_most, count):
+    total = stack_fingers()
+    most, top_most = (total + n if n < 0 else n for n in (most, top_most))
+    rows = stack_rows(device_sizes(SCHEMATIC, "elm_pu3st_x8"), most, top_most)
+    print(total, "fingers,", most, top_most, [len(r.fingers) for r in rows])
     assert len(rows) == count
     assert len(rows[-1].fingers) <= min(most, top_most)
     assert all(len(r.fingers) <= most for r in rows)
-    assert sum(len(r.fingers) for r in rows) == 132
+    assert sum(len(r.fingers) for r in rows) == total
 
 
 def test_top_row_of_no_room_refused():
@@ -257,23 +268,28 @@ def test_columns_pair_within_the_height():
     assert columns_at([a, b], a.extent.height() - du(0.005)) is None
 
 
-@pytest.mark.parametrize("kind", ["n", "vpg"])
-def test_pack_takes_the_least_height_that_fits(kind):
+@pytest.mark.parametrize("kind, room", [("n", 80.0), ("vpg", 80.0), ("vpg", 70.0)])
+def test_pack_takes_the_least_height_that_fits(kind, room):
     parts = logic()[kind]
-    tallest = max(p.extent.height() for p in parts)
-    height, columns = pack(parts, du(80.0))
+    height, columns = pack(parts, du(room))
     print(kind, height / 1000, "um,", len(columns), "columns")
-    assert height == tallest
+    assert height >= max(p.extent.height() for p in parts)
     assert sorted(p.name for c in columns for p in (c.lower, c.upper) if p) == sorted(p.name for p in parts)
-    room = sum(c.width for c in columns) + (len(columns) - 1) * du(0.45)
-    assert pack(parts, room)[0] == tallest
-    narrower, _ = pack(parts, room - du(0.005))
-    assert narrower > tallest
+    used = columns_width(columns)
+    assert used <= du(room)
+    assert pack(parts, used)[0] == height
+    taller, _ = pack(parts, used - du(0.005))
+    assert taller > height
 
 
 def test_pack_refuses_what_no_height_fits():
-    with pytest.raises(ValueError, match="um side by side; the cell leaves 5 um"):
-        pack(logic()["vpg"], du(5.0))
+    parts = logic()["vpg"]
+    gap = du(ROW_GAP)
+    tallest = max(a.extent.height() + gap + b.extent.height() for a in parts for b in parts if a is not b)
+    narrowest = columns_width(columns_at(parts, tallest))
+    assert pack(parts, narrowest)[0] == tallest
+    with pytest.raises(ValueError, match="um side by side; the cell leaves"):
+        pack(parts, narrowest - du(0.005))
 
 
 # ---- the PCell -----------------------------------------------------------------------------------

@@ -13,9 +13,9 @@ from ..paths import RootError
 from ..schematic import spice_number
 from .circuits import (CIRCUIT_CELLS, RES_GAP, RESISTORS, RING, RING_GAP, WIDE_SPACE, _device, _extent, _finish,
                        _mos, _ring_side)
-from .devices import RES_LAYERS, Terminals, draw_ring, draw_stack
+from .devices import RES_LAYERS, Terminals, draw_ring, draw_stack, draw_tap
 from .geometry import WIRE, ParamError, box, cut_array, du, du_up, label, layer, pad_at, via_at, vias_along
-from .router import SHORT, Term, draw_routes, route
+from .router import REACH, SHORT, Term, draw_routes, route
 
 PULLUP = "elm_pu3st_x8"
 
@@ -348,7 +348,8 @@ class StackFrame:
     rows: list[_RowPlace] = field(default_factory=list)
     stripes: dict[str, list[db.Box]] = field(default_factory=dict)
     line_label: dict[str, db.Point] = field(default_factory=dict)
-    extras: db.Box = field(default_factory=db.Box)  # room beside the VDDIO strap for the other NWB devices
+    extras: db.Box = field(default_factory=db.Box)  # room for the other NWB devices
+    turned: bool = False  # they lie turned in a band over the top row
 
 
 def most_fingers(width_um: float, length: float, left_nets: int) -> int:
@@ -377,23 +378,31 @@ def _ring_reach() -> int:
 
 
 def draw_stacks(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict], width_um: float,
-                extras_width: int = 0, extras_height: int = 0) -> StackFrame:
-    """The stack rows in the NWB well with its ties, room beside the top row for the other NWB
-    devices (extras_width by extras_height, dbu), the NWB ring and the VDDIO guard ring, the PAD
-    strap along the bottom edge and the VDDIO strap along the top, both over the rings, and the
-    stripes that carry PAD down and VDDIO up across the rows."""
+                upright: tuple[int, int] = (0, 0), turned: tuple[int, int] = (0, 0)) -> StackFrame:
+    """The stack rows in the NWB well with its ties, room for the other NWB devices, the NWB ring
+    and the VDDIO guard ring (width_um wide with its NWell, or the stack's width where that is
+    more), the PAD strap along the bottom edge and the VDDIO strap along the top, both over the
+    rings, and the stripes that carry PAD down and VDDIO up across the rows. The other NWB devices,
+    upright or turned (width and height, dbu), stand upright beside the top row where that costs no
+    row, else turned in a band over it; frame.extras is their place and frame.turned says which."""
     devices, finger, length = stack_devices(sizes)
     left_nets = [devices[n]["nodes"][1] for n in BOTTOMS]
     left_nets = list(dict.fromkeys(left_nets))
     wf, rw = du(finger), du(RING)
     half = du(WIRE) // 2
     wide = du(WIDE_SPACE)
-    if extras_width and extras_height + 2 * du(EXTRAS_MARGIN) > wf:
-        raise ValueError(f"{PULLUP}: the other NWB devices, {extras_height / 1000:g} um tall, do not fit beside "
-                         f"a stack row of {finger:g} um fingers")
     room = row_room(width_um, len(left_nets))
-    beside = extras_width + du(EXTRAS_GAP) if extras_width else 0
-    rows = stack_rows(sizes, fingers_in(room, length), fingers_in(room - beside, length))
+    most = fingers_in(room, length)
+    rows = stack_rows(sizes, most)
+    band = turned if turned[0] else (0, 0)
+    if upright[0] and upright[1] + 2 * du(EXTRAS_MARGIN) <= wf:
+        try:
+            side = stack_rows(sizes, most, fingers_in(room - upright[0] - du(EXTRAS_GAP), length))
+        except ValueError:
+            side = []
+        if side and len(side) == len(rows):
+            rows, band = side, (0, 0)
+    beside = upright if upright[0] and not band[0] else (0, 0)
     count = len(rows)
 
     # x: the buses span every row's Activ and column Metal2; the top row leaves room for the extras
@@ -405,8 +414,8 @@ def draw_stacks(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict], width_
         spans.append((min([0] + [x - du(ODD_M2) // 2 for x in m2]), max([total] + [x + du(ODD_M2) // 2 for x in m2])))
     bus_left, bus_right = min(s[0] for s in spans), max(s[1] for s in spans)
     top_right = spans[-1][1]
-    extras_left = top_right + du(EXTRAS_GAP)
-    right_base = max(bus_right, extras_left + extras_width) if extras_width else bus_right
+    extras_left = top_right + du(EXTRAS_GAP) if beside[0] else top_right - band[0]
+    right_base = max(bus_right, extras_left + beside[0]) if beside[0] else bus_right
     verticals = {}
     for k, net in enumerate(left_nets):
         verticals[net] = bus_left - du(CHANNEL_GAP) - half - k * du(SIDE_PITCH)
@@ -475,16 +484,19 @@ def draw_stacks(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict], width_
 
     # the NWB ring round rows and extras, in one well
     inner_bottom = first_line - du(RING_GAP)
-    inner_top = top_lines + du(RING_GAP)
+    band_bottom = top_lines + du(EXTRAS_MARGIN)
+    inner_top = band_bottom + band[1] + du(RING_GAP) if band[0] else top_lines + du(RING_GAP)
     nwb_inner = db.Box(inner_left, inner_bottom, inner_right, inner_top)
     draw_ring(layout, cell, "ntap", "hv", nwb_inner.width() / 1000, nwb_inner.height() / 1000, RING,
               origin=(inner_left, inner_bottom))
     nwb_well = nwb_inner.enlarged(rw + du(R.NW_E1), rw + du(R.NW_E1))
     box(cell, layout, "NWell", nwb_well)
 
-    # the VDDIO guard ring, NW.b1 clear of the NWB well, in its own NWell
+    # the VDDIO guard ring, NW.b1 clear of the NWB well, in its own NWell and as wide as the cell
     space = du(R.NW_B1) + du(R.NW_E1)
     guard_inner = nwb_well.enlarged(space, space)
+    sides = 2 * (rw + du(R.NW_E1))
+    guard_inner.right = max(guard_inner.right, guard_inner.left + du(width_um) - sides)
     draw_ring(layout, cell, "ntap", "hv", guard_inner.width() / 1000, guard_inner.height() / 1000, RING,
               origin=(guard_inner.left, guard_inner.bottom))
     guard_outer = guard_inner.enlarged(rw, rw)
@@ -498,7 +510,8 @@ def draw_stacks(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict], width_
 
     # VDDIO strap over the top rings, clear of the side channels, with vias to the guard ring
     strap_left = max(max(v for n, v in verticals.items() if n in left_nets) + half + wide, bus_left)
-    strap_right = min([v for n, v in verticals.items() if n not in left_nets] + [extras_left]) - half - wide
+    strap_right = min([v for n, v in verticals.items() if n not in left_nets]
+                      + ([extras_left] if beside[0] or band[0] else [])) - half - wide
     strap_bottom = top_row if count % 2 else top_lines + wide
     strap_top = guard_outer.top - edge
     if strap_top - strap_bottom < du(STRAP) or strap_right - strap_left < du(STRAP):
@@ -521,10 +534,13 @@ def draw_stacks(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict], width_
     box(cell, layout, "Metal2", wire_box(verticals["PAD"], pad.top - du(1.0), top))
 
     extras = db.Box()
-    if extras_width:
-        extras_bottom = bottoms[-1] + (wf - extras_height) // 2
-        extras = db.Box(extras_left, extras_bottom, extras_left + extras_width, extras_bottom + extras_height)
-    frame = StackFrame(top, guard_outer, verticals, top, strap, pad, nwb_inner, places, stripes, labels, extras)
+    if beside[0]:
+        extras_bottom = bottoms[-1] + (wf - beside[1]) // 2
+        extras = db.Box(extras_left, extras_bottom, extras_left + beside[0], extras_bottom + beside[1])
+    elif band[0]:
+        extras = db.Box(extras_left, band_bottom, extras_left + band[0], band_bottom + band[1])
+    frame = StackFrame(top, guard_outer, verticals, top, strap, pad, nwb_inner, places, stripes, labels, extras,
+                       bool(band[0]))
     label(cell, layout, "Metal1", "NWB", _ring_side(nwb_inner, "top"))
     return frame
 
@@ -594,7 +610,9 @@ class Part:
     order: int = 0  # place in the schematic
 
 
-def _part(name: str, size: dict, order: int = 0) -> Part:
+def _part(name: str, size: dict, order: int = 0, turned: bool = False) -> Part:
+    """A device drawn at the origin of its own layout: a resistor lying along x, a MOS with its
+    fingers upright, or along x where turned."""
     scratch = db.Layout()
     scratch.dbu = 0.001
     part = scratch.create_cell("part")
@@ -604,16 +622,17 @@ def _part(name: str, size: dict, order: int = 0) -> Part:
             terms = RESISTORS[size["model"]](scratch, part, size["w"], size["l"])
         except ParamError as e:
             raise ParamError(f"{PULLUP} {name}: {e}") from None
-        turned = db.Layout()
-        turned.dbu = 0.001
-        lying = turned.create_cell("part")
-        turn = db.Trans(db.Trans.R270, 0, 0)
-        for index in scratch.layer_indexes():
-            lying.shapes(turned.layer(scratch.get_info(index))).insert(part.shapes(index), turn)
-        terms = Terminals({k: b.transformed(turn) for k, b in terms.boxes.items()}, terms.bbox.transformed(turn))
-        scratch, part = turned, lying
     else:
         terms = _mos(scratch, part, name, size, well=False, owner=PULLUP)
+    if resistor or turned:
+        turned_layout = db.Layout()
+        turned_layout.dbu = 0.001
+        lying = turned_layout.create_cell("part")
+        turn = db.Trans(db.Trans.R270, 0, 0)
+        for index in scratch.layer_indexes():
+            lying.shapes(turned_layout.layer(scratch.get_info(index))).insert(part.shapes(index), turn)
+        terms = Terminals({k: b.transformed(turn) for k, b in terms.boxes.items()}, terms.bbox.transformed(turn))
+        scratch, part = turned_layout, lying
     extent = db.Box()
     for kind in ("Activ", "GatPoly", "pSD", "nSD", "Metal1"):
         extent = extent + part.bbox_per_layer(layer(scratch, kind))
@@ -676,15 +695,20 @@ def draw_row(layout: db.Layout, cell: db.Cell, row: Row, xs: dict[str, int], edg
         terms.append(Term(gate, placed.boxes["G"].center()))
         half = du(WIRE) // 2
         d = placed.boxes["D"]
-        terms.append(Term(drain, db.Point(d.right - du(R.CNT_A) // 2, d.center().y),
-                          along=_bus_span(d.left + half, d.right - du(R.CNT_A) // 2)))
+        if d.width() > d.height():
+            terms.append(Term(drain, db.Point(d.right - du(R.CNT_A) // 2, d.center().y),
+                              along=_bus_span(d.left + half, d.right - du(R.CNT_A) // 2)))
+        else:
+            terms.append(Term(drain, d.center()))
         s = placed.boxes["S"]
         if source == rail_net and rail_net:
             box(cell, layout, "Metal1", db.Box(s.left, min(s.bottom, row.rail.bottom), s.left + du(WIRE),
                                                max(s.top, row.rail.top)))
-        else:
+        elif s.width() > s.height():
             terms.append(Term(source, db.Point(s.left + du(0.30), s.center().y),
                               along=_bus_span(s.left + du(0.30), s.right - half)))
+        else:
+            terms.append(Term(source, s.center()))
     row.extent = extent
     return terms
 
@@ -782,12 +806,14 @@ class Well:
     start: int | None = None  # x of the first column, if not RING_GAP inside the ring
     rows: dict[str, Row] = field(default_factory=dict)
 
-    def draw(self, layout: db.Layout, cell: db.Cell) -> list[Term]:
-        """The rows inside the ring's inner box; their terminals."""
+    def draw(self, layout: db.Layout, cell: db.Cell, rails: list[db.Box] | None = None) -> list[Term]:
+        """The rows inside the ring's inner box, their sources on its lower and upper side (or on
+        the rails given); their terminals."""
         gap = du(RING_GAP)
         xs = place_columns(self.columns, self.inner.left + gap if self.start is None else self.start)
-        lower = Row(self.kind, [c.lower for c in self.columns], "down", _ring_side(self.inner, "bottom"))
-        upper = Row(self.kind, [c.upper for c in self.columns if c.upper], "up", _ring_side(self.inner, "top"))
+        low, high = rails or (_ring_side(self.inner, "bottom"), _ring_side(self.inner, "top"))
+        lower = Row(self.kind, [c.lower for c in self.columns], "down", low)
+        upper = Row(self.kind, [c.upper for c in self.columns if c.upper], "up", high)
         self.rows = {"lower": lower, "upper": upper}
         return (draw_row(layout, cell, lower, xs, self.inner.bottom + gap)
                 + draw_row(layout, cell, upper, xs, self.inner.top - gap))
@@ -800,103 +826,159 @@ def _well_box(layout: db.Layout, cell: db.Cell, inner: db.Box) -> None:
     box(cell, layout, "pSD", _extent(layout, cell, ("pSD",), inner))
 
 
+def _apart(terms: list[Term]) -> None:
+    """Moves terms along their buses until no two stand closer than REACH in x, except terms of one
+    net on one x: each will take a Metal2 line straight up past the others."""
+    def clear(t: Term, x: int) -> bool:
+        return all(abs(x - o.at.x) >= REACH or (o.net == t.net and o.at.x == x) for o in terms if o is not t)
+
+    for t in sorted(terms, key=lambda t: (t.along is None, t.at.y)):
+        if clear(t, t.at.x):
+            continue
+        found = None
+        if t.along:
+            step = du(R.GRID)
+            candidates = range(t.along[0], t.along[1] + 1, step)
+            found = min((x for x in candidates if clear(t, x)), key=lambda x: abs(x - t.at.x), default=None)
+        if found is None:
+            raise ValueError(f"{PULLUP}: no room for {t.net}'s line up from ({t.at.x / 1000:g}, {t.at.y / 1000:g})")
+        t.at = db.Point(found, t.at.y)
+
+
+def _extras(layout: db.Layout, cell: db.Cell, parts: list[Part], frame: StackFrame) -> list[Term]:
+    """The other NWB devices in their room, each terminal straight up to the top of the stacks on
+    Metal2; the terms there that the router joins."""
+    if frame.turned:
+        parts = [_part(p.name, p.size, p.order, turned=True) for p in parts]
+    xs, x = {}, frame.extras.left
+    for part in parts:
+        xs[part.name] = x
+        x += part.extent.width() + du(PART_GAP)
+    row = Row("nwb", parts, "down")
+    found = draw_row(layout, cell, row, xs, frame.extras.bottom)
+    if frame.turned:
+        # A turned device's gate contact sits beside its source bus: take the gate along the
+        # device's edge on Metal1 until its via clears the source's line.
+        for part in parts:
+            g = row.placed[part.name].boxes["G"]
+            gate = next(t for t in found if t.at == g.center())
+            source = max((t.at.x for t in found if t is not gate and row.placed[part.name].boxes["S"].contains(t.at)),
+                         default=g.center().x)
+            x = max(g.center().x, source + REACH)
+            box(cell, layout, "Metal1", db.Box(g.left, g.bottom, x + du(WIRE) // 2, g.top))
+            gate.at = db.Point(x, g.center().y)
+    _apart(found)
+    out = []
+    for t in found:
+        via_at(cell, layout, t.at)
+        box(cell, layout, "Metal2", wire_box(t.at.x, t.at.y - du(WIRE) // 2, frame.top))
+        out.append(Term(t.net, db.Point(t.at.x, frame.top), via=False))
+    return out
+
+
 def draw_pullup3(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict], width_um: float = 80.0) -> None:
-    """The stacks (draw_stacks), the other NWB devices beside their top row, and over them the logic:
-    the nMOS and resistors in one VSSIO ring with the VDDIO pMOS in their own well beside it, and
-    above those the VPG pMOS in one VPG well inside a VDDIO guard ring. Each ring holds two rows
-    back to back. Every net of the logic runs on Metal3 over the rows, with Metal2 stubs or Metal4
-    lifts down to its terminals (route)."""
+    """The stacks (draw_stacks) with the other NWB devices, and over them the logic inside one VDDIO
+    guard ring that shares its lower side with the stacks' own: the nMOS and resistors in one
+    VSSIO ring with the VDDIO pMOS in their well beside it, and above those the VPG pMOS in one VPG
+    well. Each ring or well holds two rows back to back. Every net of the logic runs on Metal3 over
+    the rows, with Metal2 stubs or Metal4 lifts down to its terminals (route)."""
     groups = logic_parts(sizes)
     rw, gap = du(RING), du(RING_GAP)
     edge = (rw - du(R.CNT_A)) // 2 - du(R.M1_C1)  # a ring's Activ edge to its Metal1
-    well = du(R.NW_E1) + du(R.NW_B1) + du(R.NW_E1)  # a ring's Activ to the next well's ring Activ
     wide = du(WIDE_SPACE)
+    nw_e, nw_f = du(R.NW_E1), du(R.NW_F1)
 
-    # the stacks, and the other NWB devices beside the top row, each terminal straight up on Metal2
+    # the stacks and the other NWB devices
     extras = groups["nwb"]
-    frame = draw_stacks(layout, cell, sizes, width_um, row_length(extras), row_height(extras))
+    turned = [_part(p.name, p.size, p.order, turned=True) for p in extras]
+    frame = draw_stacks(layout, cell, sizes, width_um, (row_length(extras), row_height(extras)),
+                        (row_length(turned), row_height(turned)))
     terms = [Term(net, db.Point(x, frame.top), via=False) for net, x in frame.verticals.items()]
     if extras:
-        xs = {}
-        x = frame.extras.left
-        for part in extras:
-            xs[part.name] = x
-            x += part.extent.width() + du(PART_GAP)
-        nwb = Row("nwb", extras, "down")
-        for t in draw_row(layout, cell, nwb, xs, frame.extras.bottom):
-            via_at(cell, layout, t.at)
-            box(cell, layout, "Metal2", wire_box(t.at.x, t.at.y - du(WIRE) // 2, frame.top))
-            terms.append(Term(t.net, db.Point(t.at.x, frame.top), via=False))
+        terms += _extras(layout, cell, extras, frame)
 
-    # x: the nMOS ring from the left edge, the VDDIO well right of it; the VPG well across the cell
-    left = frame.outer.left - du(R.NW_E1)
-    right = left + du(width_um)
-    n_left = left + du_up(R.TGO_A)  # the ptap ring's thick oxide reaches TGO.a past its Activ
+    # x: the nMOS ring NW.f1 inside the guard ring's well, the VDDIO well against its right side
+    guard_inner = frame.outer.enlarged(-rw, -rw)
+    n_left = guard_inner.left + nw_e + nw_f
     n_start = n_left + edge + du(VSSIO_STRAP) + wide
-    vddio_height, vddio_columns = pack(groups["vddio"], right - left)
-    vddio_reach = (columns_width(vddio_columns) + 2 * gap + 2 * rw + 2 * du(R.NW_E1) + du(R.NW_F1)
-                   if vddio_columns else 0)
-    n_height, n_columns = pack(groups["n"], right - n_start - gap - rw - vddio_reach, vddio_height)
-    n_inner_right = n_start + columns_width(n_columns) + gap
-    p_room = right - left - 2 * (du(R.NW_E1) + rw + well + rw + gap)
+    vddio_height, vddio_columns = pack(groups["vddio"], guard_inner.width())
+    v_right = guard_inner.right - nw_e - nw_e - rw  # its well meets the guard ring's
+    v_left = v_right - columns_width(vddio_columns) - 2 * gap if vddio_columns else v_right + rw + nw_e
+    n_room = v_left - rw - nw_e - nw_f - rw - gap - n_start
+    n_height, n_columns = pack(groups["n"], n_room)
+
+    # x: the VPG well NW.b1 inside the guard ring's well, its parts NW.c1 inside its own
+    p_well_left = guard_inner.left + nw_e + du(R.NW_B1)
+    p_room = guard_inner.width() - 2 * (nw_e + du(R.NW_B1) + du(R.NW_C1))
     p_height, p_columns = pack(groups["vpg"], p_room)
 
-    # y: the nMOS ring NW.f1 over the stacks' guard well, the VPG guard ring NW.f1 over the nMOS ring
-    n_bottom = frame.top + du(R.NW_F1)
-    n_inner = db.Box(n_left + rw, n_bottom + rw, n_inner_right, n_bottom + rw + gap + n_height + gap)
+    # y: the nMOS ring NW.f1 over the shared side's well, the VPG well NW.f1 over the nMOS ring
+    base = frame.outer.top
+    n_bottom = base + nw_e + nw_f
+    n_inner = db.Box(n_left + rw, n_bottom + rw, n_start + columns_width(n_columns) + gap,
+                     n_bottom + rw + gap + n_height + gap)
     n_top = n_inner.top + rw
-    guard_bottom = n_top + du(R.NW_F1) + du(R.NW_E1)
-    p_inner_left = left + du(R.NW_E1) + rw + well + rw
-    p_inner_bottom = guard_bottom + rw + well + rw
-    p_inner = db.Box(p_inner_left, p_inner_bottom, right - (p_inner_left - left), p_inner_bottom + gap + p_height + gap)
-    guard_inner = p_inner.enlarged(rw + well, rw + well)
-    top = guard_inner.top + rw + du(R.NW_E1)
+    v_inner = db.Box(v_left, n_inner.bottom, v_right, n_inner.bottom + gap + vddio_height + gap)
+    p_well_bottom = max(n_top + nw_f, v_inner.top + rw + nw_e + du(R.NW_B1))
+    p_inner = db.Box(p_well_left + du(R.NW_C1) - gap, p_well_bottom + nw_e + rw,
+                     guard_inner.right - nw_e - du(R.NW_B1) - du(R.NW_C1) + gap,
+                     p_well_bottom + nw_e + rw + gap + p_height + gap)
+    p_well = db.Box(p_well_left, p_well_bottom, guard_inner.right - nw_e - du(R.NW_B1), p_inner.top + rw + nw_e)
+    guard_inner = db.Box(guard_inner.left, base, guard_inner.right, p_well.top + du(R.NW_B1) + nw_e)
 
-    # the rings and wells
+    # the guard ring, its lower side drawn again over the stacks' upper one
+    draw_ring(layout, cell, "ntap", "hv", guard_inner.width() / 1000, guard_inner.height() / 1000, RING,
+              origin=(guard_inner.left, guard_inner.bottom))
+
+    # the nMOS ring and its VSSIO strap
     n_well = Well("n", n_columns, n_inner, n_start)
     draw_ring(layout, cell, "ptap", "hv", n_inner.width() / 1000, n_inner.height() / 1000, RING,
               origin=(n_inner.left, n_inner.bottom))
     vssio = draw_stack(layout, cell, "Metal1", "Metal2", VSSIO_STRAP, (n_top - n_bottom - 2 * edge) / 1000,
                        origin=(n_left + edge, n_bottom + edge)).boxes["Metal2"]
     terms += n_well.draw(layout, cell)
+
+    # the VDDIO well, its ring joined to the guard ring's right side
     if vddio_columns:
-        v_left = n_inner.right + rw + du(R.NW_F1) + du(R.NW_E1) + rw
-        v_inner = db.Box(v_left, n_inner.bottom, v_left + columns_width(vddio_columns) + 2 * gap, n_inner.top)
         vddio_well = Well("vddio", vddio_columns, v_inner)
         draw_ring(layout, cell, "ntap", "hv", v_inner.width() / 1000, v_inner.height() / 1000, RING,
                   origin=(v_inner.left, v_inner.bottom))
         terms += vddio_well.draw(layout, cell)
         _well_box(layout, cell, v_inner)
+        y = v_inner.center().y
+        box(cell, layout, "Metal1", db.Box(v_inner.right, y - du(BRIDGE) // 2, guard_inner.right + edge,
+                                           y + du(BRIDGE) // 2))
 
-        # join its ring to the guard ring above and, where it stands over it, the stacks' guard ring below
-        x = v_inner.left
-        box(cell, layout, "Metal1", db.Box(x, v_inner.top + edge, x + du(BRIDGE), guard_bottom + rw - edge))
-        if frame.outer.left <= x and x + du(BRIDGE) <= frame.outer.right:
-            box(cell, layout, "Metal1", db.Box(x, frame.outer.top - rw + edge, x + du(BRIDGE), v_inner.bottom - edge))
-        else:
-            terms.append(Term("VDDIO", db.Point(frame.strap.center().x, frame.strap.top - du(WIRE) // 2), via=False))
-    else:
-        terms.append(Term("VDDIO", db.Point(frame.strap.center().x, frame.strap.top - du(WIRE) // 2), via=False))
-    p_well = Well("vpg", p_columns, p_inner)
-    draw_ring(layout, cell, "ntap", "hv", p_inner.width() / 1000, p_inner.height() / 1000, RING,
-              origin=(p_inner.left, p_inner.bottom))
-    terms += p_well.draw(layout, cell)
-    _well_box(layout, cell, p_inner)
-    draw_ring(layout, cell, "ntap", "hv", guard_inner.width() / 1000, guard_inner.height() / 1000, RING,
-              origin=(guard_inner.left, guard_inner.bottom))
+    # the VPG well, tied by a strip along each row's rail
+    strips = []
+    for y in (p_inner.bottom - rw, p_inner.top):
+        strips.append(draw_tap(layout, cell, "ntap", "hv", (p_inner.width() - 2 * gap) / 1000, RING,
+                               origin=(p_inner.left + gap, y), well=False).boxes["T"])
 
-    # a VDDIO tap on the guard ring's lower side, under the VPG pMOS that VDDIO reaches
-    guard_side = _ring_side(guard_inner, "bottom")
+    # join the strips with Metal1 at both ends of the well, outside the rows
+    for x in (p_well.left + du(R.M1_C1), p_well.right - du(R.M1_C1) - du(WIRE)):
+        box(cell, layout, "Metal1", db.Box(x, strips[0].bottom, x + du(WIRE), strips[1].top))
+        for strip in strips:
+            box(cell, layout, "Metal1", db.Box(min(x, strip.left), strip.bottom, max(x + du(WIRE), strip.right),
+                                               strip.top))
+    p_rows = Well("vpg", p_columns, p_inner)
+    terms += p_rows.draw(layout, cell, strips)
+    box(cell, layout, "NWell", p_well)
+    box(cell, layout, "pSD", _extent(layout, cell, ("pSD",), p_inner))
+
+    # a VDDIO tap on the guard ring's upper side, over the VPG pMOS that VDDIO reaches
+    guard_side = _ring_side(guard_inner, "top")
     vddio_x = sorted(t.at.x for t in terms if t.net == "VDDIO" and p_inner.contains(t.at))
     tap_x = vddio_x[len(vddio_x) // 2] if vddio_x else guard_side.center().x
     terms.append(Term("VDDIO", db.Point(tap_x, guard_side.center().y)))
+    top = guard_inner.top + rw + nw_e
 
     # every net of the logic on Metal3 over the rows
     routes = route(terms, frame.top + SHORT, top - du(WIRE), [(vssio, "VSSIO")])
     draw_routes(layout, cell, routes, terms)
     lines = {("logic", t.net): pad_at(t.at) for t in reversed(terms) if t.via}
-    rows = {"n1": n_well.rows["lower"], "n2": n_well.rows["upper"], "p1": p_well.rows["lower"],
-            "p2": p_well.rows["upper"]}
+    rows = {"n1": n_well.rows["lower"], "n2": n_well.rows["upper"], "p1": p_rows.rows["lower"],
+            "p2": p_rows.rows["upper"]}
 
     # one thick oxide over the whole cell: every device is hv
     box(cell, layout, "ThickGateOx", cell.bbox_per_layer(layer(layout, "ThickGateOx")))
