@@ -12,6 +12,9 @@
 * VDDIO logic: drive enable, its buffer, SL's inverse and the swing-limit keeper's enable
 XI1P drive_io UPB VDDIO VDDIO sg13_hv_pmos w=16u l=0.45u ng=2
 XI1N drive_io UPB VSSIO VSSIO sg13_hv_nmos w=8u l=0.45u ng=1
+* drive_io is held low from VPG as well: with VDDIO at 0 V it floats, and a bus edge couples it up
+* through the release pMOS until QN5 turns the stage on
+XI1H drive_io gateoff VSSIO VSSIO sg13_hv_nmos w=2u l=0.45u ng=1
 XI2P off_io drive_io VDDIO VDDIO sg13_hv_pmos w=8u l=0.45u ng=1
 XI2N off_io drive_io VSSIO VSSIO sg13_hv_nmos w=4u l=0.45u ng=1
 XI3P slb SL VDDIO VDDIO sg13_hv_pmos w=1u l=0.45u ng=1
@@ -35,7 +38,7 @@ XQP5 gateoff gateon VPG VPG sg13_hv_pmos w=8u l=0.45u ng=1
 XQP6 gateon gateoff VPG VPG sg13_hv_pmos w=2u l=0.45u ng=1
 
 * hold without VDDIO: QP9 lifts gateoff to VPG and QN9 holds gateon low
-XQP9 gateoff VDDIO VPG VPG sg13_hv_pmos w=2u l=0.45u ng=1
+XQP9 gateoff VDDIO VPG VPG sg13_hv_pmos w=8u l=0.45u ng=1
 XQN9 gateon gateoff VSSIO VSSIO sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * drive: VPG while driving
