@@ -23,7 +23,7 @@ PULLUP = "elm_pu3st_x8"
 
 # The straps, the stripes over the stacks and the stack columns carry the rated DC current, the
 # specification's ioh of 16 mA at VOH 2.4 V, within the kit's current densities. PAD held at 2.4 V draws
-# 99.6 mA from the extracted cell at ff_hot (VDDIO 3.6 V, 125 C; elm sim dc), but that is a short beyond
+# 128 mA from the extracted cell at ff_hot (VDDIO 3.6 V, 125 C; elm sim dc), but that is a short beyond
 # the rating, not a DC load to size the metal for. Metal1 and Metal2 are from the SG13G2 Process
 # Specification, section 2.15; Metal3 to Metal5 take the DCCURRENTDENSITY of the kit's standard-cell
 # technology LEF. TopMetal1 and TopMetal2 stay free for the slice's rails.
