@@ -28,7 +28,7 @@ XK3N keep gateoff VSSIO VSSIO sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * VPG: max(VDDIO, PAD) in high-Z, tied to VDDIO by QPV while the stage drives and until it has let go
 XQPD VPG PAD VDDIO VPG sg13_hv_pmos w=4u l=0.45u ng=1
-XQPS VPG VDDIO PAD VPG sg13_hv_pmos w=40u l=0.45u ng=4
+XQPS VPG VDDIO PAD VPG sg13_hv_pmos w=80u l=0.45u ng=8
 XQPV VPG tieb VDDIO VPG sg13_hv_pmos w=160u l=0.45u ng=16
 
 * level shifter onto VPG: gateoff at VPG in high-Z, 0 while driving
@@ -64,6 +64,8 @@ XT1P tiebm drive VPG VPG sg13_hv_pmos w=4u l=0.45u ng=1
 XT2P tieb delay6 tiebm VPG sg13_hv_pmos w=4u l=0.45u ng=1
 XT1N tieb drive VSSIO VSSIO sg13_hv_nmos w=2u l=0.45u ng=1
 XT2N tieb delay6 VSSIO VSSIO sg13_hv_nmos w=2u l=0.45u ng=1
+* QP9's twin for tieb: with VDDIO at 0 V, QPV must not join a rising VPG to the unpowered VDDIO
+XT4P tieb VDDIO VPG VPG sg13_hv_pmos w=4u l=0.45u ng=1
 
 * node 11 follows PAD in high-Z: charge that a bus edge couples into it would otherwise leak out
 * through the bottom devices for 100 ns and more
