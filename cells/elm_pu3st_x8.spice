@@ -67,11 +67,10 @@ XT2N tieb delay6 VSSIO VSSIO sg13_hv_nmos w=2u l=0.45u ng=1
 * QP9's twin for tieb: with VDDIO at 0 V, QPV must not join a rising VPG to the unpowered VDDIO
 XT4P tieb VDDIO VPG VPG sg13_hv_pmos w=4u l=0.45u ng=1
 
-* node 11 follows PAD in high-Z: charge that a bus edge couples into it would otherwise leak out
-* through the bottom devices for 100 ns and more
-XT3P tie tieb VPG VPG sg13_hv_pmos w=1u l=0.45u ng=1
-XT3N tie tieb VSSIO VSSIO sg13_hv_nmos w=0.5u l=0.45u ng=1
-XQPN node11 tie PAD NWB sg13_hv_pmos w=10u l=0.45u ng=1
+* node 11 in high-Z: QPM holds it at VDDIO while PAD is low, QPN at PAD once PAD is a threshold
+* above VDDIO or VDDIO is at 0 V, and near PAD = VDDIO it floats between the two stacked devices
+XQPM node11 PAD VDDIO NWB sg13_hv_pmos w=2u l=0.45u ng=1
+XQPN node11 VDDIO PAD NWB sg13_hv_pmos w=10u l=0.45u ng=1
 
 * node A: low while driving, VPG in high-Z; left to QP1Y in swing-limit mode
 XIAP nodeA drive VPG VPG sg13_hv_pmos w=40u l=0.45u ng=4
