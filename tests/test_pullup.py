@@ -14,9 +14,10 @@ from elm_drive.pcells.circuits import CIRCUIT_CELLS
 from elm_drive.pcells.geometry import du
 from elm_drive.pcells.library import LIBRARY, register_library
 from elm_drive.pcells.pullup import (IOH_DC_MA, JMAX, NODE11_M1, ODD_M1, ODD_M2, ROW_GAP, STACK_PARAMS, STRAP,
-                                     STRAP_METALS, STRIPE_METALS, column_currents, columns_at, columns_width,
+                                     STRAP_JOINT_MARGIN, STRAP_METALS, STRIPE_METALS, column_currents, columns_at, columns_width,
                                      draw_pullup3, logic_parts, most_fingers, pack, pullup3, pullup_sizes, spread,
-                                     stack_devices, stack_rows, strap_height)
+                                     stack_devices, stack_rows, strap_height, _strap_joint)
+from elm_drive.pcells.router import Term
 from elm_drive.schematic import SchematicError, device_sizes, parameters, ports
 from elm_drive.views.lef import lef_text
 
@@ -368,3 +369,17 @@ def test_stages_refused(stages):
 def test_unknown_parameter_refused():
     with pytest.raises(StackError, match="PullUp3 has no parameter w_top4"):
         PullUp3(new_layout(), w_top4="220u")
+
+
+def test_strap_joint_takes_only_vddio_under_the_strap():
+    metal3 = db.Box(0, 10000, 20000, 14000)
+    inset = du(0.15) + du(STRAP_JOINT_MARGIN)
+    print("strap joint: inside, at the edges, just past them, other nets, no strap")
+    assert _strap_joint(Term("VDDIO", db.Point(5000, 2000)), metal3) == db.Point(5000, 14000 - inset)
+    assert _strap_joint(Term("VDDIO", db.Point(inset, 2000)), metal3) is not None
+    assert _strap_joint(Term("VDDIO", db.Point(inset - 5, 2000)), metal3) is None
+    assert _strap_joint(Term("VDDIO", db.Point(20000 - inset + 5, 2000)), metal3) is None
+    assert _strap_joint(Term("VDDIO", db.Point(5000, 14000 - inset - du(0.30))), metal3) is not None
+    assert _strap_joint(Term("VDDIO", db.Point(5000, 14000 - inset - du(0.30) + 5)), metal3) is None
+    assert _strap_joint(Term("PAD", db.Point(5000, 2000)), metal3) is None
+    assert _strap_joint(Term("VDDIO", db.Point(5000, 2000)), db.Box()) is None

@@ -350,6 +350,7 @@ class StackFrame:
     line_label: dict[str, db.Point] = field(default_factory=dict)
     extras: db.Box = field(default_factory=db.Box)  # room for the other NWB devices
     turned: bool = False  # they lie turned in a band over the top row
+    strap_metal3: db.Box = field(default_factory=db.Box)  # the VDDIO strap's Metal3, over the extras' band
 
 
 def most_fingers(width_um: float, length: float, left_nets: int) -> int:
@@ -539,8 +540,13 @@ def draw_stacks(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict], width_
         extras = db.Box(extras_left, extras_bottom, extras_left + beside[0], extras_bottom + beside[1])
     elif band[0]:
         extras = db.Box(extras_left, band_bottom, extras_left + band[0], band_bottom + band[1])
+
+    # carry the strap's Metal3 over the extras, for their VDDIO terms
+    strap_metal3 = upper
+    if not extras.empty() and extras.right > upper.right:
+        strap_metal3 = box(cell, layout, "Metal3", db.Box(upper.left, upper.bottom, extras.right, upper.top))
     frame = StackFrame(top, guard_outer, verticals, top, strap, pad, nwb_inner, places, stripes, labels, extras,
-                       bool(band[0]))
+                       bool(band[0]), strap_metal3)
     label(cell, layout, "Metal1", "NWB", _ring_side(nwb_inner, "top"))
     return frame
 
@@ -869,11 +875,36 @@ def _extras(layout: db.Layout, cell: db.Cell, parts: list[Part], frame: StackFra
             gate.at = db.Point(x, g.center().y)
     _apart(found)
     out = []
+    half = du(WIRE) // 2
     for t in found:
         via_at(cell, layout, t.at)
-        box(cell, layout, "Metal2", wire_box(t.at.x, t.at.y - du(WIRE) // 2, frame.top))
+
+        # A VDDIO term under the strap goes up into its Metal3 by a Via2. Routed on a track, it
+        # crosses node 11 and PAD in the band and leaves node 11 no track.
+        joint = _strap_joint(t, frame.strap_metal3)
+        if joint is not None:
+            box(cell, layout, "Metal2", wire_box(t.at.x, t.at.y - half, joint.y + half))
+            box(cell, layout, "Via2", db.Box(joint.x - du(R.VN_A) // 2, joint.y - du(R.VN_A) // 2,
+                                             joint.x + du(R.VN_A) // 2, joint.y + du(R.VN_A) // 2))
+            continue
+
+        box(cell, layout, "Metal2", wire_box(t.at.x, t.at.y - half, frame.top))
         out.append(Term(t.net, db.Point(t.at.x, frame.top), via=False))
     return out
+
+
+STRAP_JOINT_MARGIN = 0.20  # a Via2 pad inside the strap's Metal3
+
+
+def _strap_joint(t: Term, metal3: db.Box) -> db.Point | None:
+    """Where a VDDIO term's Metal2 line meets the strap's Metal3 above it, or None."""
+    if t.net != "VDDIO" or metal3.empty():
+        return None
+    inset = du(WIRE) // 2 + du(STRAP_JOINT_MARGIN)
+    y = metal3.top - inset
+    if not metal3.left + inset <= t.at.x <= metal3.right - inset or y - t.at.y < du(WIRE):
+        return None
+    return db.Point(t.at.x, y)
 
 
 def draw_pullup3(layout: db.Layout, cell: db.Cell, sizes: dict[str, dict], width_um: float = 80.0) -> None:
