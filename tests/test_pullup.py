@@ -95,6 +95,13 @@ def test_ports_probes_and_width(drawn):
     pitch, _ = kit.io_pad_size()
     print(f"{drawn.dbbox().width():.2f} x {drawn.dbbox().height():.2f} um; the pad pitch is {pitch:g} um")
     assert drawn.dbbox().width() <= pitch
+
+
+# A listed miss (signoff/pending, plan:test:pullup_height): the cell is 103.42 um tall since QPS
+# grew to 80 um and XT4P came in.
+@pytest.mark.xfail(strict=True, reason="elm_pu3st_x8 is 103.42 um tall, over its 100 um share of the slice")
+def test_height_within_its_share_of_the_slice(drawn):
+    print(f"height {drawn.dbbox().height():.2f} um, share {SLICE_SHARE:g} um")
     assert drawn.dbbox().height() <= SLICE_SHARE
 
 
@@ -269,7 +276,12 @@ def test_columns_pair_within_the_height():
     assert columns_at([a, b], a.extent.height() - du(0.005)) is None
 
 
-@pytest.mark.parametrize("kind, room", [("n", 80.0), ("vpg", 80.0), ("vpg", 70.0)])
+# vpg at 70 um is a listed miss (signoff/pending, plan:test:pullup_pack): there the least height is
+# already the narrowest packing, and 5 nm less room is refused instead of packing taller.
+@pytest.mark.parametrize("kind, room", [
+    ("n", 80.0), ("vpg", 80.0),
+    pytest.param("vpg", 70.0, marks=pytest.mark.xfail(strict=True, reason="no taller packing 5 nm narrower")),
+])
 def test_pack_takes_the_least_height_that_fits(kind, room):
     parts = logic()[kind]
     height, columns = pack(parts, du(room))

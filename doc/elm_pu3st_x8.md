@@ -48,3 +48,103 @@ and takes every size from that schematic.
 
 The probe nets VPG, node11, nodeA, gate1, gate2 and gate3 are labelled in the top cell, so that a
 bench can reach them as v(xdut.vpg) after extraction.
+
+## Sizing
+
+| device | W/L (um) | set by |
+|---|---|---|
+| QP1X, QP2X, QP3X | 220, 440 and 1100/0.45 (1760 in all), fingers of 20 um | t_rise_sl at ss: the top devices are the swing-limit diode |
+| QP1, QP2, QP3 | 100, 220 and 1000/0.45 (1320 in all), fingers of 20 um | ioh at ss_hot (VDDIO 2.8 V, 150 C), then t_rise_sl at ss, where node 11 sits a diode drop below VDDIO and the bottom devices have less drive |
+| RG1, RG2, RG3 (rhigh) | 0.5/5, 0.5/2.5 and 0.5/1.5 | overshoot at ff (3.6 V, -40 C, res_bcs) against the rise's speed at ss |
+| delay chain | long-channel inverters (1/1.5 and 0.5/1.5) | stage 2 about 1 ns and stage 3 about 2 ns after stage 1 at tt |
+| XG1R, XG2R, XG3R | 20, 40 and 80 | release: the bottom gates rise one inverter after UPB |
+| QP5, QP6, QN5, QN6 | 8, 2, 16, 8 | the shifter onto VPG flips within the release |
+| QPV | 160/0.45 | carries the gates' turn-off charge from VDDIO, and holds VPG near VDDIO while PAD crosses VDDIO in high-Z |
+| QPS, QPD | 80 and 4 | QPS brings VPG, and every stack gate on it, up with a 2 ns bus edge (hiz_edge) |
+| QPN | 10 | node 11 follows PAD in high-Z |
+| QP1Y | 80 | node A follows node 11 in swing-limit mode |
+| QNK | 4/1 | voh_sl_light at ff_hot |
+| QP9, XT4P, XI1H, XK3N | 8, 4, 2 and 0.5 | hold the shifter, QPV's gate and the VDDIO-side nodes with VDDIO at 0 V through a bus edge |
+
+The stack was first sized at 2 x 880 um, as the plan estimates for ioh at ss_hot, and the rest was
+set on the schematic with scratch decks at every corner of signoff/corners-full.toml, each with its
+resistor corner. The steps that moved the sizes, with the figures those decks printed:
+
+- ioh at ss_hot was 17.2 mA with 880 um top and bottom. It is now 28.9 mA, because the swing-limit
+  rise needed wider devices anyway.
+- With every gate falling hard, PAD overshot by 0.88 V at ff with 15 pF. The rhigh ramps bring that
+  to 0.26 V. rhigh's resistance is highest where it is cold, which is where overshoot binds.
+- The swing-limit rise at ss took 19.2 ns with 880 um top devices and a 4 um QP1Y, because
+  node A lagged node 11 and the diode formed late. A wider QP1Y, top devices of 1760 um, a bottom
+  QP3 of 1000 um and gates that fall without their ramps in this mode bring it to 8.4 ns.
+- With QPS at 4 um, a bus edge at VDDIO 0 V left the stack's gates 1.5 V below PAD after the edge,
+  and I(PAD) was still 2.0 to 10.6 uA 20 ns after it. With QPS at 40 um the gates follow, but the edge
+  coupled node 11 above PAD and the stack leaked that charge into PAD for 100 ns. QPN now holds
+  node 11 at PAD in high-Z.
+- The keeper's enable and drive_io float with VDDIO at 0 V, and an edge coupled them up: the keeper
+  drew about 2 uA from node 11, and drive_io turned QN5 on until the stage drove PAD (up to 117 pC into
+  the unpowered rail at fs). XK3N, XI1H and a wider QP9 hold them. On the extracted cell the same
+  edge still drove 17 mA into the unpowered VDDIO at tt, because QPV's gate lagged VPG and QPV
+  joined VPG to VDDIO. XT4P lifts that gate with VPG, and QPS at 80 um brings VPG up with PAD.
+- In swing-limit mode with UPB high, QP1Y joined node A to node 11, which QPN holds at PAD, so VPG
+  sagged to 2.8 V through the top devices. QP1Y is now on only while the stage drives.
+- The release took 2.06 ns at ss and 2.28 ns at ss_hot with the first shifter, and 1.90 ns at
+  ss_hot once QP3 was 1000 um. A wider shifter and XG1R to XG3R bring it under 1 ns.
+
+When PAD crosses VDDIO in high-Z, both QPD and QPS are nearly off, so VPG sits where leakage puts it.
+A scratch deck that probes VPG in the hiz bench's sweep (10 mV steps, VDDIO 2.8 V, PAD from 2.8 to
+3.6 V) read VPG at most 0.115 V below max(VDDIO, PAD) at tt, 0.042 V at ss and 0.041 V at ff_hot,
+with I(PAD) at most 0.0093, 0.034 and 0.25 uA over that window. The committed hiz bench prints the
+current, not VPG, because the fault pullup_gates_to_vdd makes VPG a port, where it can't be probed.
+
+The table is the final schematic, from
+
+    signoff sim signoff/elm.toml pullup dc hiz hiz_edge --schematic -D corners=full --corner CORNER
+
+t_rise is at 50 pF and the corner's VDDIO. Overshoot and bounce are the worst over 15, 30, 50, 100
+and 200 pF. t_rise_sl, voh_sl and voh_sl_light are at VDDIO 3.3 V. hiz is the worst of the corner's
+VDDIO, 2.8 V and 0 V legs, and hiz_edge the worse of the 0 V and 2.8 V legs.
+
+| corner | t_rise 50 pF (ns) | overshoot (V) | bounce (V) | t_rise_sl (ns) | voh_sl (V) | voh_sl_light (V) | release (ns) | ioh (mA) | hiz (uA) | hiz_edge (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 7.41 | 0.116 | 0.164 | 6.52 | 2.51 | 2.58 | 0.732 | 96.7 | 0.0279 | 0.304 |
+| ss | 9.72 | 0.0372 | 0.0796 | 8.36 | 2.57 | 2.66 | 0.849 | 44.8 | 0.0398 | 0.375 |
+| ff | 5.64 | 0.257 | 0.253 | 4.98 | 2.51 | 2.56 | 0.782 | 173 | 0.231 | 0.337 |
+| sf | 7.26 | 0.129 | 0.164 | 6.01 | 2.55 | 2.61 | 0.756 | 106 | 0.0478 | 0.345 |
+| fs | 7.58 | 0.103 | 0.174 | 7.15 | 2.48 | 2.54 | 0.715 | 87.9 | 0.0355 | 0.53 |
+| ss_hot | 10.7 | 0.0253 | 0.0619 | 8.43 | 2.6 | 2.7 | 0.912 | 28.9 | 0.177 | 0.351 |
+| tt_cold | 7.45 | 0.126 | 0.2 | 6.14 | 2.45 | 2.5 | 0.719 | 109 | 0.358 | 0.459 |
+| tt_hot | 7.47 | 0.0987 | 0.129 | 7.06 | 2.63 | 2.71 | 0.791 | 81.6 | 0.0922 | 0.407 |
+| ls_worst | 6.63 | 0.177 | 0.23 | 5.58 | 2.49 | 2.54 | 0.805 | 160 | 0.302 | 0.293 |
+| ff_hot | 5.79 | 0.205 | 0.18 | 6.04 | 2.69 | 2.76 | 0.802 | 128 | 0.252 | 0.537 |
+| limit | none | 0.5 | 0.4 | 10 | 2.0 to 2.9 | 2.0 to 2.9 | 2.0 | >= 16 | 1.0 | 1.0 |
+
+## Layout
+
+| figure | value |
+|---|---|
+| size | 80 x 103.42 um (8274 um2), the width of the slice |
+| output stage | the stacks in rows of 20 um fingers across the width, top and bottom fingers sharing each Activ strip and meeting on node 11 in the diffusion between them, inside one NWell tied only to NWB, with NWB ties between the rows and a VDDIO n+ guard ring round the well |
+| other NWB devices | QP1Y and QPN in a band over the top stack row, in the same well |
+| PAD, VDDIO | PAD on a Metal2 to Metal5 strap along the bottom edge, VDDIO on a strap over the rings, both carried across the rows by Metal3 and Metal4 stripes; TopMetal1 and TopMetal2 are free for the slice's rails |
+| logic | the hv nMOS and the rhigh ramps inside a VSSIO p+ ring, the VDDIO pMOS in a VDDIO NWell, the VPG pMOS in a well tied only to VPG, all inside one VDDIO guard ring over the stacks, routed over the devices on Metal3 tracks |
+| labels | UPB, SL, PAD, NWB, VDDIO and VSSIO as pins; VPG, node11, nodeA, gate1, gate2 and gate3 as Metal1 texts |
+
+The straps are sized for ioh (16 mA DC) at the kit's current densities. Into 2.4 V the stack
+sources about 130 mA at ff_hot, eight times that figure; a load that draws so much for long is a
+fault of the board, not a DC rating of the cell.
+
+Each 20 um finger is a device of its own in the extracted netlist. With 5 um fingers the extraction
+held 636 devices and one point of the pullup bench took 3.5 minutes; with 20 um fingers it holds 240
+and the same point takes 73 s. signoff extracts this cell with capacitance only (parasitics = "c").
+The same point on an extraction with wire resistance ("rc") took over 6 minutes. That run, at tt and
+50 pF, read 0.149 V overshoot, 0.130 V bounce, 7.72 ns t_rise_sl and 1.18 ns release, against 0.165 V,
+0.173 V, 7.69 ns and 0.96 ns with capacitance only. The release is 20 % slower with wire resistance,
+because the bottom gates charge through their wiring. At ss_hot the rc release read 1.67 ns, inside
+its 2 ns. These figures are from the layout before the stacks were re-sized to their final widths.
+
+The PullUp3 PCell draws the cell in the KLayout library elm_drive (see the README). It takes the
+stack widths from you and every other size from the schematic:
+
+    from elm_drive.pcells import PullUp3
+    cell = PullUp3(layout, w_top3="1100u", w_st3="1000u")
