@@ -679,3 +679,15 @@ def test_a_whole_three_state_run_writes_its_liberty_and_verilog(monkeypatch, tmp
     # the release at the reference slew is the line's delay exactly
     assert "(DN => PAD) = (0.4000, " in model
     assert "assign PAD = (~DN) ? 1'bz : 1'b0;" in model
+
+
+@pytest.mark.parametrize("upb, held", [(1, True), (0, False)])
+def test_static_deck_holds_a_released_pad(upb, held):
+    # The pull-up lets go of PAD with UPB high; its static run then holds PAD at VSSIO
+    corner = read_corners(ROOT / CORNERS_FILE)["tt_cold"]
+    ports = ("UPB", "SL", "PAD", "NWB", "VDDIO", "VSSIO")
+    job = char.Job("static", "elm_pu3st_x8", corner, str(ROOT / "cells" / "elm_pu3st_x8.spice"), ports, "",
+                   pin="SL", state=(("UPB", upb),), slew_ns=0.3, load_pf=50.0)
+    deck, _ = char.static_deck(job, char.RECIPES["elm_pu3st_x8"])
+    print(deck)
+    assert ("\nvpad pad 0 0\n" in deck) is held

@@ -236,6 +236,11 @@ def edge_deck(job: Job, recipe: Recipe) -> tuple[str, list[str]]:
     for output in recipe.outputs:
         lines.append(f"cload_{output.lower()} {output.lower()} 0 {job.load_pf:.6g}p")
 
+    # Hold a released output at its low rail. Left floating it settles where pA balance, and at
+    # -40 C the pull-up's operating point then fails even over a transient start.
+    for output in released(recipe, job.state):
+        lines.append(f"v{output.lower()} {output.lower()} 0 {_number(rails(recipe, corner, output)[0])}")
+
     control = [".control", f"tran {STEP_NS}n {stop:.6g}n 0 {grid.max_step_ns}n"]
     for edge, start, end in (("rise", rise_at, fall_at), ("fall", fall_at, stop)):
         window = f"from={start:.6g}n to={end:.6g}n"
@@ -444,6 +449,11 @@ def static_deck(job: Job, recipe: Recipe) -> tuple[str, list[str]]:
     lines.append(source)
     for output in recipe.outputs:
         lines.append(f"cload_{output.lower()} {output.lower()} 0 {job.load_pf:.6g}p")
+
+    # Hold a released output at its low rail. Left floating it settles where pA balance, and at
+    # -40 C the pull-up's operating point then fails even over a transient start.
+    for output in released(recipe, job.state):
+        lines.append(f"v{output.lower()} {output.lower()} 0 {_number(rails(recipe, corner, output)[0])}")
 
     control = [".control", f"tran {STEP_NS}n {stop:.6g}n 0 {grid.max_step_ns}n"]
     for edge, start, end in (("rise", rise_at, fall_at), ("fall", fall_at, stop)):

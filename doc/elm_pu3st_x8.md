@@ -23,8 +23,9 @@ The gate drivers sit on VPG, an internal rail, so that no stack device turns on 
 takes PAD above VDDIO:
 
 - In high-Z, QPD (VDDIO to VPG, gate on PAD) and QPS (PAD to VPG, gate on VDDIO) hold VPG at
-  max(VDDIO, PAD), as elm_nwbias holds NWB. Every stack gate is then at VPG, and QPN holds node 11
-  at PAD.
+  max(VDDIO, PAD), as elm_nwbias holds NWB. Every stack gate is then at VPG. QPM holds node 11 at
+  VDDIO while PAD is low, and QPN holds it at PAD once PAD is a threshold above VDDIO, or whenever
+  VDDIO is at 0 V.
 - While the stage drives, QPV ties VPG to VDDIO. Its gate (tieb) falls with drive and rises only
   once delay6 has fallen after a release, so the charge that turns the stack off comes from VDDIO
   and not from VPG's own capacitance (round 4 of the design review, S3). In high-Z, tieb sits at
@@ -61,7 +62,7 @@ bench can reach them as v(xdut.vpg) after extraction.
 | QP5, QP6, QN5, QN6 | 8, 2, 16, 8 | the shifter onto VPG flips within the release |
 | QPV | 160/0.45 | carries the gates' turn-off charge from VDDIO, and holds VPG near VDDIO while PAD crosses VDDIO in high-Z |
 | QPS, QPD | 80 and 4 | QPS brings VPG, and every stack gate on it, up with a 2 ns bus edge (hiz_edge) |
-| QPN | 10 | node 11 follows PAD in high-Z |
+| QPN, QPM | 10 and 2 | node 11 follows PAD above VDDIO, and sits at VDDIO below it, in high-Z |
 | QP1Y | 80 | node A follows node 11 in swing-limit mode |
 | QNK | 4/1 | voh_sl_light at ff_hot |
 | QP9, XT4P, XI1H, XK3N | 8, 4, 2 and 0.5 | hold the shifter, QPV's gate and the VDDIO-side nodes with VDDIO at 0 V through a bus edge |
@@ -79,14 +80,18 @@ resistor corner. The steps that moved the sizes, with the figures those decks pr
   QP3 of 1000 um and gates that fall without their ramps in this mode bring it to 8.4 ns.
 - With QPS at 4 um, a bus edge at VDDIO 0 V left the stack's gates 1.5 V below PAD after the edge,
   and I(PAD) was still 2.0 to 10.6 uA 20 ns after it. With QPS at 40 um the gates follow, but the edge
-  coupled node 11 above PAD and the stack leaked that charge into PAD for 100 ns. QPN now holds
-  node 11 at PAD in high-Z.
+  coupled node 11 above PAD and the stack leaked that charge into PAD for 100 ns. A QPN that held
+  node 11 at PAD throughout high-Z fixed the edge but left the top devices alone against VDDIO while
+  PAD crossed VDDIO: on the extracted cell, with XT4P and the wider QPS added to its netlist,
+  they leaked 4.4 uA at tt_cold and 3.8 uA at ls_worst.
+  QPN now conducts only once PAD is a threshold above VDDIO (its gate is on VDDIO), and QPM holds
+  node 11 at VDDIO below that, so that after an edge node 11 has only the last 0.8 V to follow.
 - The keeper's enable and drive_io float with VDDIO at 0 V, and an edge coupled them up: the keeper
   drew about 2 uA from node 11, and drive_io turned QN5 on until the stage drove PAD (up to 117 pC into
   the unpowered rail at fs). XK3N, XI1H and a wider QP9 hold them. On the extracted cell the same
   edge still drove 17 mA into the unpowered VDDIO at tt, because QPV's gate lagged VPG and QPV
   joined VPG to VDDIO. XT4P lifts that gate with VPG, and QPS at 80 um brings VPG up with PAD.
-- In swing-limit mode with UPB high, QP1Y joined node A to node 11, which QPN holds at PAD, so VPG
+- In swing-limit mode with UPB high, QP1Y joined node A to node 11, which QPN then held at PAD, so VPG
   sagged to 2.8 V through the top devices. QP1Y is now on only while the stage drives.
 - The release took 2.06 ns at ss and 2.28 ns at ss_hot with the first shifter, and 1.90 ns at
   ss_hot once QP3 was 1000 um. A wider shifter and XG1R to XG3R bring it under 1 ns.
