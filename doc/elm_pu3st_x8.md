@@ -97,10 +97,11 @@ resistor corner. The steps that moved the sizes, with the figures those decks pr
   ss_hot once QP3 was 1000 um. A wider shifter and XG1R to XG3R bring it under 1 ns.
 
 When PAD crosses VDDIO in high-Z, both QPD and QPS are nearly off, so VPG sits where leakage puts it.
-A scratch deck that probes VPG in the hiz bench's sweep (10 mV steps, VDDIO 2.8 V, PAD from 2.8 to
-3.6 V) read VPG at most 0.115 V below max(VDDIO, PAD) at tt, 0.042 V at ss and 0.041 V at ff_hot,
-with I(PAD) at most 0.0093, 0.034 and 0.25 uA over that window. The committed hiz bench prints the
-current, not VPG, because the fault pullup_gates_to_vdd makes VPG a port, where it can't be probed.
+A scratch deck that probes VPG in the hiz bench's sweep on the final schematic (10 mV steps, VDDIO
+2.8 V, PAD from 2.8 to 3.6 V) read VPG at most 0.117 V below max(VDDIO, PAD) at tt, 0.038 V at ss
+and 0.038 V at ff_hot, with I(PAD) at most 0.0075, 0.023 and 0.16 uA over that window. The committed
+hiz bench prints the current, not VPG, because the fault pullup_gates_to_vdd makes VPG a port,
+where it can't be probed.
 
 The table is the final schematic, from
 
