@@ -49,13 +49,13 @@ cells/elm_pu3st_x8.spice. Each width must be a whole number of the device's fing
 schematic), for example `PullUp3(layout, w_top3="1000u", w_st3="500u")`.
 
 The stack rows fill the cell's 80 um width. QP1Y and QPN stand in the same NWB well, beside the top
-row where they cost no row, else turned in a band over it. The PAD and VDDIO straps lie over the
+row where they cost no row, else turned in a band over it; QPM joins them. The PAD and VDDIO straps lie over the
 rings along the bottom and top of the stack. They carry ioh, 16 mA DC, within the kit's current
 densities on Metal2 to Metal5, so TopMetal1 and TopMetal2 are free for the slice's rails. The logic
 sits above in one VDDIO guard ring that shares its lower side with the stack's: the nMOS ring with
 the VDDIO well beside it, and over them the VPG well, tied to VPG by a strip above and below its
 rows. Its nets run on Metal3 over the devices, with Metal2 stubs and Metal4 lifts down to them.
-`elm build --set core` draws the cell at 80 x 97.42 um.
+`elm build --set core` draws the cell at 80 x 103.42 um.
 
 `elm sim` runs one deck of benches/ at one point, on the extracted netlist (or on cells/CELL.spice
 with `--schematic`), and prints its figures:
