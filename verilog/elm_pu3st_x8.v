@@ -9,7 +9,7 @@ module elm_pu3st_x8 (PAD, UPB, SL);
   assign PAD = (UPB) ? 1'bz : 1'b1;
 
   specify
-    (UPB => PAD) = (6.1557, 0.3392);
+    (UPB => PAD) = (6.1632, 0.3350);
   endspecify
 endmodule
 `endcelldefine
