@@ -22,7 +22,9 @@ its limit. Low means that only the bookkeeping or the schedule is at stake.
 "Step N" is step N of the order of work ("elm-drive: architecture", section 9). A case that is
 not covered yet names the step that will cover it. The runs named below for S4 to S8 and D4 are
 those that closed the repairs of round 4: ``make corners`` (ten corners, each with its resistor
-corner) and ``.ci/run`` on a clean clone. The other rows name the runs that closed step 3.
+corner) and ``.ci/run`` on a clean clone. The rows of the pull-up (cases 2 to 4, R1, R3, R4 and S3)
+name the runs that closed step 4: ``make test`` on the extracted elm_pu3st_x8 at tt and ss, and
+``signoff sim ... --schematic`` at the ten corners. The other rows name the runs that closed step 3.
 
 The cases
 ---------
@@ -140,21 +142,29 @@ The cases
      - High
      - The off level of every PAD-side pull-up gate follows max(VDDIO, PAD), and hiz.ipad_ua
        sweeps PAD to 3.6 V at VDDIO 2.8 V and at 0 V. R1 sets how the gates get there.
-     - Not yet: step 4 (hiz on elm_pu3st_x8) and step 7 (hiz_current on the slice and the
-       fault pullup_gates_to_vdd).
+     - hiz_current_pu on the extracted cell: 0.044 uA at tt and 0.040 uA at ss in
+       ``make test`` (limit 1 uA), at most 0.24 uA on the schematic at the ten corners. The
+       fault pullup_gates_to_vdd puts the gate drivers on core VDD and is caught:
+       FAULT_TEXT. hiz_current on the slice and the slice's own entry: step 7.
    * - Case 3
      - The pull-up was sized at ss, but ss_hot (VDDIO 2.8 V, 150 C) gives 10.3 mA where the
        ioh row needs 16 mA.
      - Medium
      - elm_pu3st_x8 is sized for ioh at ss_hot, about 2 x 880 um of stacked pMOS.
-     - Not yet: step 4 (ioh on elm_pu3st_x8).
+     - ioh on the extracted cell in ``make test``: 96.7 mA at tt and 44.8 mA at ss; on the
+       schematic 28.9 mA at ss_hot (limit 16 mA). The stack is 1760 um of top devices over
+       1320 um of bottom devices, wider than the 2 x 880 um of the estimate, for the swing-limit rise.
+       tests/test_ioh_hand.py compares ioh at tt with a hand calculation of the stack.
    * - Case 4
      - No figure measured the VDDIO bounce of the rising edge. With every stage on at once, the
        estimate is 0.85 V against a limit of 0.4 V.
      - Medium
      - The pull-up stages turn on in sequence, as in the paper's Figures 7 and 8. The row
        pullup_bounce (at most 0.4 V at every load) is written in the specification.
-     - Not yet: step 4.
+     - pullup_bounce on the extracted cell in ``make test``: at most 0.165 V at tt and ss over
+       the five loads; at most 0.245 V on the schematic at the ten corners (limit 0.4 V).
+       The bottom devices turn on in sequence through the delay chain (delay2, delay4), each
+       gate through its rhigh ramp.
    * - Case 5
      - No corner was both fast and hot, so the leakage rows might never see their worst case.
      - Low
@@ -162,7 +172,7 @@ The cases
        set. The decks show every leakage about 30 times under the 1 uA rows.
      - The corner is in signoff/corners-full.toml, and ``make corners`` runs it. hiz_current_pd
        is at its worst there (0.041 uA on elm_pd2dio_x8, limit 1 uA). The leakage rows of the
-       pull-up and the slice: steps 4 and 7.
+       slice: step 7. hiz_current_pu on the schematic is at its worst there too (0.24 uA).
    * - R1
      - The driver's own pMOS defeats the pull-up's gate tracking: with OE low and PAD above
        VDDIO the gate stays at VDDIO, and I(PAD) reaches 0.67 mA at tt and 19 to 24 mA at
@@ -171,7 +181,11 @@ The cases
      - The drivers' pMOS sources and bodies sit on a rail VPG that an nwbias-type switch holds
        at max(VDDIO, PAD). hiz is swept in 10 mV steps from VDDIO to VDDIO + 0.8 V at tt, ss
        and ff_hot on the schematic.
-     - Not yet: step 4.
+     - elm_pu3st_x8 puts its gate drivers on VPG (QPD, QPS; QPV while it drives). The hiz bench's
+       2.8 V leg sweeps PAD from VDDIO to VDDIO + 0.8 V in 10 mV steps; a scratch deck that probes
+       VPG in it read VPG at most 0.117 V below max(VDDIO, PAD) at tt, 0.038 V at ss and
+       0.038 V at ff_hot on the schematic. hiz_current_pu: see case 2. The user guide of
+       elm_pu3st_x8 names the runs.
    * - R2
      - Two devices cannot hold the well while PAD moves: a 1 us ramp with 1 pF on NWB leaves a
        gap of 0.375 V at tt and 0.436 V at tt_cold.
@@ -186,17 +200,18 @@ The cases
      - Medium
      - A row voh_sl_light (1 uA, 2.0 to 2.9 V) is added, and the mode holds its level.
        t_rise_sl is sized at ss on the schematic.
-     - Not yet: step 4. voh_sl_light is not in the specification yet.
+     - voh_sl_light (1 uA) reads 2.577 V at tt and 2.659 V at ss on the extracted cell
+       in ``make test``, and at most 2.76 V on the schematic at the ten corners (ff_hot),
+       held by the keeper QNK. t_rise_sl at ss: 9.13 ns on the extracted cell (limit 10 ns).
    * - R4
      - Each bounce figure watched one rail on one edge. On the fall, the pull-up's drivers
        recharge the stack's gates from on-chip VDDIO (0.53 V at ff, -40 C), which no row saw.
      - Low
      - pulldown.bounce_v and pullup.bounce_v both take the larger deviation of the two rails
        over the whole window.
-     - pulldown.bounce_v takes the larger deviation of on-chip VSSIO and VDDIO over the whole
-       window (sim/waves.py; tests/test_waves.py picks the worse rail in both orders). The bounce
-       row is met at tt and ss in ``signoff run signoff/elm.toml`` (worst 0.208 V at tt). pullup:
-       step 4.
+     - pulldown.bounce_v and pullup.bounce_v both take the larger deviation of on-chip VSSIO and
+       VDDIO over the whole window (sim/waves.py, tests/test_waves.py). pullup_bounce is met at tt
+       and ss on the extracted cell in ``make test``: see case 4.
    * - R5
      - The fault nwb_tied_to_vddio proves the bench, not the cell: the tie is in the bench's
        copy, and the 0 V leg reads 3.6 V whatever the cell does.
@@ -223,8 +238,13 @@ The cases
      - High
      - While driving, VPG is tied to VDDIO by an enable-gated switch. The rows release_pu and
        hiz_edge watch both failures.
-     - Not yet: step 4. release_pu, release_pu_ocd, hiz_edge_pu and hiz_edge_ocd are written in
-       the specification and stand in signoff/pending.
+     - release_pu on the extracted cell in ``make test``: 0.61 ns at tt and 0.68 ns at ss
+       (limit 2 ns), at most 0.91 ns on the schematic at the ten corners. hiz_edge_pu:
+       0.56 uA at tt and 0.57 uA at ss on the extracted cell, at most
+       0.28 uA on the schematic. QPV ties VPG to VDDIO from the moment the stage drives
+       until delay6 has fallen after a release; the XG1R to XG3R pull-ups on drive_io turn the
+       bottom devices off one inverter after UPB. An extraction with wire resistance read the
+       release 20 % slower (1.67 ns at ss_hot); the user guide of elm_pu3st_x8 gives the runs.
    * - S4
      - A bus edge in high-Z at VDDIO 0 V turned QN2 on: node 8 starts at 0 V, so QP2 lifted node 4
        to 3.4 V, and QN9 needed over 100 ns to pull it back. The DC sweep of hiz could not see it.

@@ -154,3 +154,39 @@ stack widths from you and every other size from the schematic:
 
     from elm_drive.pcells import PullUp3
     cell = PullUp3(layout, w_top3="1100u", w_st3="1000u")
+
+## Specification
+
+Every row is measured on the extracted cell with the package of the benches: 0.2 ohm and 5 nH on
+PAD, VDDIO and VSSIO, the load from the board side of PAD to board ground, and elm_nwbias holding NWB
+from the on-chip PAD and VDDIO. UPB falls in 0.3 ns (80 to 20 %), and activation is UPB at half its
+swing.
+
+| row | figure | limit | loads |
+|---|---|---|---|
+| overshoot | the load's highest level above board VDDIO | 0.5 V | 15 to 200 pF |
+| pullup_bounce | on-chip VDDIO and VSSIO against the board's, the larger, over the rise's window | 0.4 V | 15 to 200 pF |
+| ioh | source current at 2.4 V on the board side, UPB low, SL low | at least 16 mA | DC |
+| voh_sl, voh_sl_light | PAD with SL high and a 1 mA, then 1 uA, sink, at VDDIO 3.3 V | 2.0 to 2.9 V | DC |
+| t_rise_sl | SL high: activation to the last rise of the load above VDDIO - 1.0 V, at VDDIO 3.3 V | 10 ns | 50 pF |
+| hiz_current_pu | largest I(PAD) with UPB high, PAD swept 0 to 3.6 V and back at the corner's VDDIO, 2.8 V and 0 V | 1.0 uA | DC |
+| hiz_edge_pu | largest I(PAD) from 20 to 200 ns after a bus edge (0 to 3.6 V in 2 ns through 25 ohm) with UPB high, at VDDIO 0 V and 2.8 V | 1.0 uA | none |
+| release_pu | UPB at 50 % rising to I(PAD) below 1 mA, PAD held at VDDIO/2 through the package | 2.0 ns | 50 pF point |
+
+`make test` judges the rows at tt and ss on the extraction. This table is that run (the worst over
+the loads where a row has several):
+
+| corner | overshoot (V) | bounce (V) | ioh (mA) | voh_sl (V) | voh_sl_light (V) | t_rise_sl (ns) | hiz (uA) | hiz_edge (uA) | release (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.159 | 0.165 | 96.7 | 2.513 | 2.577 | 6.99 | 0.044 | 0.556 | 0.61 |
+| ss | 0.049 | 0.107 | 44.8 | 2.566 | 2.659 | 9.13 | 0.040 | 0.570 | 0.68 |
+| limit | 0.5 | 0.4 | >= 16 | 2.0 to 2.9 | 2.0 to 2.9 | 10 | 1.0 | 1.0 | 2.0 |
+
+The extended corners of signoff/corners-full.toml were run on the schematic only (the sizing table
+above); `make corners` on the extracted cell was not run for this cell. t_rise_sl at ss is the row
+with the least margin on the extraction (9.13 ns against 10 ns, 8.3 ns on the schematic).
+
+In swing-limit mode the keeper draws a steady current from VDDIO while PAD is held high, so that the
+diode stays a threshold below VDDIO under a light load. Logic and arcs hold SL at 0. signoff's logic
+check cannot judge PAD in high-Z: its pull moves PAD's 1.16 pF with the driver off by a few tenths of
+a volt, and the row stands in signoff/pending with the rows that stand in for it.
