@@ -145,7 +145,7 @@ The cases
      - hiz_current_pu on the extracted cell: 0.044 uA at tt and 0.040 uA at ss in
        ``make test`` (limit 1 uA), at most 0.24 uA on the schematic at the ten corners. The
        fault pullup_gates_to_vdd puts the gate drivers on core VDD and is caught:
-       FAULT_TEXT. hiz_current on the slice and the slice's own entry: step 7.
+       in ``.ci/run`` on a clean clone it reads 37592 uA at tt. hiz_current on the slice and the slice's own entry: step 7.
    * - Case 3
      - The pull-up was sized at ss, but ss_hot (VDDIO 2.8 V, 150 C) gives 10.3 mA where the
        ioh row needs 16 mA.

@@ -188,5 +188,5 @@ with the least margin on the extraction (9.13 ns against 10 ns, 8.3 ns on the sc
 
 In swing-limit mode the keeper draws a steady current from VDDIO while PAD is held high, so that the
 diode stays a threshold below VDDIO under a light load. Logic and arcs hold SL at 0. signoff's logic
-check cannot judge PAD in high-Z: its pull moves PAD's 1.16 pF with the driver off by a few tenths of
+check cannot judge PAD in high-Z: its pull moves PAD's 0.94 pF with the driver off by a few tenths of
 a volt, and the row stands in signoff/pending with the rows that stand in for it.
