@@ -3,7 +3,6 @@ hand-written schematic in cells/, so the drawing and the specification share one
 from __future__ import annotations
 
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,9 +10,8 @@ import klayout.db as db
 
 from .. import rules as R
 from ..paths import RootError
-from ..schematic import spice_number
 from .devices import Terminals, draw_mos, draw_rhigh, draw_ring, draw_rppd, draw_series, draw_stack, draw_tap
-from .geometry import (WIRE, ParamError, box, cut_array, du, label, layer, pad_at, via_at, vias_across,
+from .geometry import (WIRE, ParamError, pcell_width, box, cut_array, du, label, layer, pad_at, via_at, vias_across,
                        vias_along, wire_to)
 
 # Spacings of the floor plan, in um, each larger than the rule it clears.
@@ -478,18 +476,7 @@ class WidthError(ParamError):
 
 def pulldown_width(name: str, value) -> float:
     """A width in um from a SPICE string ("200u", "0.2m", "2e-4", in metres) or a plain number in um."""
-    if isinstance(value, bool) or not isinstance(value, (int, float, str)):
-        raise WidthError(f"PullDown2 {name}={value!r}: give a SPICE width such as '200u' or a number in um")
-    if isinstance(value, str):
-        text = value.strip()
-        if not re.fullmatch(r"[+-]?(\d+\.?\d*|\.\d+)(e[+-]?\d+)?(meg|mil|[tgkmunpfa])?", text, re.I):
-            raise WidthError(f"PullDown2 {name}={value!r} is not a SPICE width such as '200u', '0.2m' or '2e-4'")
-        um = spice_number(text) * 1e6
-        if um > 1e3 and re.fullmatch(r"[+-]?(\d+\.?\d*|\.\d+)", text):
-            raise WidthError(f"PullDown2 {name}={value!r} is {um / 1e6:g} m as a SPICE value: give the unit, "
-                             f"such as '{text}u'")
-    else:
-        um = float(value)
+    um = pcell_width("PullDown2", name, value, WidthError, ("200u", "0.2m", "2e-4"))
     if not math.isfinite(um) or um < HV_NMOS_W_MIN - 1e-9 or um > HV_NMOS_FINGER_MAX * HV_NMOS_NG_MAX + 1e-9:
         raise WidthError(f"PullDown2 {name}={value!r} is {um:.10g} um, outside sg13_hv_nmos's {HV_NMOS_W_MIN:g} to "
                          f"{HV_NMOS_FINGER_MAX * HV_NMOS_NG_MAX:g} um")

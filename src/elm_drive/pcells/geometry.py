@@ -2,10 +2,12 @@
 from __future__ import annotations
 
 import math
+import re
 
 import klayout.db as db
 
 from .. import kit, rules
+from ..schematic import spice_number
 
 DBU = 0.001  # um per database unit
 _GRID = round(rules.GRID / DBU)
@@ -85,3 +87,24 @@ def vias_across(cell: db.Cell, layout: db.Layout, left: int, right: int, y: int)
     v = du(rules.V1_A)
     for x in cut_array(right - left, v, du(rules.V1_B), du(0.10)):
         box(cell, layout, "Via1", db.Box(left + x, y - v // 2, left + x + v, y + v // 2))
+
+
+_SPICE_WIDTH = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)(e[+-]?\d+)?(meg|mil|[tgkmunpfa])?", re.I)
+_BARE = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)")
+
+
+def pcell_width(pcell: str, name: str, value, error: type, forms: tuple[str, str, str]) -> float:
+    """A PCell's width in um from a SPICE string (in metres) or a plain number in um; error on a bad one.
+    forms is one width written three ways, for the messages."""
+    if isinstance(value, bool) or not isinstance(value, (int, float, str)):
+        raise error(f"{pcell} {name}={value!r}: give a SPICE width such as '{forms[0]}' or a number in um")
+    if not isinstance(value, str):
+        return float(value)
+    text = value.strip()
+    if not _SPICE_WIDTH.fullmatch(text):
+        raise error(f"{pcell} {name}={value!r} is not a SPICE width such as '{forms[0]}', '{forms[1]}' or '{forms[2]}'")
+    um = spice_number(text) * 1e6
+    if um > 1e3 and _BARE.fullmatch(text):
+        raise error(f"{pcell} {name}={value!r} is {um / 1e6:g} m as a SPICE value: give the unit, such as '{text}u'")
+    return um
+

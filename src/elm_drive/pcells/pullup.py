@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import math
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -10,11 +9,10 @@ import klayout.db as db
 
 from .. import rules as R
 from ..paths import RootError
-from ..schematic import spice_number
 from .circuits import (CIRCUIT_CELLS, RES_GAP, RESISTORS, RING, RING_GAP, WIDE_SPACE, _device, _extent, _finish,
                        _mos, _ring_side)
 from .devices import RES_LAYERS, Terminals, draw_ring, draw_stack, draw_tap
-from .geometry import WIRE, ParamError, box, cut_array, du, du_up, label, layer, pad_at, via_at, vias_along
+from .geometry import WIRE, ParamError, pcell_width, box, cut_array, du, du_up, label, layer, pad_at, via_at, vias_along
 from .router import REACH, SHORT, Term, draw_routes, route
 
 PULLUP = "elm_pu3st_x8"
@@ -1044,18 +1042,7 @@ class StackError(ParamError):
 
 def pullup_width(name: str, value) -> float:
     """A width in um from a SPICE string ("220u", "0.22m", "2.2e-4", in metres) or a plain number in um."""
-    if isinstance(value, bool) or not isinstance(value, (int, float, str)):
-        raise StackError(f"PullUp3 {name}={value!r}: give a SPICE width such as '220u' or a number in um")
-    if isinstance(value, str):
-        text = value.strip()
-        if not re.fullmatch(r"[+-]?(\d+\.?\d*|\.\d+)(e[+-]?\d+)?(meg|mil|[tgkmunpfa])?", text, re.I):
-            raise StackError(f"PullUp3 {name}={value!r} is not a SPICE width such as '220u', '0.22m' or '2.2e-4'")
-        um = spice_number(text) * 1e6
-        if um > 1e3 and re.fullmatch(r"[+-]?(\d+\.?\d*|\.\d+)", text):
-            raise StackError(f"PullUp3 {name}={value!r} is {um / 1e6:g} m as a SPICE value: give the unit, "
-                             f"such as '{text}u'")
-    else:
-        um = float(value)
+    um = pcell_width("PullUp3", name, value, StackError, ("220u", "0.22m", "2.2e-4"))
     if not math.isfinite(um) or um <= 0 or um > STACK_WIDTH_MAX + 1e-9:
         raise StackError(f"PullUp3 {name}={value!r} is {um:.10g} um, outside 0 to {STACK_WIDTH_MAX:g} um")
     return round(um, 6)
