@@ -89,8 +89,9 @@ The cases
      - With VDDIO up first, the level shifters were undefined. Their latches wake at random,
        and the pull-up and pull-down can both conduct or drive the bus.
      - High
-     - elm_ls12_33's hold is made certain by design (an active reset on loss of VDD). The rows
-       powerup_hiz and powerup_supply run on elm_ocd_x8 with 30 mismatch samples at tt.
+     - elm_ls12_33 resets its latch on loss of VDD. The reset lags a fast VDDIO ramp, which
+       leaves Y and YB both low meanwhile. powerup_hiz on the slice decides it. powerup_hiz and
+       powerup_supply run on elm_ocd_x8 with 30 mismatch samples at tt.
      - ls_hold is met at tt and ss in ``signoff run signoff/elm.toml`` and at all ten corners
        in ``make corners`` (worst 0.49 uV at ff_hot), including VDDIO rising while VDD is 0 V.
        powerup_hiz, powerup_supply and powerdown_hiz: not yet, step 7.

@@ -11,10 +11,11 @@ VDDIO-domain detector watches VDD: QD1 (sg13_hv_nmos, gate VDD) holds node DET l
 six sg13_hv_pmos of 0.3/10 um in series, QD2A to QD2F, whose gates are also on VDD. When VDD falls
 under a few hundred millivolts, QD1 turns off while the load turns fully on, DET rises to VDDIO and
 the reset device QR1 pulls the latch node LAT low. QP1 then lifts LATB, so Y goes low and YB high.
-The same happens when VDDIO comes up while VDD is still at 0 V. A latch alone keeps its last state
-when both pull-downs lose their gate drive, so the reset is needed in every direction. The load
-draws a small static current from VDDIO whenever VDD is up, and that current is the price of the
-reset.
+The reset also acts when VDDIO comes up while VDD is at 0 V, but only once DET has charged through
+the load. After a fast VDDIO ramp, Y and YB are both low until then, so a driver fed from YB turns
+on, and during a slower ramp Y rises part way. A latch alone keeps its last state when both
+pull-downs lose their gate drive, so the reset is needed in every direction. The load draws a small
+static current from VDDIO whenever VDD is up, and that current is the price of the reset.
 
 The schematic, cells/elm_ls12_33.spice, is the specification. The layout is drawn by the
 LevelShifter PCell in the elm_drive KLayout library and takes every size from that schematic.
@@ -24,8 +25,8 @@ LevelShifter PCell in the elm_drive KLayout library and takes every size from th
 | port | direction | domain | function |
 |---|---|---|---|
 | A | input | VDD | data from the core |
-| Y | output | VDDIO | A, shifted to VDDIO; low while VDD is off |
-| YB | output | VDDIO | not A; high while VDD is off |
+| Y | output | VDDIO | A, shifted to VDDIO; low while VDD is off, once the detector has reset the latch |
+| YB | output | VDDIO | not A; high while VDD is off, once the detector has reset the latch |
 | VDD, VSS | supply | core | the input inverter and the detector's sense |
 | VDDIO, VSSIO | supply | I/O | the latch, the output inverters and the detector |
 
